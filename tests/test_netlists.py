@@ -18,6 +18,7 @@ PORTS = {
     "cell_driver": "CK EN OFFI PG NG VDDI VSS",
     "pa_cell": "CK CKB EN OFFI OUTA OUTB VDDI VSS",
     "primary_switch": "OFFI PA PB VDDI VSS",
+    "pa_core": " ".join(f"GPA{k} GNA{k} GPB{k} GNB{k}" for k in range(8)) + " SW PA PB VDDI VSS",
     "pa_section": "CK CKB EN1 EN2 EN3 EN4 EN5 EN6 EN7 OFF LO_OK PA PB VDDI VSS",
     "header": "VDD VDDI PD VSS",
     "decap": "VDDI VDD VSS",
