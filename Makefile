@@ -4,7 +4,7 @@ PY ?= python3
 VENV := build/venv
 VPY := $(VENV)/bin/python3
 
-.PHONY: setup tables netlist test signoff typical clean
+.PHONY: setup tables netlist test typical corners mismatch clean
 
 # A virtual environment with the pinned packages, beside the machine's numpy-less interpreters too.
 $(VENV)/.done: requirements.txt
@@ -32,6 +32,14 @@ test: setup tables netlist
 # Output power and system efficiency against all 32 codes at tt, on transistors (long: about 32 runs).
 typical: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m rcpa.typical
+
+# Every transistor bench at every corner, into doc/corners.csv and the README's corner table.
+corners: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m rcpa.corners
+
+# Seeded mismatch samples of the unit cell's on-resistance, into doc/mismatch_tt.csv.
+mismatch: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m rcpa.mismatch
 
 clean:
 	rm -rf build

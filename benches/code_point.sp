@@ -1,17 +1,12 @@
-* code_point: the whole macro at one code, for the 32-code sweep at tt (make typical, rcpa/typical.py)
-* As the codes bench (cells/combiner_pa.spice, xfmr4, 50 ohm; VDD through 0.5 nH and 0.2 ohm; LO from
-* 50 ohm with 50 ps edges), but the code is set by .param b0..b4 (its bits; the sweep rewrites that line):
-*   0 ns       operating point with RST_N = 0 (code 0 registered), PD = 0
-*   0.2 ns     RST_N released
-*   1.0, 6.0 ns  two CLK rising edges (200 MHz): the code takes effect on the second
-*   9.0 ns     window of 10 LO periods (label point): the extractor prints pout_point_dbm, pdc_point_mw,
-*              eff_point_pct, phase_point_deg
+* code_point: the whole macro at one code, set by the parameter code (make typical sweeps it)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/combiner_pa.spice
 .include ../cells/xfmr4.spice
 .param vdd=1.8
-.param b0=1 b1=1 b2=1 b3=1 b4=1
+.param code=31
+.param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
+.param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 .option klu bypass=1
 * --- supply: bond wire and pin
 Vvdd vdds 0 {vdd}
@@ -29,7 +24,7 @@ Vrst rst_s 0 pwl(0 0 0.2n 0 0.3n {vdd})
 Rrst rst_s rst_n 100
 Vclk clk_s 0 pwl(0 0 0.95n 0 1.05n {vdd} 3.45n {vdd} 3.55n 0 5.95n 0 6.05n {vdd} 8.45n {vdd} 8.55n 0)
 Rclk clk_s clk 100
-* CODE bits from the parameters b0..b4
+* CODE bits
 Vc0 c0_s 0 {vdd*b0}
 Vc1 c1_s 0 {vdd*b1}
 Vc2 c2_s 0 {vdd*b2}
@@ -46,9 +41,9 @@ RL rfout 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfout) v(vdd) i(vvdd)
+save v(rfout) v(vdd) i(vvdd) v(lop_s)
 tran 10p 13.1n
-wrdata code_point.wave v(rfout) v(vdd) i(vvdd)
+wrdata code_point.wave v(rfout) v(vdd) i(vvdd) v(lop_s)
 echo "window point 9.0e-9 10" > code_point.windows
 rusage all
 .endc

@@ -8,7 +8,7 @@
 * Turn-off: PD rises; MPU charges G with a limited current; past the plateau VDDI falls at
 * I(MPU) / (CM + Cgd), so the bond-wire current runs down over several ns [DR-9].
 * Sizes from build/tables (python3 -m rcpa.tables; python3 -m rcpa.tables_supply). Figures quoted as
-* "simulated" are from benches/supply.sp (python3 -m rcpa.sim benches/supply.sp --corner tt).
+* "simulated" are from benches/supply.sp (signoff sim signoff/combiner_pa.toml supply --corner tt).
 
 .subckt header VDD VDDI PD VSS
 

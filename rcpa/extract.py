@@ -9,6 +9,8 @@ For each window, of NPERIODS whole periods of the carrier f0 from T0:
   uniform grid of 1024 points a period by linear interpolation, since ngspice's steps are not uniform):
       a1 = (2/N) sum v(t) cos(w t),  b1 = (2/N) sum v(t) sin(w t),  A1 = hypot(a1, b1),
       phase = atan2(-b1, a1) (v = A1 cos(w t + phase), t counted from T0);
+- with --ref, the phase of the output against that of the reference vector (the LO source) in the
+  same window, so that phases of different windows compare (AM-PM);
 - output power in the load, P_out = A1^2 / (2 R_L), and the fundamental's share of the output's whole
   power, A1^2 / 2 / mean(v^2) (8/pi^2 = 81.1 % for a square wave);
 - supply power, the mean of v*i over the same window, P_dc = -mean(v * i) for an ngspice source whose
@@ -16,19 +18,23 @@ For each window, of NPERIODS whole periods of the carrier f0 from T0:
 - efficiency P_out / P_dc.
 
     python3 -m rcpa.extract FOLDER/NAME [--out 'v(rfout)'] [--load 50] [--supply 'v(vdd)' 'i(vvdd)']
-                            [--aux lo 'v(lop_s)' 'i(vlop)'] [--f0 2.45e9]
+                            [--ref 'v(lop_s)'] [--aux lo 'v(lop_s)' 'i(vlop)'] [--f0 2.45e9]
+                            [--wake LABEL T_RELEASE MIN_DBM]
 
-prints, for each window LABEL: pout_LABEL_dbm, phase_LABEL_deg, fund_LABEL_pct, pdc_LABEL_mw,
-eff_LABEL_pct (and pLABEL_AUX_mw), and drop_LABEL_db from the first window to each later one.
-With --wake LABEL T_RELEASE it also prints t_wake_ns: from T_RELEASE to the end of the first LO period
-after which the output's fundamental (taken period by period) stays within 1 dB of window LABEL's, the
-settled final state (whose power is printed as pout_LABEL_dbm with the other windows).
-A missing, truncated or garbled file, a missing vector or window, or a supply that gives no power
-ends the run with a message on stderr and exit code 2, before any figure is printed.
+prints, for each window LABEL: pout_LABEL_dbm, fund_LABEL_pct, pdc_LABEL_mw, eff_LABEL_pct (and
+pLABEL_AUX_mw), phase_LABEL_deg with --ref, and drop_LABEL_db from the first window to each later one.
+With --wake it also prints t_wake_ns: from T_RELEASE to the end of the first LO period after which the
+output's fundamental (taken period by period) stays within 1 dB of window LABEL's, the settled final
+state (whose power is printed as pout_LABEL_dbm with the other windows). That window must be flat
+(every period within FLAT_DB of each other) and carry at least MIN_DBM, or no wake-up time is given.
+A missing, truncated, cut or garbled file, a non-integer period count, a missing vector or window, a
+supply that gives no power or an efficiency above 100 % ends the run with a message on stderr and exit
+code 2, before any figure is printed.
 """
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -36,6 +42,9 @@ import numpy as np
 
 F0 = 2.45e9
 GRID = 1024
+# a settled window's periods may differ by this much at most (peak to peak)
+FLAT_DB = 0.2
+NUMBER = re.compile(r"[-+]?\d\.(\d+)e[-+]\d{2,3}$")
 
 
 class WaveError(Exception):
@@ -47,23 +56,28 @@ def read_wave(path):
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"waveform file {path} not found")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines:
+    text = path.read_text(errors="replace")
+    if not text:
         raise WaveError(f"waveform file {path} is empty")
+    if not text.endswith("\n"):
+        raise WaveError(f"waveform file {path} does not end with a newline: its last line may be cut")
+    lines = text.splitlines()
     names = lines[0].split()
     if not names or names[0].lower() != "time":
         raise WaveError(f"waveform file {path} has no header of vector names starting with 'time'")
-    rows = []
+    rows, digits = [], None
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
         if not words:
             continue
         if len(words) != len(names):
             raise WaveError(f"line {number} of {path} has {len(words)} columns, the header {len(names)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise WaveError(f"line {number} of {path} is not numeric: {line.strip()[:60]}") from None
+        # wrdata writes every number with the same mantissa, so a shorter one was cut
+        for word in words:
+            match = NUMBER.match(word)
+            if not match or len(match[1]) != (digits := digits or len(match[1])):
+                raise WaveError(f"line {number} of {path} is not numeric in wrdata's format: {line.strip()[:60]}")
+        values = [float(word) for word in words]
         if not all(map(math.isfinite, values)):
             raise WaveError(f"line {number} of {path} holds a value that is not finite")
         rows.append(values)
@@ -88,9 +102,12 @@ def read_windows(path):
         if words[0] != "window" or len(words) != 4:
             raise WaveError(f"line {number} of {path} is not 'window LABEL T0 NPERIODS': {line.strip()[:60]}")
         try:
-            t0, periods = float(words[2]), int(float(words[3]))
+            t0 = float(words[2])
         except ValueError:
-            raise WaveError(f"line {number} of {path} has no number where T0 or NPERIODS stands") from None
+            raise WaveError(f"line {number} of {path} has no number where T0 stands") from None
+        if not words[3].isdigit():
+            raise WaveError(f"line {number} of {path}: NPERIODS must be a whole number, not {words[3]}")
+        periods = int(words[3])
         if periods < 1 or t0 < 0:
             raise WaveError(f"line {number} of {path}: a window needs T0 >= 0 and at least one period")
         found.append((words[1], t0, periods))
@@ -137,20 +154,37 @@ def mean_power(wave, volts, amps, t0, periods, f0=F0):
     return -float(np.mean(v * i))
 
 
-def wake_time(wave, out, t_release, final, f0=F0, tolerance_db=1.0):
+def period_amplitudes(wave, out, t0, periods, f0=F0):
+    """The output's fundamental amplitude taken over each single period from t0."""
+    return [fundamental(wave, out, t0 + k / f0, 1, f0)[0] for k in range(periods)]
+
+
+def settled_level(wave, out, final, min_dbm, load, f0=F0):
+    """The final window's amplitude, once shown flat and alive."""
+    label, t0, periods = final
+    each = period_amplitudes(wave, out, t0, periods, f0)
+    if min(each) <= 0:
+        raise WaveError(f"window {label} has a period with no output")
+    spread = 20 * math.log10(max(each) / min(each))
+    if spread > FLAT_DB:
+        raise WaveError(f"window {label} is not settled: its periods differ by {spread:.2f} dB (at most {FLAT_DB})")
+    target = fundamental(wave, out, t0, periods, f0)[0]
+    dbm = 10 * math.log10(target ** 2 / (2 * load) / 1e-3)
+    if dbm < min_dbm:
+        raise WaveError(f"window {label} settles at {dbm:.1f} dBm, below {min_dbm:g} dBm: no wake-up to time")
+    return target
+
+
+def wake_time(wave, out, t_release, final, min_dbm, load=50.0, f0=F0, tolerance_db=1.0):
     """Seconds from t_release to the end of the first period after which every period's fundamental
     amplitude lies within tolerance_db of the final window's (label, t0, periods)."""
-    _, t0, periods = final
-    target = fundamental(wave, out, t0, periods, f0)[0]
-    if target <= 0:
-        raise WaveError("the final window has no output")
+    target = settled_level(wave, out, final, min_dbm, load, f0)
     low, high = target * 10 ** (-tolerance_db / 20), target * 10 ** (tolerance_db / 20)
-    count = int(math.floor((t0 - t_release) * f0 + 1e-9))
+    count = int(math.floor((final[1] - t_release) * f0 + 1e-9))
     if count < 1:
         raise WaveError("the final window starts before one period after the release")
     settled_from = None
-    for k in range(count):
-        amplitude = fundamental(wave, out, t_release + k / f0, 1, f0)[0]
+    for k, amplitude in enumerate(period_amplitudes(wave, out, t_release, count, f0)):
         if low <= amplitude <= high:
             settled_from = k if settled_from is None else settled_from
         else:
@@ -160,9 +194,10 @@ def wake_time(wave, out, t_release, final, f0=F0, tolerance_db=1.0):
     return (settled_from + 1) / f0
 
 
-def figures(stem, out="v(rfout)", load=50.0, supply=("v(vdd)", "i(vvdd)"), aux=(), f0=F0, wake=None):
-    """[(name, value)] for every window of STEM.wave / STEM.windows; with wake = (LABEL, T_RELEASE) also
-    t_wake_ns, the wake-up time to window LABEL (whose pout_LABEL_dbm is among the window figures)."""
+def figures(stem, out="v(rfout)", load=50.0, supply=("v(vdd)", "i(vvdd)"), aux=(), f0=F0, wake=None, ref=None):
+    """[(name, value)] for every window of STEM.wave / STEM.windows. With ref, each window's output phase
+    against that vector's in the same window. With wake = (LABEL, T_RELEASE, MIN_DBM), also t_wake_ns,
+    the wake-up time to window LABEL (whose pout_LABEL_dbm is among the window figures)."""
     wave = read_wave(f"{stem}.wave")
     windows = read_windows(f"{stem}.windows")
     found, first = [], None
@@ -174,9 +209,14 @@ def figures(stem, out="v(rfout)", load=50.0, supply=("v(vdd)", "i(vvdd)"), aux=(
             raise WaveError(f"window {label}: the supply {supply[0]}, {supply[1]} gives {pdc:.4g} W, no power")
         if pout <= 0:
             raise WaveError(f"window {label}: no output at {f0:.4g} Hz on {out}")
+        if pout > pdc:
+            raise WaveError(f"window {label}: {1e3 * pout:.4g} mW out of {1e3 * pdc:.4g} mW drawn, over 100 %")
         dbm = 10 * math.log10(pout / 1e-3)
-        found += [(f"pout_{label}_dbm", dbm), (f"phase_{label}_deg", phase), (f"fund_{label}_pct", 100 * share),
+        found += [(f"pout_{label}_dbm", dbm), (f"fund_{label}_pct", 100 * share),
                   (f"pdc_{label}_mw", 1e3 * pdc), (f"eff_{label}_pct", 100 * pout / pdc)]
+        if ref:
+            against = phase - fundamental(wave, ref, t0, periods, f0)[1]
+            found.append((f"phase_{label}_deg", (against + 180) % 360 - 180))
         for name, volts, amps in aux:
             found.append((f"p{label}_{name}_mw", 1e3 * mean_power(wave, volts, amps, t0, periods, f0)))
         if first is None:
@@ -184,11 +224,11 @@ def figures(stem, out="v(rfout)", load=50.0, supply=("v(vdd)", "i(vvdd)"), aux=(
         else:
             found.append((f"drop_{label}_db", first - dbm))
     if wake:
-        label, t_release = wake
+        label, t_release, min_dbm = wake
         final = next((w for w in windows if w[0] == label), None)
         if final is None:
             raise WaveError(f"no window {label} in {stem}.windows")
-        found.append(("t_wake_ns", 1e9 * wake_time(wave, out, t_release, final, f0)))
+        found.append(("t_wake_ns", 1e9 * wake_time(wave, out, t_release, final, min_dbm, load, f0)))
     return found
 
 
@@ -198,14 +238,16 @@ def main(argv=None):
     parser.add_argument("--out", default="v(rfout)", help="the output voltage vector")
     parser.add_argument("--load", type=float, default=50.0, help="the load resistance, ohm")
     parser.add_argument("--supply", nargs=2, default=["v(vdd)", "i(vvdd)"], metavar=("V", "I"))
+    parser.add_argument("--ref", help="the phase reference (the LO source's voltage)")
     parser.add_argument("--aux", nargs=3, action="append", default=[], metavar=("NAME", "V", "I"))
     parser.add_argument("--f0", type=float, default=F0)
-    parser.add_argument("--wake", nargs=2, metavar=("LABEL", "T_RELEASE"), help="wake-up time to window LABEL")
+    parser.add_argument("--wake", nargs=3, metavar=("LABEL", "T_RELEASE", "MIN_DBM"),
+                        help="wake-up time to window LABEL, which must settle at MIN_DBM or more")
     args = parser.parse_args(argv)
     try:
-        wake = (args.wake[0], float(args.wake[1])) if args.wake else None
-        found = figures(args.stem, args.out, args.load, tuple(args.supply), args.aux, args.f0, wake)
-    except WaveError as error:
+        wake = (args.wake[0], float(args.wake[1]), float(args.wake[2])) if args.wake else None
+        found = figures(args.stem, args.out, args.load, tuple(args.supply), args.aux, args.f0, wake, args.ref)
+    except (WaveError, ValueError) as error:
         print(f"extract: error: {error}", file=sys.stderr)
         return 2
     for name, value in found:

@@ -1,62 +1,46 @@
 """make typical: output power, system efficiency and phase against all 32 codes at tt, on transistors.
 
-Each code is one run of benches/code_point.sp (the whole macro, the mapper loaded by two CLK edges)
-with its bits b0..b4 set, one ngspice thread a run in its own folder under build/typical/, as many runs
-at once as there are cores (or -j). The extractor gives each code's figures over 10 settled LO periods.
-Writes docs/typical_tt.csv (a generated file: its first lines say so) and docs/plots/typical_tt.png.
-A code whose run fails is written as a row with its error, and the command then exits non-zero.
-
-The CSV also carries the phasor estimate of the same code (rcpa.network, ideal drive at VDDI = 1.75 V,
-Ron = 60 ohm) beside the transistor figures: the 32-code amplitude and phase table of review finding DR-10.
+One `signoff sim` of benches/code_point.sp swept over its parameter code (the whole macro, the mapper
+loaded by two CLK edges); the extractor gives each code's figures over 10 settled LO periods, the phase
+against the LO source. Writes doc/typical_tt.csv (a generated file: its first lines say so) and
+doc/plots/typical_tt.png. A code whose run fails is written as a row with its error, and the command
+then exits non-zero. The CSV carries the phasor estimate of each code (rcpa.network) beside it.
 """
 
-import argparse
 import csv
 import datetime
-import os
 import re
 import sys
-from concurrent.futures import ProcessPoolExecutor
-from pathlib import Path
 
-from . import cputime, extract, kit, network, ngspice, sim
+from . import cputime, kit, network, runs
 
-DECK = kit.ROOT / "benches" / "code_point.sp"
-CSV = kit.ROOT / "docs" / "typical_tt.csv"
-PNG = kit.ROOT / "docs" / "plots" / "typical_tt.png"
+CSV = kit.ROOT / "doc" / "typical_tt.csv"
+PNG = kit.ROOT / "doc" / "plots" / "typical_tt.png"
+FIGURES = ("pout_point_dbm", "phase_point_deg", "pdc_point_mw", "eff_point_pct", "fund_point_pct")
 
 
-def run_code(code, corner_name="tt"):
-    corner = kit.corners()[corner_name]
-    text = sim.prepare(DECK, corner)
-    bits = " ".join(f"b{k}={(code >> k) & 1}" for k in range(5))
-    text, count = re.subn(r"(?m)^\.param b0=.*$", f".param {bits}", text)
-    if count != 1:
-        raise RuntimeError(f"{DECK}: no single '.param b0=...' line to set the code")
-    folder = kit.ROOT / "build" / "typical" / f"code_{code:02d}"
-    try:
-        log = ngspice.run(text, folder, "code_point", minutes=30)
-        found = dict(extract.figures(folder / "code_point"))
-        cpu = cputime.analysis_seconds(log)
-        return dict(code=code, pout_dbm=found["pout_point_dbm"], phase_deg=found["phase_point_deg"],
-                    pdc_mw=found["pdc_point_mw"], eff_pct=found["eff_point_pct"], fund_pct=found["fund_point_pct"],
-                    cpu_s=cpu if cpu is not None else "", status="ok")
-    except (RuntimeError, extract.WaveError, OSError) as error:
-        return dict(code=code, status=f"failed: {str(error)[:160]}")
+def sweep(corner="tt"):
+    ran, failed, _ = runs.sim(["code_point"], [corner], at="code=" + ",".join(map(str, range(32))))
+    by_code = {int(float(match[1])): point for (_, point) in ran if (match := re.search(r"_code_([0-9.]+)$", point))}
+    rows = []
+    for code in range(32):
+        point = by_code.get(code)
+        found = ran.get(("code_point", point), {})
+        if not all(name in found for name in FIGURES):
+            why = next((text for key, text in failed.items() if re.search(rf"code={code}(\.0)?$", key)),
+                       "no figures in its log")
+            rows.append(dict(code=code, status=f"failed: {why[:160]}"))
+            continue
+        log = runs.folder(["code_point"]) / "code_point" / point / "run.log"
+        cpu = cputime.analysis_seconds(log.read_text(errors="replace"))
+        rows.append(dict(code=code, pout_dbm=found["pout_point_dbm"], phase_deg=found["phase_point_deg"],
+                         pdc_mw=found["pdc_point_mw"], eff_pct=found["eff_point_pct"],
+                         fund_pct=found["fund_point_pct"], cpu_s=cpu if cpu is not None else "", status="ok"))
+    return rows
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="32-code sweep at tt on transistors")
-    parser.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)))
-    parser.add_argument("--codes", default="0-31", help="a range A-B or a list, e.g. 31,15,7")
-    args = parser.parse_args(argv)
-    if "-" in args.codes:
-        a, b = map(int, args.codes.split("-"))
-        codes = list(range(a, b + 1))
-    else:
-        codes = [int(x) for x in args.codes.split(",")]
-    with ProcessPoolExecutor(max_workers=max(1, args.j)) as pool:
-        rows = sorted(pool.map(run_code, codes), key=lambda row: row["code"])
+    rows = sweep()
     ref = next((row for row in rows if row["code"] == 31 and row["status"] == "ok"), None)
     est31 = network.estimate(31)
     for row in rows:
@@ -73,7 +57,8 @@ def main(argv=None):
     with open(CSV, "w", newline="") as stream:
         stream.write(f"# GENERATED by `make typical` (python3 -m rcpa.typical) on {datetime.date.today()}: the whole macro on\n"
                      "# transistors (schematic, tt: 1.8 V, 27 C), one run of benches/code_point.sp a code; est_* is the\n"
-                     "# phasor estimate (rcpa.network). drop_db and rel_phase_deg are against code 31. Do not edit.\n")
+                     "# phasor estimate (rcpa.network); phase_deg is against the LO source, drop_db and rel_phase_deg\n"
+                     "# against code 31. Do not edit.\n")
         writer = csv.DictWriter(stream, fieldnames=fields, extrasaction="ignore")
         writer.writeheader()
         for row in rows:
