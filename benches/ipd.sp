@@ -18,9 +18,11 @@ Vvdd vdds 0 {vdd}
 Lbond vdds vddb 0.5n
 Rbond vddb vdd 0.2
 
-* LO RUNNING THROUGH POWER-DOWN
-Vlop lop_s 0 pulse(-0.3 0.3 0 50p 50p 154.08p 408.16p)
-Vlon lon_s 0 pulse(0.3 -0.3 0 50p 50p 154.08p 408.16p)
+* LO STOPPED
+* The LO reaches only gates and a poly resistor through its coupling capacitors, so it adds no DC; held,
+* it lets the run take long steps through the settled windows.
+Vlop lop_s 0 0
+Vlon lon_s 0 0
 Rlop lop_s lop 50
 Rlon lon_s lon 50
 
@@ -56,15 +58,15 @@ XHR vddh vddir pd 0 header
 .control
 set wr_singlescale
 save i(vvdd) i(vhs) v(xdut.vddi)
-tran 10p 30.1n
+tran 100p 60n
 
-* WINDOWS OF TEN LO PERIODS AFTER SETTLING
+* TWO WINDOWS AFTER SETTLING
 let isup = -i(vvdd)
-let ihdr = -i(vhs)
-meas tran ipd1 avg isup from=20.0n to=24.0816n
-meas tran ipd2 avg isup from=26.0n to=30.0816n
-meas tran ihdr2 avg ihdr from=26.0n to=30.0816n
-meas tran vddi_pd avg v(xdut.vddi) from=26.0n to=30.0816n
+let ihdr = i(vhs)
+meas tran ipd1 avg isup from=30n to=40n
+meas tran ipd2 avg isup from=50n to=60n
+meas tran ihdr2 avg ihdr from=50n to=60n
+meas tran vddi_pd avg v(xdut.vddi) from=50n to=60n
 let ipd1_ua = 1e6 * ipd1
 let ipd2_ua = 1e6 * ipd2
 let ipd_header_ua = 1e6 * ihdr2

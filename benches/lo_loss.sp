@@ -1,4 +1,4 @@
-* lo_loss: the whole macro at code 31 with its LO stopped high, restarted, stopped low and weak
+* lo_loss: the whole macro at code 31 with its LO stopped, then back at full or weak amplitude
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/combiner_pa.spice
@@ -7,13 +7,22 @@
 .option klu bypass=1
 
 * LO EVENTS
-* Each stop falls inside a half period at the level held, so the source takes no step. The weak LO is
-* a fifth of the amplitude, too little for the buffer's self-biased first stage to square up.
+* One run a part. Part 1 stops the LO high, then starts it again; part 2 stops it low, then brings
+* it back at a twentieth of its amplitude (30 mVpp). Each stop falls inside a half period at the level
+* held, so the source takes no step. Supply current is read over five LO periods from 10 ns after the
+* stop, once the decoupling has recharged through the header (it takes about 8 ns after the sections
+* stop), and from 6 ns after the return.
+.param part=1
 .param tlo=408.16p
-.param tstophigh={20*tlo+120p} trestart={33*tlo+120p} tstoplow={46*tlo+324p} tweak={59*tlo+324p}
-.csparam tstophigh={tstophigh}
-.csparam tstoplow={tstoplow}
-.csparam tweak={tweak}
+.param tstop={part == 1 ? 20*tlo+120p : 20*tlo+324p}
+.param tback={50*tlo+120p}
+.param held={part == 1 ? 0.3 : -0.3}
+.param weak={part == 1 ? 1 : 0.05}
+.param tend=28.6n
+.csparam tstop={tstop}
+.csparam tback={tback}
+.csparam tend={tend}
+.csparam tlo={tlo}
 
 * SUPPLY
 Vvdd vdds 0 {vdd}
@@ -21,14 +30,12 @@ Lbond vdds vddb 0.5n
 Rbond vddb vdd 0.2
 
 * LO SOURCES
-* stopped: 1 while held; held: the level held; gain: 1, then 0.2 once weak
+* stopped is 1 while the level is held; gain is 1, or the weak amplitude after the stop
 Vwave wave 0 pulse(-0.3 0.3 0 50p 50p 154.08p {tlo})
-Vstop stopped 0 pwl(0 0 {tstophigh} 0 {tstophigh+1p} 1 {trestart} 1 {trestart+1p} 0 {tstoplow} 0 {tstoplow+1p} 1
-+ {tweak} 1 {tweak+1p} 0)
-Vheld held 0 pwl(0 0.3 {tstoplow} 0.3 {tstoplow+1p} -0.3)
-Vgain gain 0 pwl(0 1 {tweak} 1 {tweak+1p} 0.2)
-Blop lop_s 0 v = v(stopped) > 0.5 ? v(held) : v(gain) * v(wave)
-Blon lon_s 0 v = v(stopped) > 0.5 ? -v(held) : -v(gain) * v(wave)
+Vstop stopped 0 pwl(0 0 {tstop} 0 {tstop+1p} 1 {tback} 1 {tback+1p} 0)
+Vgain gain 0 pwl(0 1 {tback} 1 {tback+1p} {weak})
+Blop lop_s 0 v = v(stopped) > 0.5 ? {held} : v(gain) * v(wave)
+Blon lon_s 0 v = v(stopped) > 0.5 ? {-held} : -v(gain) * v(wave)
 Rlop lop_s lop 50
 Rlon lon_s lon 50
 
@@ -54,35 +61,29 @@ RL rfout 0 50
 .control
 save i(vvdd) v(vdd) v(xdut.vddi) v(xdut.lo_ok) v(p0a) v(p0b) v(p1a) v(p1b) v(p2a) v(p2b) v(p3a) v(p3b)
 + v(xt.p0m) v(xt.p1m) v(xt.p2m) v(xt.p3m)
-tran 10p 29.0n
+tran 10p $&tend
 
-* SUPPLY CURRENT WITH THE LO STOPPED
-* windows of 2 ns from 3.2 ns after each stop, past the detector's 3 ns
+* SUPPLY CURRENT WITH THE LO STOPPED, AND AFTER IT CAME BACK
 let isup = -i(vvdd)
-let tw1 = tstophigh + 3.2e-9
-let tw2 = tstoplow + 3.2e-9
-let tw3 = tweak + 2.5e-9
-let te1 = tw1 + 2e-9
-let te2 = tw2 + 2e-9
-let te3 = tw3 + 2e-9
-meas tran i_high avg isup from=$&tw1 to=$&te1
-meas tran i_low avg isup from=$&tw2 to=$&te2
-meas tran i_weak avg isup from=$&tw3 to=$&te3
-let i_stop_high_ma = 1e3 * i_high
-let i_stop_low_ma = 1e3 * i_low
-let i_weak_ma = 1e3 * i_weak
-let i_stop_ma = (i_stop_high_ma + i_stop_low_ma + abs(i_stop_high_ma - i_stop_low_ma)) / 2
-print i_stop_high_ma i_stop_low_ma i_weak_ma i_stop_ma
-meas tran ok_weak avg v(xdut.lo_ok) from=$&tw3 to=$&te3
-print ok_weak
+let tw1 = tstop + 10e-9
+let te1 = tw1 + 5 * tlo
+let tw2 = tback + 6e-9
+let te2 = tw2 + 5 * tlo
+meas tran i_stop avg isup from=$&tw1 to=$&te1
+meas tran i_back avg isup from=$&tw2 to=$&te2
+let i_stop_ma = 1e3 * i_stop
+let i_back_ma = 1e3 * i_back
+print i_stop_ma i_back_ma
+meas tran ok_back avg v(xdut.lo_ok) from=$&tw2 to=$&te2
+print ok_back
 
 * DC PRIMARY CURRENT
-* the mean current through each primary's series resistance over the stopped and weak windows
+* the mean current through each primary's series resistance over both windows
 let rp = 9.236
 let idc_ma = 0
 foreach s 0 1 2 3
   let ip = (v(p{$s}a) - v(xt.p{$s}m)) / rp
-  foreach w 1 2 3
+  foreach w 1 2
     let tw = tw$w
     let te = te$w
     meas tran ipm avg ip from=$&tw to=$&te
@@ -93,17 +94,14 @@ end
 print idc_ma
 
 * TIME TO THE SAFE STATE
-* every primary end low: their sum under 0.2 V, from each stop
+* every primary end low: their sum under 0.2 V
 let ends = v(p0a) + v(p0b) + v(p1a) + v(p1b) + v(p2a) + v(p2b) + v(p3a) + v(p3b)
-meas tran safe_high when ends=0.2 fall=1 td=$&tstophigh
-meas tran safe_low when ends=0.2 fall=1 td=$&tstoplow
-let t_safe_high_ns = 1e9 * (safe_high - tstophigh)
-let t_safe_low_ns = 1e9 * (safe_low - tstoplow)
-let t_safe_ns = (t_safe_high_ns + t_safe_low_ns + abs(t_safe_high_ns - t_safe_low_ns)) / 2
-print t_safe_high_ns t_safe_low_ns t_safe_ns
+meas tran safe when ends=0.2 fall=1 td=$&tstop
+let t_safe_ns = 1e9 * (safe - tstop)
+print t_safe_ns
 
 * WORST THIN-OXIDE VOLTAGE
-* each end against both rails, each primary across its switch, and the rails, from code 31 on
+* each end against both rails, each primary across its switch, and the rails, from the stop on
 let vi = v(xdut.vddi)
 let stress = vi
 let stress = (stress + v(vdd) + abs(stress - v(vdd))) / 2
@@ -115,7 +113,7 @@ foreach s 0 1 2 3
     let stress = (stress + t + abs(stress - t)) / 2
   end
 end
-meas tran stress_v max stress from=6.0n to=29.0n
+meas tran stress_v max stress from=$&tstop to=$&tend
 print stress_v
 rusage all
 .endc

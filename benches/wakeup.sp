@@ -4,7 +4,7 @@
 .include ../cells/combiner_pa.spice
 .include ../cells/xfmr4.spice
 .param vdd=1.8
-.param trel=7.0n
+.param trel=7.5n
 .csparam trel={trel}
 .option klu bypass=1
 
@@ -28,9 +28,9 @@ Rlon lon_s lon 50
 * reset released, two CLK edges load code 31 (a code takes effect on the second), CLK stops, PD released
 Vpd pd_s 0 pwl(0 {vdd} {trel} {vdd} {trel+100p} 0)
 Rpd pd_s pd 100
-Vrst rst_s 0 pwl(0 0 0.3n 0 0.4n {vdd})
+Vrst rst_s 0 pwl(0 0 0.2n 0 0.3n {vdd})
 Rrst rst_s rst_n 100
-Vclk clk_s 0 pwl(0 0 0.95n 0 1.05n {vdd} 3.45n {vdd} 3.55n 0 5.95n 0 6.05n {vdd} 6.45n {vdd} 6.55n 0)
+Vclk clk_s 0 pwl(0 0 0.45n 0 0.55n {vdd} 2.95n {vdd} 3.05n 0 5.45n 0 5.55n {vdd} 6.45n {vdd} 6.55n 0)
 Rclk clk_s clk 100
 Vc c_s 0 {vdd}
 Rc0 c_s code0 100
@@ -52,19 +52,19 @@ save v(rfout) v(vdd) i(vvdd) v(vdds) v(xdut.vddi) v(xdut.ck) v(xdut.lo_ok)
 + v(xdut.en15) v(xdut.en16) v(xdut.en17) v(xdut.en18) v(xdut.en19) v(xdut.en20) v(xdut.en21)
 + v(xdut.en22) v(xdut.en23) v(xdut.en24) v(xdut.en25) v(xdut.en26) v(xdut.en27)
 + v(xdut.off0) v(xdut.off1) v(xdut.off2) v(xdut.off3)
-tran 10p 39.1n
+tran 10p 38.0n
 
 * MAPPER OUTPUTS AT CODE 31 BEFORE THE RELEASE
 * worst distance of an output from its rail, in % of VDD (EN high, OFF low)
-meas tran vdd_v avg v(vdds) from=6.6n to=6.9n
+meas tran vdd_v avg v(vdds) from=7.0n to=7.4n
 let state_worst_pct = 0
 foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27
-  meas tran s_en find v(xdut.en$n) at=6.9n
+  meas tran s_en find v(xdut.en$n) at=7.4n
   let d = 100 * abs(vdd_v - s_en) / vdd_v
   let state_worst_pct = (state_worst_pct + d + abs(state_worst_pct - d)) / 2
 end
 foreach n 0 1 2 3
-  meas tran s_off find v(xdut.off$n) at=6.9n
+  meas tran s_off find v(xdut.off$n) at=7.4n
   let d = 100 * abs(s_off) / vdd_v
   let state_worst_pct = (state_worst_pct + d + abs(state_worst_pct - d)) / 2
 end
@@ -85,9 +85,9 @@ let t_lo_ok_ns = 1e9 * (ok_hi - ck_hi)
 print t_vddi90_ns t_lo_start_ns t_lo_ok_ns
 
 * WAVEFORM FOR THE EXTRACTOR
-* the final window starts 28 ns after the release (ss_cold woke in about 23 ns by the budget)
+* the final window, six LO periods from 28 ns after the release (ss_cold wakes in about 23 ns by budget)
 wrdata wakeup.wave v(rfout) v(vdd) i(vvdd)
-echo "window final 35.0e-9 10" > wakeup.windows
+echo "window final 35.5e-9 6" > wakeup.windows
 rusage all
 .endc
 .end

@@ -1,53 +1,188 @@
-Second review of the plan: cases that held
-==========================================
+Design review table
+===================
 
-A person read the plan and the specification and filed four cases (issue 4, "Cases from a second
-review of the plan"). Each was checked here by the shortest simulation that shows it, at one corner,
-on the schematic. This file records the cases that held for the plan, in the project's words, and what
-now guards each. The answer on every case, including any that did not hold, is in the issue's closing note.
+Each finding of the design reviews keeps a test or run for the life of the project. The reviews
+were: the plan read before design (DR-1 to DR-11), four cases filed against the plan afterwards
+(C-1 to C-4), the first circuit read and simulated (LR-1 to LR-8), and the revised plan read again
+(DR-12 to DR-16). Severity: high breaks a binding row or the device, medium a budget, low a record.
+"Sign-off run" is the run named in README.md, Results; a bench name alone means its runs in that
+sign-off run.
 
-Case 1: a code needs two CLK edges
-----------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 26 16 20
 
-Held. The mapper registers CODE and then registers its decoded outputs (review finding DR-2), so a code
-reaches EN and OFF on the second rising CLK edge after it is applied. One edge leaves the outputs at the
-previous code; tests/test_mapper.py checks this after every code's first and second edge, on the RTL and on
-the generated netlist. A wake-up bench that gives one edge and measures time to its own final level would
-pass at code 0.
-
-Guards: the pin table in README.md states the second-edge rule; benches/wakeup.sp clocks code 31 in with two
-edges during power-down and prints ``state_worst_pct``, the worst distance of any of the 32 mapper outputs
-from code 31's rail just before the release (project row ``wakeup_state``, at most 10 %), and
-``pout_final_dbm``, the output after wake-up (project row ``wakeup_final``, at least the 13 dBm peak limit,
-which code 0 misses by about 16 dB). The suggested comparison with ``codes.pout_peak_dbm`` cannot be a row:
-sign-off's benches share no results, so the two figures are compared in the README from the same run.
-
-Case 2: a primary switch that never closes passes every row
------------------------------------------------------------
-
-Held. At tt the section bench's off instance measures 5.8 ohm between its primary ends with the switch
-working, and 15.0 ohm with the switch's gate tied low (a scratch copy of the section; the cells' NMOS
-alone). Nothing in the plan's rows tells the two apart.
-
-Guard: the section bench prints ``roff_ohm`` and the project row ``section_roff`` holds it at 8 ohm at tt.
-
-Case 3: loss of the LO causes the largest supply surge
-------------------------------------------------------
-
-Not simulated yet: the lo_loss bench is not built. The rule is written into the descriptions of lo_detect
-and section_driver (cells/): when LO_OK falls at code 31, the current that the four sections then stop
-drawing must not lift VDDI or any thin-oxide device above 2.08 V at ff_hot; lo_loss is to print the worst
-thin-oxide stress at ff_hot and hold it to 2.08 V. The case stands on signoff/pending (row ``lo_loss``).
-
-Case 4: partly enabled sections exceed 2.08 V in every LO cycle
----------------------------------------------------------------
-
-Held, and wider than filed: at tt the section bench already measures about 2.4 V at the primary ends with
-all eight cells on, not only at partial codes. The ends undershoot VSS by about 0.5 V on the falling edge
-of every LO cycle, because the primary current lags (the phasor estimate puts the lag at 34 degrees at
-code 31 and 56-66 degrees at codes 15 and 7) and still flows when the cells switch.
-
-Guard: the section bench prints ``stress_m8_v``, ``stress_m4_v`` and ``stress_m1_v``; the project row
-``section_stress`` holds the four-cell state at ff_hot to 2.08 V. It is not met, and stands on
-signoff/pending with the analysis: the fix belongs to the output network and the cells (the lag at the
-switching instant), which the corners issue takes up.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - latest result
+   * - DR-1
+     - LO stopped or weak with PD = 0: enabled cells hold DC across the primaries
+     - high
+     - lo_detect drives LO_OK; OFFI = OFF or not LO_OK forces every section off
+     - lo_loss (tt, ss_cold, ff_hot)
+     - RESULT_DR1
+   * - DR-2
+     - section turn-off with every cell tri-stated and the switch open; decoder glitches
+     - high
+     - cell 0 follows OFF; mapper outputs registered; switch driver matched to the drive-low path
+     - transitions (ff_hot, ss_cold); tests/test_mapper.py
+     - RESULT_DR2
+   * - DR-3
+     - driver power under budget; off sections' drivers toggling
+     - medium
+     - section clocks held when off; driver budget 50 mW
+     - section (power split)
+     - RESULT_DR3
+   * - DR-4
+     - dead time at 50 % crossings hides overlap
+     - high
+     - gap measured at the device thresholds, 0 to 25 ps
+     - section rows section_gap_min, section_gap_max, section_crowbar
+     - RESULT_DR4
+   * - DR-5
+     - output power margin at ss_hot
+     - high
+     - n = 0.5, header at most 0.6 ohm at ss_hot
+     - codes at ss_hot (pout_peak_dbm against 14.5 dBm, vddi_drop_peak_mv)
+     - RESULT_DR5
+   * - DR-6
+     - LO buffer self-bias too slow at ss_cold
+     - medium
+     - R_f (C_c + C_in) = 5.6 ns at ss_cold
+     - wakeup at ss_cold (5 ns margin to 40 ns)
+     - RESULT_DR6
+   * - DR-7
+     - wakeup never loads code 31; power-down current read unsettled
+     - high
+     - two CLK edges load code 31 before the release; power-down current in its own bench
+     - wakeup (wakeup_state); ipd
+     - RESULT_DR7
+   * - DR-8
+     - simulation cost of whole-macro runs
+     - medium
+     - lengths fixed in LO periods; saved nodes only; KLU
+     - CI's record of each run's CPU time and memory
+     - RESULT_DR8
+   * - DR-9
+     - supply ringing at code steps and at the header's turn-off
+     - high
+     - header turn-off slewed; damped decap on VDD
+     - transitions (31 to 7, PD at code 31)
+     - RESULT_DR9
+   * - DR-10
+     - tri-stating gives non-uniform steps
+     - low
+     - the 32-code table is published; nothing claims uniform steps
+     - make typical (doc/typical_tt.csv)
+     - RESULT_DR10
+   * - DR-11
+     - a model fitted to a static on-resistance misses real effects
+     - medium
+     - fit from the section bench with real edges and the header
+     - model_check (not built)
+     - not built
+   * - C-1
+     - a code needs two CLK edges, so a one-edge wake-up passes at code 0
+     - high
+     - wakeup gives two edges and holds the output after wake-up to 13 dBm
+     - wakeup (wakeup_state, wakeup_final)
+     - RESULT_C1
+   * - C-2
+     - a primary switch that never closes passes every row
+     - high
+     - off-state resistance row
+     - section (section_roff); the circuit fault
+     - RESULT_C2
+   * - C-3
+     - losing the LO at code 31 gives the largest supply surge
+     - high
+     - see DR-1 and LR-8
+     - lo_loss at ff_hot
+     - RESULT_C3
+   * - C-4
+     - partly enabled sections exceed 2.08 V every LO cycle
+     - high
+     - see LR-2
+     - section (section_stress_m4)
+     - RESULT_C4
+   * - LR-1
+     - the macro is dead at ss_hot and ss_cold: the clock pulse is lost in series stacks and weak stages
+     - high
+     - clock edges pass plain inverters only, gating on static nodes; non-overlap from the last stage's skew
+     - section rows at tt, ss_cold, ff_hot; codes and wakeup at every corner
+     - RESULT_LR1
+   * - LR-2
+     - at m = 4, ff_hot an off device sees 2.43 V and the open switch 2.58 V
+     - high
+     - RESULT_LR2_FIX
+     - section rows section_stress_*; transitions
+     - RESULT_LR2
+   * - LR-3
+     - power-down current read through device bypass: 340 uA, and negative
+     - high
+     - its own bench, bypass off, settled windows that must agree, header and mapper shares printed
+     - ipd at ff_hot
+     - RESULT_LR3
+   * - LR-4
+     - extractor accepts cut numbers, 199.7 % efficiency, unsettled or dead final windows, 2.7 periods; phase per window
+     - high
+     - each fails with a message; phase against the LO source in the same window
+     - tests/test_extract.py
+     - RESULT_LR4
+   * - LR-5
+     - 31-to-15 drop 0.24 dB above its floor
+     - high
+     - RESULT_LR5_FIX
+     - codes (function) at every corner
+     - RESULT_LR5
+   * - LR-6
+     - whole-macro runs of 2.2 GB; runs killed for memory
+     - medium
+     - wakeup from a power-down state set by .ic; ipd apart; each bench at its rows' corners
+     - CI's record of CPU time and peak memory
+     - RESULT_LR6
+   * - LR-7
+     - LO_OK rises 8.8 ns after the LO starts at ss_cold
+     - medium
+     - RESULT_LR7_FIX
+     - wakeup (t_lo_ok_ns) at every corner
+     - RESULT_LR7
+   * - LR-8
+     - LO stopped at code 31: the sections draw 264 mA until LO_OK falls
+     - high
+     - RESULT_LR8_FIX
+     - lo_loss at ff_hot
+     - RESULT_LR8
+   * - DR-12
+     - a load angle within 30 degrees needs resonated primaries, which cut the drop to 2-3 dB
+     - high
+     - angle rule withdrawn; network chosen against the rows and the stress
+     - codes (function); section stress rows
+     - RESULT_DR12
+   * - DR-13
+     - a switch across a resonated winding sees 3-7 V
+     - high
+     - no resonating series capacitor; switch between PA and PB
+     - section (stress across the open switch)
+     - RESULT_DR13
+   * - DR-14
+     - nodes behind series capacitors float
+     - high
+     - no node of the switch behind a capacitor
+     - transitions
+     - RESULT_DR14
+   * - DR-15
+     - a sensed break-before-make loop costs 70-90 ps at ss_cold
+     - high
+     - non-overlap open-loop in the last stage
+     - section rows at ss_cold and ff_hot
+     - RESULT_DR15
+   * - DR-16
+     - a switch across the winding has no port and the off-state row would read the capacitor path
+     - medium
+     - switch between PA and PB
+     - section (section_roff); LVS of pa_core
+     - RESULT_DR16
