@@ -4,7 +4,7 @@ PY ?= python3
 VENV := build/venv
 VPY := $(VENV)/bin/python3
 
-.PHONY: setup tables netlist test signoff typical clean
+.PHONY: setup tables netlist layout layout-plot extract test signoff typical clean
 
 # A virtual environment with the pinned packages, beside the machine's numpy-less interpreters too.
 $(VENV)/.done: requirements.txt
@@ -23,8 +23,20 @@ tables: setup
 netlist: setup
 	$(VPY) -m rcpa.synth --check
 
+# The drawn core, build/layout/pa_core.gds, from its gdstk script (never committed).
+layout: setup
+	$(VPY) layout/pa_core.py
+
+# The picture of the drawn core in doc/plots.
+layout-plot: layout
+	$(VPY) layout/plot.py
+
+# The drawn core extracted with capacitance, build/extracted/pa_core.spice (never committed).
+extract: layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract signoff/pa_core.toml pa_core
+
 # The test command: the project's tests, then `signoff run` whole on each configuration in signoff/.
-test: setup tables netlist
+test: setup tables netlist layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m pytest -q
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || exit 1; done

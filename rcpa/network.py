@@ -13,10 +13,12 @@ with M = k*sqrt(L_p*L_s). Output power |I|^2 * R_L / 2; the power each source gi
 is what a class-D stage draws from its supply at the fundamental (harmonics see the leakage inductance).
 
     python3 -m rcpa.network              # the 32-code estimate, ideal drive
+    python3 -m rcpa.network --load       # the impedance one section sees at code 31
 """
 
 import cmath
 import math
+import sys
 
 import numpy as np
 
@@ -67,7 +69,18 @@ def estimate(code, vddi=1.75, ron=60.0, r_off=6.0, net=NETWORK):
     return 10 * math.log10(pout / 1e-3), math.degrees(cmath.phase(loop)), sum(given)
 
 
+def section_load(net=NETWORK, f=F0):
+    """Impedance at one section's primary ends with all four sections driving in phase (code 31)."""
+    _, _, _, primaries = solve([1.0] * 4, [0.0] * 4, net, f)
+    return 1 / primaries[0]
+
+
 def main():
+    if "--load" in sys.argv[1:]:
+        z = section_load()
+        print(f"section load at code 31: {z.real:.1f} ohm in series with {z.imag / (2 * math.pi * F0) * 1e9:.2f} nH"
+              f" ({z.real:.1f} + j{z.imag:.1f} ohm at {F0 / 1e9:.2f} GHz)")
+        return
     ref = estimate(31)
     print("code  cells         pout_dbm  drop_db  phase_deg  eff_drain_pct")
     for code in range(31, -1, -1):

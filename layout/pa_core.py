@@ -1,0 +1,364 @@
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+# DEVICE SIZES
+# Widths in um as in cells/pa_core.spice, and the fingers drawn; L = 0.15 throughout.
+# A stage is an NMOS and a PMOS with the same finger count, so their drains line up across the gap.
+STAGES = {
+    "nmos_gate_driver": (3.5, 5.0, 3),    # XDNN XDNP
+    "pmos_gate_driver": (4.0, 14.0, 5),   # XDPN XDPP
+    "output": (13.0, 36.0, 12),           # XMN XMP
+    "switch_driver_1": (2.0, 4.0, 2),     # XSG1N XSG1P
+    "switch_driver_2": (8.0, 16.0, 8),    # XSG2N XSG2P
+}
+SWITCH = (80.0, 24)                       # XSW, as two stacked halves of opposite stripe order
+BUS_WIDTH = 4.0                           # PA and PB on met2, met3 and met4: 60 mA rms on met3 alone
+CELLS = 8
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "layout" / "pa_core.gds"
+
+# LAYERS
+NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
+NSDM, PSDM, LI, MCON = (93, 44), (94, 20), (67, 20), (67, 44)
+MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+BOUNDARY = (235, 4)
+
+# RULES
+GRID = 0.005
+PITCH = 0.48          # stripe to stripe: contact 0.17, 0.08 to each gate, gate 0.15
+EDGE = 0.125          # edge stripe centre to diffusion edge
+RAIL = 0.4            # half width of a met1 rail
+GAP = 1.2             # NMOS to PMOS diffusion, room for two gate bars and two met2 tracks
+STAGE_SPACE = 0.6     # last stripe of a stage to the first of the next
+
+
+def snap(v):
+    return round(v / GRID) * GRID
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def cuts(cell, layer, size, space, x0, y0, x1, y1):
+    """Squares of a cut layer, as many as fit inside the box, centred on it."""
+    count = [int((hi - lo + space) / (size + space) + 1e-6) for lo, hi in ((x0, x1), (y0, y1))]
+    if min(count) < 1:
+        raise ValueError(f"no room for {layer} in ({x0:.3f}, {y0:.3f}) - ({x1:.3f}, {y1:.3f})")
+    left = [math.floor((hi - lo - n * size - (n - 1) * space) / 2 / GRID + 1e-6) * GRID + lo
+            for n, (lo, hi) in zip(count, ((x0, x1), (y0, y1)))]
+    for i in range(count[0]):
+        for j in range(count[1]):
+            x, y = left[0] + i * (size + space), left[1] + j * (size + space)
+            box(cell, layer, x, y, x + size, y + size)
+
+
+def licons(cell, *b):
+    cuts(cell, LICON, 0.17, 0.17, *b)
+
+
+def mcons(cell, *b):
+    cuts(cell, MCON, 0.17, 0.19, *b)
+
+
+def via1s(cell, *b):
+    cuts(cell, VIA1, 0.15, 0.17, *b)
+
+
+def via2s(cell, *b):
+    cuts(cell, VIA2, 0.2, 0.2, *b)
+
+
+def via3s(cell, *b):
+    cuts(cell, VIA3, 0.2, 0.2, *b)
+
+
+def fingers(name):
+    wn, wp, nf = STAGES[name]
+    fn, fp = snap(wn / nf), snap(wp / nf)
+    for w, f in ((wn, fn), (wp, fp)):
+        if abs(f * nf - w) > 0.005 * w:
+            sys.exit(f"{name}: {nf} fingers of {f} um draw {f * nf:.3f} um for {w} um")
+    return fn, fp, nf
+
+
+# ROW GEOMETRY
+# A row runs from its VSS rail (y = 0) to its VDDI rail (y = HEIGHT); NMOS hang from the gap, PMOS stand on it.
+HN = max(fingers(name)[0] for name in STAGES)
+HP = max(fingers(name)[1] for name in STAGES)
+Y_NT = snap(0.5 + HN)
+Y_PB = snap(Y_NT + GAP)
+HEIGHT = snap(Y_PB + HP + 0.5)
+T2 = Y_NT + 0.275     # NMOS-side gate bar, its contacts and met2 track
+T1 = Y_PB - 0.32      # PMOS-side gate bar, its contacts and met2 track
+
+
+def gate_contact(cell, x, y, via=True):
+    box(cell, LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    box(cell, LI, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    box(cell, MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    box(cell, MET1, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    if via:
+        box(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+def track(cell, y, x0, x1, vias=()):
+    box(cell, MET2, x0 - 0.16, y - 0.13, x1 + 0.16, y + 0.13)
+    for x in vias:
+        box(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+def stage(cell, x0, name, bar, contacts):
+    """One NMOS and one PMOS, vertical fingers, sources on even stripes and drains on odd ones.
+
+    bar is "n" or "p" (one gate, its bar on that side of the gap) or "split" (NMOS gate on the
+    n side, PMOS gate on the p side); contacts are made at the first source stripe or at all."""
+    fn, fp, nf = fingers(name)
+    xs = [snap(x0 + i * PITCH) for i in range(nf + 1)]
+    sources, drains = xs[0::2], xs[1::2]
+    # diffusions
+    box(cell, DIFF, xs[0] - EDGE, Y_NT - fn, xs[-1] + EDGE, Y_NT)
+    box(cell, DIFF, xs[0] - EDGE, Y_PB, xs[-1] + EDGE, Y_PB + fp)
+    # gates and bars
+    for i in range(nf):
+        xg = x0 + (i + 0.5) * PITCH
+        if bar == "split":
+            box(cell, POLY, xg - 0.075, Y_NT - fn - 0.13, xg + 0.075, Y_NT + 0.41)
+            box(cell, POLY, xg - 0.075, Y_PB - 0.455, xg + 0.075, Y_PB + fp + 0.13)
+        else:
+            box(cell, POLY, xg - 0.075, Y_NT - fn - 0.13, xg + 0.075, Y_PB + fp + 0.13)
+    if bar in ("n", "split"):
+        box(cell, POLY, xs[0] - 0.165, Y_NT + 0.14, xs[-1] + 0.165, Y_NT + 0.41)
+    if bar in ("p", "split"):
+        box(cell, POLY, xs[0] - 0.165, Y_PB - 0.455, xs[-1] + 0.165, Y_PB - 0.185)
+    box(cell, NPC, xs[0] - 0.3, Y_NT + 0.09, xs[-1] + 0.3, Y_PB - 0.135)
+    places = sources if contacts == "all" else sources[:1]
+    for x in places:
+        if bar in ("n", "split"):
+            gate_contact(cell, x, T2)
+        if bar in ("p", "split"):
+            gate_contact(cell, x, T1)
+    # stripes: sources run out to their rails, drains join across the gap
+    for i, x in enumerate(xs):
+        source = i % 2 == 0
+        n_lo, n_hi = Y_NT - fn + 0.06, Y_NT - (0.14 if source else 0.06)
+        p_lo, p_hi = Y_PB + (0.14 if source else 0.06), Y_PB + fp - 0.06
+        for lo, hi in ((n_lo, n_hi), (p_lo, p_hi)):
+            licons(cell, x - 0.085, lo, x + 0.085, hi)
+            box(cell, LI, x - 0.085, lo - 0.08, x + 0.085, hi + 0.08)
+        if source:
+            mcons(cell, x - 0.085, n_lo, x + 0.085, n_hi)
+            mcons(cell, x - 0.085, p_lo, x + 0.085, p_hi)
+            box(cell, MET1, x - 0.13, 0, x + 0.13, n_hi + 0.06)
+            box(cell, MET1, x - 0.13, p_lo - 0.06, x + 0.13, HEIGHT)
+        else:
+            n_lo, p_hi = max(n_lo, RAIL + 0.2), min(p_hi, HEIGHT - RAIL - 0.2)
+            mcons(cell, x - 0.085, n_lo, x + 0.085, n_hi)
+            mcons(cell, x - 0.085, p_lo, x + 0.085, p_hi)
+            box(cell, MET1, x - 0.13, n_lo - 0.06, x + 0.13, p_hi + 0.06)
+    return xs, sources, drains
+
+
+def implants(cell, x0, x1):
+    box(cell, NSDM, x0 - EDGE - 0.125, Y_NT - HN - 0.125, x1 + EDGE + 0.125, Y_NT + 0.125)
+    box(cell, PSDM, x0 - EDGE - 0.125, Y_PB - 0.125, x1 + EDGE + 0.125, Y_PB + HP + 0.125)
+
+
+def end_cell():
+    """One end of a unit cell: NMOS-gate driver, PMOS-gate driver and output devices, outer edge at x = 0."""
+    cell = gdstk.Cell("pa_core_end_row")
+    x_dn = 1.0
+    dn, dn_s, dn_d = stage(cell, x_dn, "nmos_gate_driver", "n", "first")
+    dp, dp_s, dp_d = stage(cell, dn[-1] + STAGE_SPACE, "pmos_gate_driver", "p", "first")
+    out, out_s, out_d = stage(cell, dp[-1] + STAGE_SPACE, "output", "split", "all")
+    x_end = snap(out[-1] + 0.5)
+    implants(cell, dn[0], out[-1])
+    # inputs from the outer edge, and the two gate nets into the output devices
+    track(cell, T2, 0.16, dn_s[0])
+    track(cell, T1, 0.16, dp_s[0])
+    track(cell, T2, dn_d[0], out_s[-1], dn_d)
+    track(cell, T1, dp_d[0], out_s[-1], dp_d)
+    # drains to the bus on both diffusions
+    fn, fp, _ = fingers("output")
+    for y0, y1 in ((Y_NT - fn + 0.1, Y_NT - 0.1), (Y_PB + 0.1, Y_PB + fp - 0.1)):
+        box(cell, MET2, out_d[0] - 0.16, y0, x_end, y1)
+        for x in out_d:
+            via1s(cell, x - 0.075, y0 + 0.085, x + 0.075, y1 - 0.085)
+    return cell, x_end, out[0], out[-1]
+
+
+def driver_cell(name, bar):
+    cell = gdstk.Cell(f"pa_core_{name}")
+    nf = STAGES[name][2]
+    xs, sources, drains = stage(cell, -nf * PITCH / 2, name, bar, "all")
+    implants(cell, xs[0], xs[-1])
+    track(cell, T2 if bar == "n" else T1, sources[0], sources[-1])
+    if len(drains) > 1:
+        track(cell, T1 if bar == "n" else T2, drains[0], drains[-1], drains)
+    return cell, xs, sources, drains
+
+
+def rail(cell, y, x0, x1, supply, tap=True):
+    x0, x1 = sorted((x0, x1))
+    box(cell, MET1, x0, y - RAIL, x1, y + RAIL)
+    if not tap:
+        return
+    box(cell, TAP, x0 + 0.3, y - 0.205, x1 - 0.3, y + 0.205)
+    box(cell, PSDM if supply == "VSS" else NSDM, x0 + 0.175, y - 0.33, x1 - 0.175, y + 0.33)
+    licons(cell, x0 + 0.42, y - 0.085, x1 - 0.42, y + 0.085)
+    box(cell, LI, x0 + 0.34, y - 0.085, x1 - 0.34, y + 0.085)
+    mcons(cell, x0 + 0.42, y - 0.085, x1 - 0.42, y + 0.085)
+
+
+def switch(cell, x_bus, y_pad):
+    """The primary switch between the buses: horizontal fingers, PA stripes to the left, PB to the right."""
+    width, nf = SWITCH
+    wf = round(width / nf, 2)
+    if abs(wf * nf - width) > 0.005 * width:
+        sys.exit(f"switch: {nf} fingers of {wf} um draw {wf * nf:.3f} um for {width} um")
+    half, per = wf / 2, nf // 2
+    x_bar = half + 0.275
+    y_first = y_pad + 0.5
+    top = y_first + 2 * per * PITCH + STAGE_SPACE
+    box(cell, NSDM, -half - 0.125, y_first - EDGE - 0.125, half + 0.125, top + EDGE + 0.125)
+    for k in (0, 1):
+        y0 = y_first + k * (per * PITCH + STAGE_SPACE)
+        box(cell, DIFF, -half, y0 - EDGE, half, y0 + per * PITCH + EDGE)
+        for j in range(per):
+            yg = y0 + (j + 0.5) * PITCH
+            box(cell, POLY, -half - 0.41, yg - 0.075, half + 0.41, yg + 0.075)
+        for j in range(per + 1):
+            y = y0 + j * PITCH
+            licons(cell, -half + 0.1, y - 0.085, half - 0.1, y + 0.085)
+            box(cell, LI, -half + 0.02, y - 0.085, half - 0.02, y + 0.085)
+            mcons(cell, -half + 0.1, y - 0.085, half - 0.1, y + 0.085)
+            # the lower half starts and ends on PA, the upper one on PB
+            if (j + k) % 2 == 0:
+                box(cell, MET1, -x_bus - BUS_WIDTH + 0.1, y - 0.13, half - 0.04, y + 0.13)
+                via1s(cell, -x_bus - BUS_WIDTH + 0.2, y - 0.075, -x_bus - 0.2, y + 0.075)
+            else:
+                box(cell, MET1, -half + 0.04, y - 0.13, x_bus + BUS_WIDTH - 0.1, y + 0.13)
+                via1s(cell, x_bus + 0.2, y - 0.075, x_bus + BUS_WIDTH - 0.2, y + 0.075)
+    # gate bars on both sides, strapped in li and fed from below
+    for side in (-1, 1):
+        xb = side * x_bar
+        box(cell, POLY, xb - 0.135, y_pad - 0.165, xb + 0.135, top)
+        box(cell, NPC, xb - 0.185, y_pad - 0.2, xb + 0.185, top)
+        licons(cell, xb - 0.085, y_first - 0.2, xb + 0.085, top - 0.2)
+        box(cell, LI, xb - 0.085, y_pad, xb + 0.085, top - 0.12)
+        gate_contact(cell, xb, y_pad)
+    return x_bar, top
+
+
+def build():
+    end, x_end, out_x0, out_x1 = end_cell()
+    sg1, sg1_xs, _, sg1_d = driver_cell("switch_driver_1", "n")
+    sg2, sg2_xs, sg2_s, sg2_d = driver_cell("switch_driver_2", "p")
+    x_bus = snap(max(sg2_xs[-1] + 0.165, SWITCH[0] / SWITCH[1] / 2 + 0.46) + 0.45)
+    half = snap(x_bus + BUS_WIDTH + x_end)
+    top = CELLS * HEIGHT
+    core = gdstk.Cell("pa_core")
+
+    # CELLS
+    # End A on the left, end B its mirror image on the right; odd rows flipped to share rails and wells.
+    for k in range(CELLS):
+        y = (k + 1) * HEIGHT if k % 2 else k * HEIGHT
+        flip = k % 2 == 1
+        core.add(gdstk.Reference(end, (-half, y), x_reflection=flip))
+        core.add(gdstk.Reference(end, (half, y), rotation=math.pi, x_reflection=not flip))
+    core.add(gdstk.Reference(sg1, (0, 0)))
+    core.add(gdstk.Reference(sg2, (0, 2 * HEIGHT), x_reflection=True))
+
+    # SWITCH AND ITS DRIVER
+    y_pad = 2 * HEIGHT + 0.9
+    x_bar, switch_top = switch(core, x_bus, y_pad)
+    if switch_top > 5 * HEIGHT - RAIL - 0.5:
+        sys.exit("the switch does not fit between rails 2 and 5")
+    box(core, MET2, -0.13, -RAIL, 0.13, T2)
+    fp1 = fingers("switch_driver_1")[1]
+    y_swi = Y_PB + fp1 - 0.3
+    box(core, VIA1, -0.075, y_swi - 0.075, 0.075, y_swi + 0.075)
+    box(core, MET2, -0.13, y_swi - 0.16, 0.13, 2 * HEIGHT - T1)
+    track(core, 2 * HEIGHT - T2, -x_bar, x_bar)
+    for side in (-1, 1):
+        box(core, MET2, side * x_bar - 0.13, 2 * HEIGHT - T2, side * x_bar + 0.13, y_pad + 0.16)
+
+    # RAILS, TAPS AND WELLS
+    # Rails cross the middle except where the switch stands; taps and wells stop short of the buses.
+    inner = snap(x_bus + BUS_WIDTH + 0.3)
+    for b in range(CELLS + 1):
+        supply = "VSS" if b % 2 == 0 else "VDDI"
+        y = b * HEIGHT
+        if b <= 2:
+            rail(core, y, -half, half, supply)
+        else:
+            if b > 4:
+                rail(core, y, -half, half, supply, tap=False)
+            for side in (-1, 1):
+                rail(core, y, side * half, side * inner, supply)
+        if supply == "VDDI":
+            reach = HEIGHT - Y_NT - 0.55
+            if b == 1:
+                box(core, NWELL, -half, y - reach, half, y + reach)
+            else:
+                for side in (-1, 1):
+                    box(core, NWELL, side * half, y - reach, side * (x_bus + BUS_WIDTH - 0.2), y + reach)
+
+    # BUSES
+    y0, y1 = -RAIL, top + RAIL
+    for side in (-1, 1):
+        xa, xb = side * x_bus, side * (x_bus + BUS_WIDTH)
+        for layer in (MET2, MET3, MET4):
+            box(core, layer, xa, y0, xb, y1)
+        via2s(core, min(xa, xb) + 0.15, y0 + 0.15, max(xa, xb) - 0.15, y1 - 0.15)
+        via3s(core, min(xa, xb) + 0.15, y0 + 0.15, max(xa, xb) - 0.15, y1 - 0.15)
+
+    # SUPPLY STRAPS
+    # VSS and VDDI in met3 over each half's output devices, dropped onto every rail of their own.
+    strap = snap((out_x1 - out_x0 + 0.2 - 0.5) / 2)
+    straps = {"VSS": (out_x0 - 0.2, out_x0 - 0.2 + strap), "VDDI": (out_x1 - strap, out_x1)}
+    for supply, (a, b) in straps.items():
+        for side in (-1, 1):
+            xa, xb = side * (half - a), side * (half - b)
+            lo, hi = min(xa, xb), max(xa, xb)
+            box(core, MET3, lo, y0, hi, y1)
+            for r in range(0 if supply == "VSS" else 1, CELLS + 1, 2):
+                y = r * HEIGHT
+                box(core, MET2, lo, y - RAIL, hi, y + RAIL)
+                via1s(core, lo + 0.1, y - RAIL + 0.085, hi - 0.1, y + RAIL - 0.085)
+                via2s(core, lo + 0.1, y - RAIL + 0.085, hi - 0.1, y + RAIL - 0.085)
+            core.add(gdstk.Label(supply, ((lo + hi) / 2, y0 + 0.5), layer=LABEL[MET3][0], texttype=LABEL[MET3][1]))
+
+    # PORTS
+    def label(text, layer, x, y):
+        core.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+    for k in range(CELLS):
+        flip = k % 2 == 1
+        base = (k + 1) * HEIGHT if flip else k * HEIGHT
+        y_gp, y_gn = (base - T1, base - T2) if flip else (base + T1, base + T2)
+        for end_name, x in (("A", -half + 0.1), ("B", half - 0.1)):
+            label(f"GP{end_name}{k}", MET2, x, y_gp)
+            label(f"GN{end_name}{k}", MET2, x, y_gn)
+    label("PA", MET4, -x_bus - BUS_WIDTH / 2, y0 + 0.5)
+    label("PB", MET4, x_bus + BUS_WIDTH / 2, y0 + 0.5)
+    label("SW", MET2, 0, -0.2)
+    box(core, BOUNDARY, -half, y0, half, y1)
+
+    library = gdstk.Library("pa_core", unit=1e-6, precision=1e-9)
+    library.add(core, end, sg1, sg2)
+    return library, 2 * half, y1 - y0
+
+
+if __name__ == "__main__":
+    library, width, height = build()
+    OUT.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(OUT)
+    print(f"{OUT.relative_to(ROOT)}: {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
