@@ -78,8 +78,10 @@ def section_load(net=NETWORK, f=F0):
 def main():
     if "--load" in sys.argv[1:]:
         z = section_load()
+        pout, given, _, _ = solve([1.0] * 4, [0.0] * 4)
         print(f"section load at code 31: {z.real:.1f} ohm in series with {z.imag / (2 * math.pi * F0) * 1e9:.2f} nH"
-              f" ({z.real:.1f} + j{z.imag:.1f} ohm at {F0 / 1e9:.2f} GHz)")
+              f" ({z.real:.1f} + j{z.imag:.1f} ohm at {F0 / 1e9:.2f} GHz); the windings pass"
+              f" {100 * pout / sum(given):.1f} % of the sections' power to the load")
         return
     ref = estimate(31)
     print("code  cells         pout_dbm  drop_db  phase_deg  eff_drain_pct")
