@@ -1,0 +1,76 @@
+"""The drawn core's script: sizes as in the schematic, every port labelled on metal, end B the mirror of end A."""
+
+import importlib.util
+import re
+
+import pytest
+
+from rcpa.kit import ROOT
+
+gdstk = pytest.importorskip("gdstk")
+
+spec = importlib.util.spec_from_file_location("pa_core_layout", ROOT / "layout" / "pa_core.py")
+layout = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(layout)
+
+SCHEMATIC = (ROOT / "cells" / "pa_core.spice").read_text()
+# schematic devices of each stage: NMOS, PMOS
+DEVICES = {
+    "nmos_gate_driver": ("XDNN", "XDNP"),
+    "pmos_gate_driver": ("XDPN", "XDPP"),
+    "output": ("XMN", "XMP"),
+    "switch_driver_1": ("XSG1N", "XSG1P"),
+    "switch_driver_2": ("XSG2N", "XSG2P"),
+}
+METAL_LABELS = {(68, 5), (69, 5), (70, 5), (71, 5)}
+
+
+def width(device):
+    match = re.search(rf"(?m)^{device}\s.*\sw=([\d.]+)", SCHEMATIC)
+    assert match, f"{device} not in cells/pa_core.spice"
+    return float(match[1])
+
+
+@pytest.fixture(scope="module")
+def top():
+    library, _, _ = layout.build()
+    return next(cell for cell in library.cells if cell.name == "pa_core")
+
+
+@pytest.mark.parametrize("stage", sorted(DEVICES))
+def test_drawn_widths_match_the_schematic(stage):
+    fn, fp, nf = layout.fingers(stage)
+    for device, drawn in zip(DEVICES[stage], (fn * nf, fp * nf)):
+        assert drawn == pytest.approx(width(device), rel=0.01), f"{device}: drawn {drawn:.3f} um"
+
+
+def test_switch_width_matches_the_schematic():
+    total, nf = layout.SWITCH
+    assert round(total / nf, 2) * nf == pytest.approx(width("XSW"), rel=0.01)
+
+
+def test_every_port_labelled_on_metal(top):
+    ports = re.search(r"(?m)^\.subckt pa_core (.*(?:\n\+.*)*)", SCHEMATIC)[1].replace("\n+", " ").split()
+    labels = {(label.text, (label.layer, label.texttype)) for label in top.labels}
+    assert {text for text, _ in labels} == set(ports)
+    assert all(kind in METAL_LABELS for _, kind in labels)
+
+
+def test_end_b_mirrors_end_a(top):
+    flat = top.copy("flat_for_test").flatten()
+    x_bus = -next(label.origin[0] for label in flat.labels if label.text == "PA") - layout.BUS_WIDTH / 2
+    (x0, y0), (x1, y1) = flat.bounding_box()
+    for layer in (layout.NWELL, layout.DIFF, layout.TAP, layout.POLY, layout.LICON, layout.LI,
+                  layout.MCON, layout.MET1, layout.VIA1, layout.MET2, layout.MET3, layout.MET4):
+        # The switch's PA and PB stripes alternate, so its teeth in met1 and via1 reach the two buses
+        # one stripe apart: those layers are compared outside the buses.
+        edge = x_bus + (layout.BUS_WIDTH if layer in (layout.MET1, layout.VIA1) else 0)
+        left = gdstk.rectangle((x0 - 1, y0 - 1), (-edge, y1 + 1))
+        right = gdstk.rectangle((edge, y0 - 1), (x1 + 1, y1 + 1))
+        shapes = [p for p in flat.polygons if (p.layer, p.datatype) == layer]
+        a = gdstk.boolean(shapes, left, "and")
+        b = gdstk.boolean(shapes, right, "and")
+        for polygon in a:
+            polygon.mirror((0, 0), (0, 1))
+        difference = gdstk.boolean(a, b, "xor")
+        assert sum(p.area() for p in difference) < 1e-4, f"layer {layer} differs between the ends"
