@@ -89,6 +89,18 @@ def fingers(name):
     return fn, fp, nf
 
 
+def switch_finger():
+    width, nf = SWITCH
+    wf = round(width / nf, 2)
+    if abs(wf * nf - width) > 0.005 * width:
+        sys.exit(f"switch: {nf} fingers of {wf} um draw {wf * nf:.3f} um for {width} um")
+    return wf, nf
+
+
+def label(cell, text, layer, x, y):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
 # ROW GEOMETRY
 # A row runs from its VSS rail (y = 0) to its VDDI rail (y = HEIGHT); NMOS hang from the gap, PMOS stand on it.
 HN = max(fingers(name)[0] for name in STAGES)
@@ -100,13 +112,12 @@ T2 = Y_NT + 0.275     # NMOS-side gate bar, its contacts and met2 track
 T1 = Y_PB - 0.32      # PMOS-side gate bar, its contacts and met2 track
 
 
-def gate_contact(cell, x, y, via=True):
+def gate_contact(cell, x, y):
     box(cell, LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
     box(cell, LI, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
     box(cell, MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
     box(cell, MET1, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-    if via:
-        box(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    box(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
 
 def track(cell, y, x0, x1, vias=()):
@@ -219,10 +230,7 @@ def rail(cell, y, x0, x1, supply, tap=True):
 
 def switch(cell, x_bus, y_pad):
     """The primary switch between the buses: horizontal fingers, PA stripes to the left, PB to the right."""
-    width, nf = SWITCH
-    wf = round(width / nf, 2)
-    if abs(wf * nf - width) > 0.005 * width:
-        sys.exit(f"switch: {nf} fingers of {wf} um draw {wf * nf:.3f} um for {width} um")
+    wf, nf = switch_finger()
     half, per = wf / 2, nf // 2
     x_bar = half + 0.275
     y_first = y_pad + 0.5
@@ -259,15 +267,17 @@ def switch(cell, x_bus, y_pad):
 
 def build():
     end, x_end, out_x0, out_x1 = end_cell()
-    sg1, sg1_xs, _, sg1_d = driver_cell("switch_driver_1", "n")
-    sg2, sg2_xs, sg2_s, sg2_d = driver_cell("switch_driver_2", "p")
-    x_bus = snap(max(sg2_xs[-1] + 0.165, SWITCH[0] / SWITCH[1] / 2 + 0.46) + 0.45)
+    sg1 = driver_cell("switch_driver_1", "n")[0]
+    sg2, sg2_xs, _, _ = driver_cell("switch_driver_2", "p")
+    x_bus = snap(max(sg2_xs[-1] + 0.165, switch_finger()[0] / 2 + 0.46) + 0.45)
     half = snap(x_bus + BUS_WIDTH + x_end)
     top = CELLS * HEIGHT
     core = gdstk.Cell("pa_core")
 
     # CELLS
-    # End A on the left, end B its mirror image on the right; odd rows flipped to share rails and wells.
+    # End A's eight rows on the left, end B's their mirror image on the right: every wire of PA has its
+    # twin on PB, each bus is one straight strip beside its own column, and the switch stands on the
+    # axis between the buses. Odd rows are flipped to share rails and wells.
     for k in range(CELLS):
         y = (k + 1) * HEIGHT if k % 2 else k * HEIGHT
         flip = k % 2 == 1
@@ -334,22 +344,19 @@ def build():
                 box(core, MET2, lo, y - RAIL, hi, y + RAIL)
                 via1s(core, lo + 0.1, y - RAIL + 0.085, hi - 0.1, y + RAIL - 0.085)
                 via2s(core, lo + 0.1, y - RAIL + 0.085, hi - 0.1, y + RAIL - 0.085)
-            core.add(gdstk.Label(supply, ((lo + hi) / 2, y0 + 0.5), layer=LABEL[MET3][0], texttype=LABEL[MET3][1]))
+            label(core, supply, MET3, (lo + hi) / 2, y0 + 0.5)
 
     # PORTS
-    def label(text, layer, x, y):
-        core.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
-
     for k in range(CELLS):
         flip = k % 2 == 1
         base = (k + 1) * HEIGHT if flip else k * HEIGHT
         y_gp, y_gn = (base - T1, base - T2) if flip else (base + T1, base + T2)
         for end_name, x in (("A", -half + 0.1), ("B", half - 0.1)):
-            label(f"GP{end_name}{k}", MET2, x, y_gp)
-            label(f"GN{end_name}{k}", MET2, x, y_gn)
-    label("PA", MET4, -x_bus - BUS_WIDTH / 2, y0 + 0.5)
-    label("PB", MET4, x_bus + BUS_WIDTH / 2, y0 + 0.5)
-    label("SW", MET2, 0, -0.2)
+            label(core, f"GP{end_name}{k}", MET2, x, y_gp)
+            label(core, f"GN{end_name}{k}", MET2, x, y_gn)
+    label(core, "PA", MET4, -x_bus - BUS_WIDTH / 2, y0 + 0.5)
+    label(core, "PB", MET4, x_bus + BUS_WIDTH / 2, y0 + 0.5)
+    label(core, "SW", MET2, 0, -0.2)
     box(core, BOUNDARY, -half, y0, half, y1)
 
     library = gdstk.Library("pa_core", unit=1e-6, precision=1e-9)
