@@ -104,6 +104,10 @@ environment in build/venv with the pinned packages of requirements.txt); ngspice
 - `make typical`: output power and system efficiency against all 32 codes at tt, on transistors (one
   whole-macro run a code, as many at once as there are cores; about 3 CPU-minutes a code). Writes
   docs/typical_tt.csv and docs/plots/typical_tt.png; a code that fails is written with its error.
+- `make layout`: draws the section's core, pa_core, with layout/pa_core.py (gdstk) into
+  build/layout/pa_core.gds; `make extract` extracts it with capacitance into
+  build/extracted/pa_core.spice; `make layout-plot` redraws doc/plots/pa_core_layout.png. Neither the
+  GDS nor the extraction is committed.
 
 While designing: `python3 -m rcpa.sim benches/NAME.sp --corner tt` runs one deck at one corner;
 `python3 -m rcpa.tables --show` prints the kit's tables that the sizes in cells/ cite;
@@ -116,6 +120,9 @@ what the project builds; its last line decides, and only **SIGNOFF PASS** is sig
 means that everything that failed stands on signoff/pending with its reason; SIGNOFF FAIL fails CI.
 The configuration is signoff/combiner_pa.toml (kind models), which includes an unchanged copy of the
 locked limits, signoff/combiner_pa.limits.toml. At present the verdict is SIGNOFF OPEN.
+The drawn core has a configuration of its own, signoff/pa_core.toml (kind analog): DRC in KLayout and
+Magic, LVS in netgen, extraction, and one row on the core alone at tt, ss_cold and ff_hot (bench
+benches/pa_core.sp: output power into one section's load at code 31).
 
 ## Layout of the repository
 
@@ -124,6 +131,9 @@ locked limits, signoff/combiner_pa.limits.toml. At present the verdict is SIGNOF
 - benches/: plain ngspice decks (codes, wakeup, lobuf_loop, ron_cell, section, code_point; lo_start
   and supply are design checks of the LO path and the supply, run by hand).
 - rcpa/: the project's Python: kit corners and tables, the extractor, the sweeps, the generators.
-- rtl/: the enable mapper. tests/: pytest; tests/cases/ holds inputs the project writes itself.
+- rtl/: the enable mapper. tests/: pytest; tests/cases/ holds inputs the project writes itself, and
+  tests/faults/ the planted faults that sign-off applies to a copy.
+- layout/: the gdstk script that draws pa_core, its sizes in one table at the top, and the script of
+  its picture.
 - docs/: design notes (failures, causes, fixes), the review table, the 32-code table and plots.
 - doc/design_review.rst: the cases of the second review of the plan that held.
