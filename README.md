@@ -128,7 +128,7 @@ benches/pa_core.sp: output power into one section's load at code 31).
 
 - cells/: one block a file, hand-written SPICE with each size's reason beside the device;
   cells/enable_mapper.spice is generated from rtl/enable_mapper.sv by `python3 -m rcpa.synth`.
-- benches/: plain ngspice decks (codes, wakeup, lobuf_loop, ron_cell, section, code_point; lo_start
+- benches/: plain ngspice decks (codes, wakeup, lobuf_loop, ron_cell, section, code_point, pa_core; lo_start
   and supply are design checks of the LO path and the supply, run by hand).
 - rcpa/: the project's Python: kit corners and tables, the extractor, the sweeps, the generators.
 - rtl/: the enable mapper. tests/: pytest; tests/cases/ holds inputs the project writes itself, and
