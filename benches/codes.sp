@@ -1,19 +1,4 @@
-* codes: the whole macro, CODE stepped 31 -> 15 -> 7 through CLK and the mapper's transistors
-* The macro (cells/combiner_pa.spice) with the transformer (xfmr4) and a 50 ohm load on RFOUT.
-* VDD from {vdd} through 0.5 nH and 0.2 ohm; LOP and LON each from 50 ohm, 0.6 Vpp, 50 ps edges,
-* complementary; CLK, RST_N and CODE from the supply's level through 100 ohm with 100 ps edges.
-* Sequence (lengths fixed in LO periods and CLK periods, not in CPU time; review finding DR-8):
-*   0 ns       operating point with RST_N = 0 (code 0 registered), PD = 0, CODE = 31
-*   0.2 ns     RST_N released
-*   CLK rising edges every 7 ns (143 MHz, below the 200 MHz limit) at 1.0, 8.0, 15.0 and 22.0 ns; a
-*   code takes effect on the second edge after it is applied (CODE register, then the registered
-*   decoder outputs): CODE = 31 until 7.5 ns, 15 until 14.5 ns, then 7.
-*   windows of 10 LO periods (4.08 ns), each starting about 1 ns after its code reaches the sections:
-*     peak (code 31)  10.0 ns;   6db (code 15)  17.0 ns;   12db (code 7)  24.0 ns
-* The extractor (post script) prints pout_LABEL_dbm, pdc_LABEL_mw (at the VDD pin, before the header:
-* system efficiency includes the drivers, header, LO buffer and mapper), eff_LABEL_pct, phase_LABEL_deg,
-* drop_6db_db and drop_12db_db, and the LO sources' power beside them (pLABEL_lop_mw, pLABEL_lon_mw).
-* The deck prints the header's drop at peak (vddi_drop_peak_mv) [review finding DR-5].
+* codes: the whole macro stepped from code 31 to 15 to 7 through CLK and the mapper's transistors
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/combiner_pa.spice
@@ -34,14 +19,15 @@ Vpd pd_s 0 0
 Rpd pd_s pd 100
 Vrst rst_s 0 pwl(0 0 0.2n 0 0.3n {vdd})
 Rrst rst_s rst_n 100
-Vclk clk_s 0 pulse(0 {vdd} 0.95n 100p 100p 3.4n 7n)
+* CLK rises every 5.5 ns from 0.5 ns; a code reaches the sections on the second edge after it is
+* applied, so 31 holds from 6.0 ns, 15 from 11.5 ns and 7 from 17.0 ns
+Vclk clk_s 0 pulse(0 {vdd} 0.45n 100p 100p 2.65n 5.5n)
 Rclk clk_s clk 100
-* CODE: 31 (11111) -> 15 (01111) at 7.5 ns -> 7 (00111) at 14.5 ns
 Vc0 c0_s 0 {vdd}
 Vc1 c1_s 0 {vdd}
 Vc2 c2_s 0 {vdd}
-Vc3 c3_s 0 pwl(0 {vdd} 14.5n {vdd} 14.6n 0)
-Vc4 c4_s 0 pwl(0 {vdd} 7.5n {vdd} 7.6n 0)
+Vc3 c3_s 0 pwl(0 {vdd} 8.5n {vdd} 8.6n 0)
+Vc4 c4_s 0 pwl(0 {vdd} 3.0n {vdd} 3.1n 0)
 Rc0 c0_s code0 100
 Rc1 c1_s code1 100
 Rc2 c2_s code2 100
@@ -54,15 +40,16 @@ RL rfout 0 50
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(vdd) i(vvdd) v(lop_s) i(vlop) v(lon_s) i(vlon) v(xdut.vddi)
-tran 10p 28.1n
+tran 10p 22.3n
 let vdrop = v(vdd) - v(xdut.vddi)
-meas tran vddi_drop_peak avg vdrop from=10.0n to=14.0816n
+meas tran vddi_drop_peak avg vdrop from=8.0n to=11.2653n
 let vddi_drop_peak_mv = 1e3 * vddi_drop_peak
 print vddi_drop_peak_mv
 wrdata codes.wave v(rfout) v(vdd) i(vvdd) v(lop_s) i(vlop) v(lon_s) i(vlon)
-echo "window peak 10.0e-9 10" > codes.windows
-echo "window 6db 17.0e-9 10" >> codes.windows
-echo "window 12db 24.0e-9 10" >> codes.windows
+* windows of eight LO periods from 2 ns after each code reaches the sections
+echo "window peak 8.0e-9 8" > codes.windows
+echo "window 6db 13.5e-9 8" >> codes.windows
+echo "window 12db 19.0e-9 8" >> codes.windows
 rusage all
 .endc
 .end
