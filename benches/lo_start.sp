@@ -1,44 +1,17 @@
 * lo_start: LO buffer start-up, steady state and LO activity detector, transient
-*
-* DUT 1 (LO present): VDDI ramps 0 -> vdd from 1 to 13 ns (PWL through 1 ohm). LOP / LON
-* (2.45 GHz, 0.6 Vpp centred on 0 V, 50 ps edges, complementary, each from 50 ohm) run
-* from 0, stop with LOP high at 28.80 ns, run again from 35 ns and stop with LOP low at 44.82 ns.
-* DUT 2 (no LO): the same ramp, LOP / LON held at 0 V through their 50 ohm.
-* Each CK, CKB and LO_OK carries lo_load (four section-driver inputs and 40 fF of wire,
-* an estimate). Buffer, detector and loads have separate supplies of the same waveform, so
-* that the buffer's power and the detector's current are measured alone.
-*
-* Prints (times in ns):
-*   t_start_ns       VDDI at 90 % -> first LO period from which every period of CK and CKB
-*                    swings within 10 % of both rails with duty 50 +- 5 % (one-period steps)
-*   p_buf_mw         buffer supply power, 20-28 ns, LO running
-*   i_det_ua         detector supply current, 20-28 ns, LO running; i_det_stop_ua, 32-34 ns
-*   ck_* / ckb_*     swing (20-28 ns), 10-90 % edges (ps, first after 25 ns), duty (%, ten
-*                    periods from 20 ns); skew_ps, CKB's fall after CK's rise at VDD/2
-*   ok_rise_cycles   LO_OK at vdd/2, in LO periods after CK's first full-swing rise, after
-*                    the LO restarts at 35 ns
-*   ok_fall_high_ns  LO_OK at vdd/2 after LOP stopped high (28.80 ns)
-*   restart_clean_ns after the restart at 35 ns, start of the first three clean periods in a
-*                    row (the buffer's re-centring after the LO stopped)
-*   ok_fall_low_ns   LO_OK at vdd/2 after LOP stopped low (44.82 ns)
-*   ok_max_off_v     highest LO_OK between 1 ns after its fall and the restart (LO stopped)
-*   ok_max_nolo_v    highest LO_OK of DUT 2 over 0-52 ns (VDDI ramp, no LO)
-* A figure whose event does not happen in the run is not printed: the deck prints an error line
-* instead, which fails the run (python3 -m rcpa.sim stops on it).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .csparam vdd={vdd}
 .param tper={1/2.45e9} tedge=50p pw={tper/2-tedge}
-* first burst: 71 periods from 0, LOP ends high; second burst: 25 periods from 35 ns, and a
-* step that cancels the second burst's last return, so that LOP ends low
+* The first burst runs 71 periods from 0 and ends with LOP high. The second runs 25 periods from
+* 35 ns, and a step cancels its last return so that LOP ends low.
 .param t3={35n+24*tper+tedge+pw}
 .include ../cells/lo_buffer.spice
 .include ../cells/lo_detect.spice
 
-* lo_load: bench-side estimate of the load on one LO clock output (CK, CKB) or on LO_OK.
-* Four section-driver inputs, each an inverter of Wn 1.5 / Wp 3 um (about 5 fF of gate: table
-* cgate_w tt, 1.5 x 1.273 + 3 x 1.055 = 5.1 fF), and an estimated 40 fF of distribution wire
-* (MIM 4.44 x 4.44 um x 2.03 fF/um^2, table passives tt). These are estimates, not the drivers.
+* LOAD OF ONE CLOCK OR OF LO_OK
+* Four section-driver inputs (Wn 1.5 / Wp 3 um, about 5 fF of gate from table cgate_w) and an
+* estimated 40 fF of wire (MIM 4.44 x 4.44 um at 2.03 fF/um^2, table passives).
 .subckt lo_load IN VDDL VSS
 XN1 Y1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=2.08 ps=2.08
 XP1 Y1 IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
@@ -51,19 +24,28 @@ XP4 Y4 IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 p
 XCW IN VSS sky130_fd_pr__cap_mim_m3_1 w=4.44 l=4.44
 .ends lo_load
 
-* ---- DUT 1: LO present ----
-VSUP sup 0 pwl(0 0 1n 0 13n {vdd})
-RSUP sup vddi 1
-VSDET supd 0 pwl(0 0 1n 0 13n {vdd})
-RSDET supd vddd 1
-VSLD supl 0 pwl(0 0 1n 0 13n {vdd})
-RSLD supl vddl 1
+* LO SOURCES
+* 0.6 Vpp centred on 0 V, 50 ps edges, complementary, each side from 50 ohm. lp/ln stop and restart,
+* lq/lm run throughout.
 VLP1 lp1 0 pulse(0.3 -0.3 0 {tedge} {tedge} {pw} {tper} 71)
 VLP2 lp2 lp1 pulse(0 -0.6 35n {tedge} {tedge} {pw} {tper} 25)
 VLP3 lp lp2 pulse(0 -0.6 {t3} {tedge} {tedge} 100n 200n 1)
 VLN1 ln1 0 pulse(-0.3 0.3 0 {tedge} {tedge} {pw} {tper} 71)
 VLN2 ln2 ln1 pulse(0 0.6 35n {tedge} {tedge} {pw} {tper} 25)
 VLN3 ln ln2 pulse(0 0.6 {t3} {tedge} {tedge} 100n 200n 1)
+VLQ lq 0 pulse(0.3 -0.3 0 {tedge} {tedge} {pw} {tper})
+VLM lm 0 pulse(-0.3 0.3 0 {tedge} {tedge} {pw} {tper})
+
+* DUT 1: LO PRESENT, VDDI FROM 0 TO VDD IN 10 NS
+* VDDI rises as fast as the macro's header lets it (ff_hot). Buffer, detector and loads have
+* separate supplies of the same waveform, so that the buffer's power and the detector's current are
+* measured alone.
+VSUP sup 0 pwl(0 0 1n 0 11n {vdd})
+RSUP sup vddi 1
+VSDET supd 0 pwl(0 0 1n 0 11n {vdd})
+RSDET supd vddd 1
+VSLD supl 0 pwl(0 0 1n 0 11n {vdd})
+RSLD supl vddl 1
 RLP lp lop 50
 RLN ln lon 50
 XBUF lop lon ck ckb vddi 0 lo_buffer
@@ -72,8 +54,8 @@ XLCK ck vddl 0 lo_load
 XLCB ckb vddl 0 lo_load
 XLOK lo_ok vddl 0 lo_load
 
-* ---- DUT 2: no LO ----
-VSUP2 sup2 0 pwl(0 0 1n 0 13n {vdd})
+* DUT 2: NO LO, THE 10 NS RAMP
+VSUP2 sup2 0 pwl(0 0 1n 0 11n {vdd})
 RSUP2 sup2 vddi2 1
 RLP2 lop2 0 50
 RLN2 lon2 0 50
@@ -83,13 +65,38 @@ XLCK2 ck2 vddi2 0 lo_load
 XLCB2 ckb2 vddi2 0 lo_load
 XLOK2 lo_ok2 vddi2 0 lo_load
 
+* DUT 3: LO PRESENT, VDDI FROM 0 TO VDD IN 18 NS
+* the slowest ramp of the macro (ss_cold)
+VSUP3 sup3 0 pwl(0 0 1n 0 19n {vdd})
+RSUP3 sup3 vddi3 1
+RLP3 lq lop3 50
+RLN3 lm lon3 50
+XBUF3 lop3 lon3 ck3 ckb3 vddi3 0 lo_buffer
+XDET3 ck3 ckb3 lo_ok3 vddi3 0 lo_detect
+XLCK3 ck3 vddi3 0 lo_load
+XLCB3 ckb3 vddi3 0 lo_load
+XLOK3 lo_ok3 vddi3 0 lo_load
+
+* DUT 4: NO LO, THE 18 NS RAMP
+VSUP4 sup4 0 pwl(0 0 1n 0 19n {vdd})
+RSUP4 sup4 vddi4 1
+RLP4 lop4 0 50
+RLN4 lon4 0 50
+XBUF4 lop4 lon4 ck4 ckb4 vddi4 0 lo_buffer
+XDET4 ck4 ckb4 lo_ok4 vddi4 0 lo_detect
+XLCK4 ck4 vddi4 0 lo_load
+XLCB4 ckb4 vddi4 0 lo_load
+XLOK4 lo_ok4 vddi4 0 lo_load
+
 .control
+set num_threads=1
 tran 1p 52n
 let tp = 1/2.45e9
 let vh = 0.5*vdd
 let v10 = 0.1*vdd
 let v90 = 0.9*vdd
-* -- steady state, LO running --
+
+* STEADY STATE, LO RUNNING
 let pbuf = -i(vsup)*v(sup)
 let idet = -i(vsdet)
 meas tran pbuf_w avg pbuf from=20n to=28n
@@ -121,15 +128,21 @@ echo "ck_rise_ps = $&ck_rise_ps"
 echo "ck_fall_ps = $&ck_fall_ps"
 echo "ckb_rise_ps = $&ckb_rise_ps"
 echo "ckb_fall_ps = $&ckb_fall_ps"
+* skew: CKB's fall after CK's rise, at VDD/2
 meas tran tck when v(ck)=$&vh rise=1 td=25n
 let tfrom = tck - 150e-12
 meas tran tckb when v(ckb)=$&vh fall=1 td=$&tfrom
 let skew_ps = 1e12*(tckb - tck)
 echo "skew_ps = $&skew_ps"
-* -- LO_OK --
-meas tran t90 when v(vddi)=$&v90 rise=1
-meas tran ok_max_nolo_v max v(lo_ok2) from=0 to=52n
-* LO_OK fall after LOP stopped high, if it was high before
+
+* LO_OK WITH NO LO, THROUGH BOTH RAMPS
+meas tran nolo_fast max v(lo_ok2) from=0 to=52n
+meas tran nolo_slow max v(lo_ok4) from=0 to=52n
+let ok_max_nolo_v = (nolo_fast + nolo_slow + abs(nolo_fast - nolo_slow))/2
+echo "ok_max_nolo_v = $&ok_max_nolo_v"
+
+* LO_OK AFTER THE LO STOPS AND RESTARTS
+* fall after LOP stopped high at 28.80 ns, if LO_OK was high before
 meas tran okhi1 max v(lo_ok) from=27n to=28.8n
 if okhi1 gt vh
   meas tran tf1 when v(lo_ok)=$&vh fall=1 td=28n
@@ -141,7 +154,8 @@ else
   meas tran ok_max_off_v max v(lo_ok) from=30n to=35n
 end
 echo "ok_fall_high_ns = $&ok_fall_high_ns"
-* LO_OK rise after the restart and fall after LOP stopped low
+* rise in LO periods after CK's first full-swing rise once the LO restarts at 35 ns, and fall
+* after LOP stopped low
 let tstop2 = 35e-9 + 24*tp + 25e-12
 meas tran okhi2 max v(lo_ok) from=35n to=$&tstop2
 if okhi2 gt vh
@@ -156,7 +170,27 @@ else
 end
 echo "ok_rise_cycles = $&ok_rise_cycles"
 echo "ok_fall_low_ns = $&ok_fall_low_ns"
-* -- start-up: one-period windows from VDDI 90 %, on a 1 ps grid (index = time / 1 ps) --
+
+* LO_OK AFTER THE LO STARTS IN A RAMP
+* The LO starts when CK first falls below 10 % of VDD after rising above 90 %, as in the wakeup bench.
+meas tran tok1 when v(lo_ok)=$&vh rise=1
+meas tran ckhi1 when v(ck)=$&v90 rise=1
+meas tran cklo1 when v(ck)=$&v10 fall=1 td=$&ckhi1
+meas tran tok3 when v(lo_ok3)=$&vh rise=1
+meas tran ckhi3 when v(ck3)=$&v90 rise=1
+meas tran cklo3 when v(ck3)=$&v10 fall=1 td=$&ckhi3
+let t_lo_ok_fast_ns = 1e9*(tok1 - cklo1)
+let t_lo_ok_slow_ns = 1e9*(tok3 - cklo3)
+let t_lo_ok_ns = (t_lo_ok_fast_ns + t_lo_ok_slow_ns + abs(t_lo_ok_fast_ns - t_lo_ok_slow_ns))/2
+echo "t_lo_ok_fast_ns = $&t_lo_ok_fast_ns"
+echo "t_lo_ok_slow_ns = $&t_lo_ok_slow_ns"
+echo "t_lo_ok_ns = $&t_lo_ok_ns"
+
+* CLOCKS' START AFTER THE RAMP
+* One-period windows from VDDI at 90 %, on a 1 ps grid (index = time / 1 ps). The clocks have started
+* at the first window from which every window swings within 10 % of both rails with a duty of
+* 50 +- 5 %. DUT 1's windows end before the first stop (10.0 + 40 x 0.408 = 26.3 ns).
+meas tran t90 when v(vddi)=$&v90 rise=1
 let i90 = floor(t90/1e-12)
 let nper = tp/1e-12
 linearize v(ck) v(ckb)
@@ -167,7 +201,6 @@ let v10 = tran1.v10
 let v90 = tran1.v90
 let k = 0
 let tgood = -1
-* 40 windows end before the first stop (11.8 + 40 x 0.408 = 28.1 ns)
 repeat 40
   let ia = floor(i90 + k*nper)
   let ib = floor(i90 + (k + 1)*nper) - 1
@@ -186,13 +219,14 @@ repeat 40
   let k = k + 1
 end
 if tgood lt 0
-  * never settled
   echo "Error: t_start_ns not measured: the event did not happen in the run"
 else
   let t_start_ns = 1e9*(tgood - tran1.t90)
 end
 echo "t_start_ns = $&t_start_ns"
-* after the restart at 35 ns: first of three clean periods in a row (24 windows, to 44.8 ns)
+
+* CLEAN CLOCKS AFTER THE RESTART
+* the first of three clean periods in a row after 35 ns (24 windows, to 44.8 ns)
 let i35 = floor(35e-9/1e-12)
 let k = 0
 let nrun = 0
