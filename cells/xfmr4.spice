@@ -1,39 +1,51 @@
-* xfmr4: the four-way series-combining transformer, a lumped coupled-inductor model outside the drawn
-* core (Specification, brief). Primary s joins PsA and PsB; the four secondaries are in series, from VSS
-* through a kit MIM capacitor C_t to RFOUT, which the bench loads with 50 ohm.
-*   L_p = 6 nH, L_s = 1.5 nH: turns ratio n = sqrt(L_s/L_p) = 0.5, raised from the first plan so the
-*   fixed overheads buy more output [review findings DR-3, DR-5]; k = 0.75 (an on-chip value, never
-*   above 0.8); Q = 10 on every winding at 2.45 GHz: series R = w*L/10 = 9.24 ohm (primary) and
-*   2.31 ohm (secondary). The model's R does not vary with frequency, so DC through a primary also
-*   sees 9.24 ohm.
-*   C_t = 1.0 pF. The phasor estimate (python3 -m rcpa.network, ideal drive) peaks near 1.5 pF
-*   (17.0 dBm; 16.7 dBm at 1.0 pF), but on transistors (whole macro, tt, codes 31 and 15) the smaller
-*   C_t gave the higher efficiency and the larger 31-to-15 drop: 1.0 / 1.1 / 1.2 / 1.5 / 2.0 / 2.5 pF
-*   gave 15.78 / 15.88 / 15.93 / 15.92 / 15.76 / 15.59 dBm at code 31, 26.1 / 25.7 / 25.8 / 24.7 /
-*   23.2 / 22.3 % system efficiency and 5.31 / 5.25 / 5.21 / 5.12 / 5.07 / 5.06 dB of drop
-*   (docs/design-notes.md).
-* Each section's windings couple only with each other: cross-coupling between sections is not modelled.
 .subckt xfmr4 P0A P0B P1A P1B P2A P2B P3A P3B RFOUT VSS
-RP0 P0A p0m 9.236
-LP0 p0m P0B 6n
-RP1 P1A p1m 9.236
-LP1 p1m P1B 6n
-RP2 P2A p2m 9.236
-LP2 p2m P2B 6n
-RP3 P3A p3m 9.236
-LP3 p3m P3B 6n
-LS0 VSS s0m 1.5n
-RS0 s0m s1 2.309
-LS1 s1 s1m 1.5n
-RS1 s1m s2 2.309
-LS2 s2 s2m 1.5n
-RS2 s2m s3 2.309
-LS3 s3 s3m 1.5n
-RS3 s3m s4 2.309
-K0 LP0 LS0 0.75
-K1 LP1 LS1 0.75
-K2 LP2 LS2 0.75
-K3 LP3 LS3 0.75
-* C_t: 1.0 pF at 2.03 fF/um^2 (table passives, cap_mim_m3_1, tt) -> 22.2 x 22.2 um
+
+* PRIMARIES
+* L_p 10 nH rather than 6: a section alone (codes 0-7) sees its own primary's reactance, so the primary
+* current at its switching instants falls with L_p, from 23-27 mA to 16-18 mA in the section bench
+* (ff_hot), for the same system efficiency in the phasor estimate (python3 -m rcpa.network).
+* R = w0 L_p / 10 (Q = 10 at 2.45 GHz). The model's R does not vary with frequency.
+* C_b 3 pF in series with each winding blocks the DC path through a primary when the LO stops with
+* PA high and PB low. It resonates with L_p at 0.92 GHz, well below the LO, so an off section's shorted
+* primary stays inductive. It sits on the winding's side of PA, so both ends of the primary switch keep
+* their DC path through the cells. Against no C_b it adds 0.3 dB of peak power and 0.9 points of
+* efficiency at ss_hot. MIM 38.4 x 38.4 um at 2.03 fF/um^2 (table passives, tt).
+XCB0 P0A p0c sky130_fd_pr__cap_mim_m3_1 w=38.4 l=38.4
+RP0 p0c p0m 15.39
+LP0 p0m P0B 10n
+XCB1 P1A p1c sky130_fd_pr__cap_mim_m3_1 w=38.4 l=38.4
+RP1 p1c p1m 15.39
+LP1 p1m P1B 10n
+XCB2 P2A p2c sky130_fd_pr__cap_mim_m3_1 w=38.4 l=38.4
+RP2 p2c p2m 15.39
+LP2 p2m P2B 10n
+XCB3 P3A p3c sky130_fd_pr__cap_mim_m3_1 w=38.4 l=38.4
+RP3 p3c p3m 15.39
+LP3 p3m P3B 10n
+
+* SECONDARIES IN SERIES
+* L_s 2 nH, turns ratio n = sqrt(L_s / L_p) = 0.45: 0.5 costs 1.2 points of efficiency and 0.4 costs
+* 0.3 dB of peak power at ss_hot (phasor estimate). R = w0 L_s / 10.
+LS0 VSS s0m 2n
+RS0 s0m s1 3.079
+LS1 s1 s1m 2n
+RS1 s1m s2 3.079
+LS2 s2 s2m 2n
+RS2 s2m s3 3.079
+LS3 s3 s3m 2n
+RS3 s3m s4 3.079
+
+* COUPLING
+* k 0.8, the highest on-chip value allowed: 0.75 costs 0.15 dB of peak power and 0.7 points of
+* efficiency at ss_hot. Sections couple only through the secondary loop.
+K0 LP0 LS0 0.8
+K1 LP1 LS1 0.8
+K2 LP2 LS2 0.8
+K3 LP3 LS3 0.8
+
+* LOOP CAPACITOR
+* C_t 1.0 pF leaves the loop inductive, so the secondaries reflect a capacitive part that cancels most
+* of L_p when all four sections drive: the load angle is about 16 deg at code 31, 49 at code 15 and 68
+* at code 7 (tt). MIM 22.2 x 22.2 um at 2.03 fF/um^2.
 XCT s4 RFOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .ends xfmr4

@@ -26,8 +26,8 @@ datasheet are not built (signoff/pending lists each).
               + 8 × pa_cell (cell 0 has no enable) + primary_switch
  pa_cell    = 2 × cell_driver (EN/OFFI gating, separate PMOS and NMOS gates, non-overlap)
               + 2 output inverters (NMOS 13 um, PMOS 36 um)
- xfmr4      = four primaries of 6 nH, four series secondaries of 1.5 nH (n = 0.5), k = 0.75,
-              Q = 10 on every winding, C_t = 1.0 pF (kit MIM), outside the macro
+ xfmr4      = four primaries of 10 nH, each behind a 3 pF DC block, four series secondaries of 2 nH
+              (n = 0.45), k = 0.8, Q = 10 on every winding, C_t = 1.0 pF (kit MIMs), outside the macro
 ```
 
 ## Results
