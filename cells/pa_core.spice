@@ -1,15 +1,19 @@
-* pa_core: the drawn core of one PA section
-* Eight unit cells, each with its two ends on the primary (A on PA, B on PB), and the primary switch.
-* An end follows its two inputs: GP = GN = 1 drives it high, GP = GN = 0 low, GP = 0 with GN = 1
-* leaves it tri-stated. SW = 1 closes the switch.
-
 .subckt pa_core_end GP GN OUT VDDI VSS
-* PMOS-gate driver: PG = not GP, fast rise and slower fall, so the output PMOS turns off first
-XDPN PG GP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XDPP PG GP VDDI VDDI sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16
-* NMOS-gate driver: NG = not GN, fast fall and slower rise
-XDNN NG GN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=4.08 ps=4.08
-XDNP NG GN VDDI VDDI sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
+* PMOS-gate driver. The pull-up is 5.6 times the pull-down, which puts its trip point high: on
+* each GP edge PG starts rising early and falling late, and the skew grows with the devices'
+* contention from ss_cold to ff_hot as the output devices' thresholds fall.
+* pull-down: strong enough to take PG through the output PMOS' threshold before the swinging end's
+* Miller step stalls it. Rising gap 21 ps at ss_cold and 3 ps at ff_hot; 0.8 times this width gives
+* 29 ps at ss_cold, 1.25 times an overlap at ff_hot (table drive, pg_pulldown).
+XDPN PG GP VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=4.08 ps=4.08
+* pull-up: turns the output PMOS off, PG (about 60 fF with Miller) at fanout 2.6
+XDPP PG GP VDDI VDDI sky130_fd_pr__pfet_01v8 w=19.5 l=0.15 nf=4 ad=2.827 as=4.241 pd=1.16 ps=11.49
+* NMOS-gate driver, mirrored: the pull-down, 2.4 times the pull-up, turns the output NMOS off
+XDNN NG GN VSS VSS sky130_fd_pr__nfet_01v8 w=15.7 l=0.15 nf=4 ad=2.276 as=3.415 pd=1.16 ps=9.59
+* pull-up: takes NG through Vtn against the falling end's Miller step. Falling gap 22 ps at ss_cold
+* and 6 ps at ss_hot; 0.8 times this width gives 33 ps at ss_cold, 1.25 times an overlap at ss_hot
+* (table drive, ng_pullup).
+XDNP NG GN VDDI VDDI sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 nf=2 ad=0.957 as=1.914 pd=0.58 ps=7.76
 * output NMOS: 60 ohm at tt (table ron_w: nfet_01v8 L=0.15, 785 ohm*um) -> 13 um
 XMN OUT NG VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=4 ad=1.885 as=2.827 pd=1.16 ps=8.24
 * output PMOS: 93 ohm at tt (table ron_w: pfet_01v8 L=0.15, 3334 ohm*um) -> 36 um
@@ -37,9 +41,14 @@ XB7 GPB7 GNB7 PB VDDI VSS pa_core_end
 
 * primary switch: 10 ohm at tt (table ron_w: nfet_01v8 L=0.15, 785 ohm*um) -> 80 um
 XSW PA SWG PB VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22
-* switch gate driver, two stages like the cells' drive-low path
-XSG1N SWI SW VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XSG1P SWI SW VDDI VDDI sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XSG2N SWG SWI VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-XSG2P SWG SWI VDDI VDDI sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
+* switch gate driver: four stages from OFFI, small first, towards the delay of the cell fronts' pins
+* (DR-2); the switch closes 156 ps after OFFI at ff_hot and 283 ps at ss_cold
+XSG1N sw_1 SW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1 ps=1
+XSG1P sw_1 SW VDDI VDDI sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=1.63 ps=1.63
+XSG2N sw_2 sw_1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XSG2P sw_2 sw_1 VDDI VDDI sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=3.08 ps=3.08
+XSG3N sw_3 sw_2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XSG3P sw_3 sw_2 VDDI VDDI sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.087 as=2.175 pd=0.58 ps=8.66
+XSG4N SWG sw_3 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+XSG4P SWG sw_3 VDDI VDDI sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=6.74 ps=6.74
 .ends pa_core

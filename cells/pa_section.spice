@@ -1,31 +1,72 @@
-* pa_section: one differential section of the PA, the drawn core: its section_driver, eight pa_cells
-* on the primary ends PA (cells' OUTA) and PB (OUTB), and the primary_switch across them.
-* Cell 0 has no enable: it runs whenever the section is not off, so a running section is never left
-* undriven while EN and OFF change [review finding DR-2]. Cells 1..7 take EN1..EN7 from the mapper.
-* Differential source resistance with m cells on: 2 * Ron / m (Ron of about 60-90 ohm per device at
-* tt, cells/pa_cell.spice). Off (OFF = 1 or LO_OK = 0): every cell drives both ends low and the
-* switch closes, so the off state is the cells' NMOS (8 x 13 um per end) in parallel with the switch.
-* Wire loads below are estimates for a first floor plan (eight cells in a row of about 150 um, the
-* switch centred between the ends), written as such until the section is drawn and extracted.
 .include section_driver.spice
-.include pa_cell.spice
-.include primary_switch.spice
+.include cell_front.spice
+.include pa_core.spice
+
 .subckt pa_section CK CKB EN1 EN2 EN3 EN4 EN5 EN6 EN7 OFF LO_OK PA PB VDDI VSS
-XSD CK CKB OFF LO_OK CKS CKSB OFFI VDDI VSS section_driver
-XC0 CKS CKSB VDDI OFFI PA PB VDDI VSS pa_cell
-XC1 CKS CKSB EN1 OFFI PA PB VDDI VSS pa_cell
-XC2 CKS CKSB EN2 OFFI PA PB VDDI VSS pa_cell
-XC3 CKS CKSB EN3 OFFI PA PB VDDI VSS pa_cell
-XC4 CKS CKSB EN4 OFFI PA PB VDDI VSS pa_cell
-XC5 CKS CKSB EN5 OFFI PA PB VDDI VSS pa_cell
-XC6 CKS CKSB EN6 OFFI PA PB VDDI VSS pa_cell
-XC7 CKS CKSB EN7 OFFI PA PB VDDI VSS pa_cell
-XSW OFFI PA PB VDDI VSS primary_switch
-* estimated wire loads: clock lines along the row (150 um of metal 2 at 0.2 fF/um)
+XDRIVER CK CKB OFF LO_OK CKS CKSB OFFI VDDI VSS section_driver
+
+* CELL FRONTS
+* Cell 0 has no enable, so a running section is never left undriven while EN and OFF change.
+XFA0 CKS VDDI OFFI GPA0 GNA0 VDDI VSS cell_front
+XFB0 CKSB VDDI OFFI GPB0 GNB0 VDDI VSS cell_front
+XFA1 CKS EN1 OFFI GPA1 GNA1 VDDI VSS cell_front
+XFB1 CKSB EN1 OFFI GPB1 GNB1 VDDI VSS cell_front
+XFA2 CKS EN2 OFFI GPA2 GNA2 VDDI VSS cell_front
+XFB2 CKSB EN2 OFFI GPB2 GNB2 VDDI VSS cell_front
+XFA3 CKS EN3 OFFI GPA3 GNA3 VDDI VSS cell_front
+XFB3 CKSB EN3 OFFI GPB3 GNB3 VDDI VSS cell_front
+XFA4 CKS EN4 OFFI GPA4 GNA4 VDDI VSS cell_front
+XFB4 CKSB EN4 OFFI GPB4 GNB4 VDDI VSS cell_front
+XFA5 CKS EN5 OFFI GPA5 GNA5 VDDI VSS cell_front
+XFB5 CKSB EN5 OFFI GPB5 GNB5 VDDI VSS cell_front
+XFA6 CKS EN6 OFFI GPA6 GNA6 VDDI VSS cell_front
+XFB6 CKSB EN6 OFFI GPB6 GNB6 VDDI VSS cell_front
+XFA7 CKS EN7 OFFI GPA7 GNA7 VDDI VSS cell_front
+XFB7 CKSB EN7 OFFI GPB7 GNB7 VDDI VSS cell_front
+
+XCORE GPA0 GNA0 GPB0 GNB0 GPA1 GNA1 GPB1 GNB1 GPA2 GNA2 GPB2 GNB2 GPA3 GNA3 GPB3 GNB3
++ GPA4 GNA4 GPB4 GNB4 GPA5 GNA5 GPB5 GNB5 GPA6 GNA6 GPB6 GNB6 GPA7 GNA7 GPB7 GNB7 OFFI PA PB VDDI VSS pa_core
+
+* ESTIMATED WIRE LOADS
+* Estimates for a first floor plan (eight cells in a row of about 150 um, the switch centred
+* between the ends) until the section is drawn: the clock lines and OFFI run along the row
+* (150 um of metal 2 at 0.2 fF/um); each cell front sits beside its end of the core (20 um);
+* the ends are wide metal 4 and 5 buses to the section's pads.
 CWCKS CKS VSS 30f
 CWCKSB CKSB VSS 30f
 CWOFFI OFFI VSS 30f
-* estimated wire loads: the primary ends, wide metal 4/5 buses from the cells to the section's pads
+CWGPA0 GPA0 VSS 4f
+CWGNA0 GNA0 VSS 4f
+CWGPB0 GPB0 VSS 4f
+CWGNB0 GNB0 VSS 4f
+CWGPA1 GPA1 VSS 4f
+CWGNA1 GNA1 VSS 4f
+CWGPB1 GPB1 VSS 4f
+CWGNB1 GNB1 VSS 4f
+CWGPA2 GPA2 VSS 4f
+CWGNA2 GNA2 VSS 4f
+CWGPB2 GPB2 VSS 4f
+CWGNB2 GNB2 VSS 4f
+CWGPA3 GPA3 VSS 4f
+CWGNA3 GNA3 VSS 4f
+CWGPB3 GPB3 VSS 4f
+CWGNB3 GNB3 VSS 4f
+CWGPA4 GPA4 VSS 4f
+CWGNA4 GNA4 VSS 4f
+CWGPB4 GPB4 VSS 4f
+CWGNB4 GNB4 VSS 4f
+CWGPA5 GPA5 VSS 4f
+CWGNA5 GNA5 VSS 4f
+CWGPB5 GPB5 VSS 4f
+CWGNB5 GNB5 VSS 4f
+CWGPA6 GPA6 VSS 4f
+CWGNA6 GNA6 VSS 4f
+CWGPB6 GPB6 VSS 4f
+CWGNB6 GNB6 VSS 4f
+CWGPA7 GPA7 VSS 4f
+CWGNA7 GNA7 VSS 4f
+CWGPB7 GPB7 VSS 4f
+CWGNB7 GNB7 VSS 4f
 CWPA PA VSS 40f
 CWPB PB VSS 40f
 .ends pa_section

@@ -1,51 +1,43 @@
-* section_driver: a section's clock gate and tapered clock buffers, and its off signal.
-*   OFFI = OFF or not LO_OK: the section is off when the mapper says so or when the LO is lost or weak
-*   [review finding DR-1]. CK and CKB are gated at the input when OFFI = 1, so an off section does not
-*   toggle its sixteen cell-driver inputs [DR-3]: CKS = CK and not OFFI, CKSB = CKB and not OFFI,
-*   each made as nor2 of the other phase and OFFI (CKS = nor(CKB, OFFI)), so no inverter is needed.
-* Loads: CKS and CKSB each drive eight cell_driver clock inputs (4.1 fF each: nand2 0.7/1 um and nor2
-*   0.5/1.4 um, table cgate_w tt) plus the estimated 30 fF of wire that pa_section adds: about 63 fF.
-*   OFFI drives sixteen cell_drivers (6.9 fF each) and the primary switch (6.8 fF), plus 30 fF of
-*   wire: about 150 fF. Its inputs CK and CKB each load the LO buffer with 4.5 fF.
-* Budget: at most 2 mW a running section; the four sections' CKS skew within 5 ps (identical drivers).
-* Rule not yet shown by a bench (second review, case 3): a falling LO_OK turns all four sections off
-* at once through this gate; the resulting supply surge at code 31 and ff_hot must keep thin-oxide
-* devices within 2.08 V (bench lo_loss, not built yet); staggering the sections' turn-off within the
-* 3 ns of lo_detect is the planned remedy if it does not.
 .subckt section_driver CK CKB OFF LO_OK CKS CKSB OFFI VDDI VSS
-* --- OFFI: static, changes with the code or LO_OK; minimum devices
-XMO1 OFFB OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1 ps=1
-XMO2 OFFB OFF VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
-* offi_i = nand(OFFB, LO_OK): 0.84 um stack (pulls down like 0.42), 0.84 um PMOS
-XMO3 offi_i LO_OK on1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
-XMO4 on1 OFFB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
-XMO5 offi_i LO_OK VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
-XMO6 offi_i OFFB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
-* OFFI buffer: 2/4 um (6.8 fF, driven by the 0.42-equivalent nand: slow, but OFFI is static in a code)
-XMO7 offi_b offi_i VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XMO8 offi_b offi_i VDDI VDDI sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-* then 8/16 um (27 fF) into about 150 fF: fanout 5.5, edges near 150 ps (table inv: FO4 105 ps rise),
-* quick enough for a change of code (the registered EN and OFF change together; cell 0 follows OFFI)
-XMO9 OFFI offi_b VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-XMO10 OFFI offi_b VDDI VDDI sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
-* --- CKS = nor(CKB, offi_i): PMOS 2 x 3 um in series (pulls up like 1.5 um), CKB next to the output;
-* NMOS 1 um; LO buffer load 1 * 1.27 + 3 * 1.06 = 4.5 fF
-XMA1 cka CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XMA2 cka offi_i VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XMA3 cka CKB ca1 VDDI sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XMA4 ca1 offi_i VDDI VDDI sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
-* taper: 2/4 um (6.8 fF; nor2 fanout 1.5), then 6/12 um (20 fF; fanout 3), into 63 fF (fanout 3.2)
-XMA5 ckab cka VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XMA6 ckab cka VDDI VDDI sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XMA7 CKS ckab VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=6.58 ps=6.58
-XMA8 CKS ckab VDDI VDDI sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
-* --- CKSB = nor(CK, offi_i), the same
-XMB1 ckb_a CK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XMB2 ckb_a offi_i VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XMB3 ckb_a CK cb1 VDDI sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XMB4 cb1 offi_i VDDI VDDI sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XMB5 ckb_ab ckb_a VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XMB6 ckb_ab ckb_a VDDI VDDI sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XMB7 CKSB ckb_ab VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=6.58 ps=6.58
-XMB8 CKSB ckb_ab VDDI VDDI sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+
+* OFF STATE
+* minimum devices: static logic, stop = OFF or not LO_OK
+XOFN off_n OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1 ps=1
+XOFP off_n OFF VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+XSTN1 stop LO_OK stop_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+XSTN2 stop_stack off_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+XSTP1 stop LO_OK VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+XSTP2 stop off_n VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+
+* OFFI BUFFER
+* OFFI carries sixteen cell fronts (4 fF each), the switch driver (4 fF), run's inverter (16 fF)
+* and 30 fF of wire, about 115 fF: fanout 3.7, then 4 from stop_buffer
+XOBN1 stop_buffer stop VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XOBP1 stop_buffer stop VDDI VDDI sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XOBN2 OFFI stop_buffer VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+XOBP2 OFFI stop_buffer VDDI VDDI sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+* run = not OFFI drives the clock rail's driver gates and the holds, 88 fF: fanout 5.6
+XRUN run OFFI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XRUP run OFFI VDDI VDDI sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+
+* CLOCK RAIL
+* The clock inverters pull down through clock_rail. An off section raises it to VDDI, so CKS and
+* CKSB can only go high, and the holds keep them there.
+* driver: four times the two clock NMOS it feeds; the pull-up raises the rail in about 150 ps
+XCRN clock_rail run VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=0.15 nf=11 ad=8.225 as=8.225 pd=8.207 ps=8.207
+XCRP clock_rail run VDDI VDDI sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+* decoupling: 285 fF (table moscap: nfet_01v8 L=4, 7.92 fF/um^2 at vdd), twice an edge's charge
+XCRC clock_rail VDDI clock_rail VSS sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=9.58 ps=9.58
+
+* CLOCK INVERTERS
+* CKS drives eight cell fronts (12.4 fF each at tt, table cgate_w), 30 fF of wire and its own
+* drains, about 140 fF. The input, 26 fF, costs the LO buffer 15 ps and saves a stage. The PMOS is
+* 2.6 times the NMOS so CKS still reaches the rail at ss_cold, where VDD is below Vtn + |Vtp|
+* (table vth).
+XAN CKS CK clock_rail VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=0.58 ps=7.66
+XAP CKS CK VDDI VDDI sky130_fd_pr__pfet_01v8 w=16.7 l=0.15 nf=4 ad=2.421 as=3.632 pd=1.16 ps=10.09
+XAH CKS run VDDI VDDI sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XBN CKSB CKB clock_rail VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=0.58 ps=7.66
+XBP CKSB CKB VDDI VDDI sky130_fd_pr__pfet_01v8 w=16.7 l=0.15 nf=4 ad=2.421 as=3.632 pd=1.16 ps=10.09
+XBH CKSB run VDDI VDDI sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 .ends section_driver

@@ -1,0 +1,62 @@
+.subckt cell_front CK EN OFFI GP GN VDDI VSS
+
+* STATIC CONTROLS
+* These nodes move only with the code or OFFI. When the section turns off, GN is pinned low only
+* once the GP rail is down (gn_pin = nor(gp_rail, offi_n)), so an end never has its NMOS pinned on
+* while the clock can still turn its PMOS on.
+XENN enable_n EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1 ps=1
+XENP enable_n EN VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+XOFN offi_n OFFI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XOFP offi_n OFFI VDDI VDDI sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=3.08 ps=3.08
+* gn_pin drives the GN top rail's and hold's gates, 28 fF
+XPINN1 gn_pin gp_rail VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XPINN2 gn_pin offi_n VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XPINP1 gn_pin_stack gp_rail VDDI VDDI sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
+XPINP2 gn_pin offi_n gn_pin_stack VDDI sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
+* gp_hold = nand(EN, offi_n), high to pin GP low; it drives the GP rail's and hold's gates, 30 fF
+XGHN1 gp_hold EN gp_hold_stack VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XGHN2 gp_hold_stack offi_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XGHP1 gp_hold EN VDDI VDDI sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XGHP2 gp_hold offi_n VDDI VDDI sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+* gn_hold_n = nand(enable_n, offi_n), low to pin GN high (tri-state)
+XNHN1 gn_hold_n enable_n gn_hold_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+XNHN2 gn_hold_stack offi_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+XNHP1 gn_hold_n enable_n VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+XNHP2 gn_hold_n offi_n VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+
+* RAILS
+* Each clock inverter whose output must be pinned takes the source of its pulling device from a
+* rail driven by a static gate. A rail held at the other supply lets its inverter pull only the way
+* the pin holds, so the holds never fight the clock.
+* drivers: four times the clock device each rail feeds, so an edge moves its rail by a few percent
+XRPP gp_rail gp_hold VDDI VDDI sky130_fd_pr__pfet_01v8 w=20.4 l=0.15 nf=5 ad=3.55 as=3.55 pd=5.82 ps=5.82
+XRTP gn_rail_top gn_pin VDDI VDDI sky130_fd_pr__pfet_01v8 w=13.2 l=0.15 nf=3 ad=2.552 as=2.552 pd=5.56 ps=5.56
+XRBN gn_rail_bottom gn_hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
+* turning the section off: 4 um pulls the rail below its inverter's threshold in about 100 ps
+XRPN gp_rail gp_hold VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+XRTN gn_rail_top gn_pin VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+XRBP gn_rail_bottom gn_hold_n VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+* decoupling: 127 fF each (table moscap: nfet_01v8 L=4, 7.92 fF/um^2 at vdd), about five times the
+* gate charge each rail delivers in an edge
+XCPR VSS gp_rail VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XCTR VSS gn_rail_top VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XCBR gn_rail_bottom VDDI gn_rail_bottom VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=4.58 ps=4.58
+
+* CLOCK INVERTERS
+* GP drives pa_core's PMOS-gate driver and 4 fF of wire, 27 fF at tt (table cgate_w). The pull-up
+* starts the output PMOS' turn-on and is sized for ss_cold, where VDD is below Vtn + |Vtp| (table
+* vth) and a PMOS edge is the slowest: PMOS on-time 161 ps there, 99 ps at 0.8 times this width
+* (table drive, gp_pullup_x0.8).
+XGPP GP CK gp_rail VDDI sky130_fd_pr__pfet_01v8 w=5.1 l=0.15 nf=2 ad=0.7395 as=1.479 pd=0.58 ps=6.26
+XGPN GP CK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=2.08 ps=2.08
+* GN drives the NMOS-gate driver and its wire, 27 fF. The pull-up must lift GN past that driver's
+* low trip point at ss_cold: at 0.8 times this width NG no longer falls below Vtn there and the ends
+* overlap by 10 ps at tt (table drive, gn_pullup_x0.8).
+XGNP GN CK gn_rail_top VDDI sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=3.88 ps=3.88
+XGNN GN CK gn_rail_bottom VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=1.83 ps=1.83
+
+* HOLDS
+XHGP GP gp_hold VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XHGN GN gn_hold_n VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1 ps=1
+XHGO GN gn_pin VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
+.ends cell_front
