@@ -4,7 +4,7 @@ PY ?= python3
 VENV := build/venv
 VPY := $(VENV)/bin/python3
 
-.PHONY: setup tables netlist test signoff typical clean
+.PHONY: setup tables drive netlist test signoff typical clean
 
 # A virtual environment with the pinned packages, beside the machine's numpy-less interpreters too.
 $(VENV)/.done: requirements.txt
@@ -18,6 +18,11 @@ setup: $(VENV)/.done
 tables: setup
 	$(VPY) -m rcpa.tables -j 4
 	$(VPY) -m rcpa.tables_supply -j 4
+
+# The clock path's timing table (build/tables/drive.csv) that the clock-path cells cite: one section
+# on its primary's load at each corner, for the cells as they are and for scaled key widths (about 28 runs).
+drive: setup
+	$(VPY) -m rcpa.tables_drive -j 2
 
 # The enable mapper's transistor netlist, regenerated from rtl/ and compared with the committed one.
 netlist: setup
