@@ -47,7 +47,8 @@ all eight cells on, not only at partial codes. The ends undershoot VSS by about 
 of every LO cycle, because the primary current lags (the phasor estimate puts the lag at 34 degrees at
 code 31 and 56-66 degrees at codes 15 and 7) and still flows when the cells switch.
 
-Guard: the section bench prints ``stress_m8_v``, ``stress_m4_v`` and ``stress_m1_v``; the project row
-``section_stress`` holds the four-cell state at ff_hot to 2.08 V. It is not met, and stands on
-signoff/pending with the analysis: the fix belongs to the output network and the cells (the lag at the
-switching instant), which the corners issue takes up.
+Guard: the section bench prints ``stress_m8_v``, ``stress_m4_v``, ``stress_m1_v`` and ``stress_off_v``
+(the output devices and the switch, PA-PB across it included); the project rows ``section_stress_m8``,
+``section_stress_m4``, ``section_stress_m1`` and ``section_stress_off`` hold each state at ff_hot to
+2.08 V. The eight- and four-cell states are not met and stand on signoff/pending with the analysis:
+the fix belongs to the output network and the cells (the lag at the switching instant, LR-2).

@@ -22,10 +22,10 @@ datasheet are not built (signoff/pending lists each).
       ├─ decap (100 pF, and 800 pF behind 1.1 ohm: Q <= 1)   ├─ lo_detect: CK, CKB ─► LO_OK
       ├─ enable_mapper (kit cells, always on)                └─ pa_section ×4 (S0..S3)
       │    CLK, RST_N, CODE[4:0] ─► EN[27:0], OFF[3:0]            PxA, PxB ─► xfmr4 ─► RFOUT ─ 50 Ω
- pa_section = section_driver (OFFI = OFF or not LO_OK; CK gated when off)
-              + 8 × pa_cell (cell 0 has no enable) + primary_switch
- pa_cell    = 2 × cell_driver (EN/OFFI gating, separate PMOS and NMOS gates, non-overlap)
-              + 2 output inverters (NMOS 13 um, PMOS 36 um)
+ pa_section = section_driver (OFFI = OFF or not LO_OK; CKS, CKSB held high when off)
+              + 16 × cell_front (EN/OFFI gating on static rails; cell 0 has no enable) + pa_core
+ pa_core    = per cell and end a PMOS-gate and an NMOS-gate driver skewed for non-overlap
+              and the output devices (NMOS 13 um, PMOS 36 um), + the primary switch and its driver
  xfmr4      = four primaries of 6 nH, four series secondaries of 1.5 nH (n = 0.5), k = 0.75,
               Q = 10 on every winding, C_t = 1.0 pF (kit MIM), outside the macro
 ```
