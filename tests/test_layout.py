@@ -3,11 +3,10 @@
 import importlib.util
 import re
 
+import gdstk
 import pytest
 
 from rcpa.kit import ROOT
-
-gdstk = pytest.importorskip("gdstk")
 
 spec = importlib.util.spec_from_file_location("pa_core_layout", ROOT / "layout" / "pa_core.py")
 layout = importlib.util.module_from_spec(spec)
