@@ -1,127 +1,168 @@
-# Design notes: failures met, their causes and fixes
+# Design notes
 
-Each entry names the block, what failed, the cause found, and the fix. Figures are schematic-level
-ngspice runs at the corner named (`python3 -m rcpa.sim DECK --corner C`, or the sign-off run where
-said), not extracted layout.
+We keep here each failure met while designing the macro: what failed, the cause we found, and the
+fix. Figures are ngspice runs on the schematic at the corner named (`signoff sim
+signoff/combiner_pa.toml BENCH --corner C`, scratch copies of a deck where said, or the sign-off
+run), unless an entry says extracted.
 
-## cell_driver
+## Clock path (section_driver, cell_front, pa_core's last drivers)
 
-1. **Dead time four times too long.** A first cut delayed the turn-on edges by two small inverters
-   before a nand3/nor3; a one-cell test at tt (pa_cell into 20 ohm + 6 nH) gave a true gap of 74 ps
-   rising and 79 ps falling, against the 10-20 ps budget (DR-4). Cause: the two inverters add about
-   50 ps on top of the stage skew that the nand/nor paths already give. Fix: no delay line; the gap
-   now comes from weak pulls on the turn-on edge of the first stage (nand2 NMOS stack, nor2 PMOS stack)
-   and skewed last drivers. Without the delay line and with ordinary widths the gates overlapped by
-   12-19 ps; widths were then set by a sweep (one-cell test, tt).
-2. **A mid-rail step on every rising primary end.** With the nand2/nor2 stacks at 0.7/1.4 um the
-   section bench measured a 22-25 ps true gap at tt, and the whole macro's primary ends rose to
-   about 0.75 V, then waited about 40 ps for the PMOS before reaching the rail; code 31 gave
-   15.5 dBm, code 15 10.7 dBm (drop 4.8 dB, under the 5 dB of function_tt). Cause: the lagging
-   primary current lifts the end only part-way during the gap, and the PMOS gate is still crossing
-   its threshold. Fix: stacks 0.8/1.6 um (shorter gap). Measured by four variants of the whole macro
-   at codes 31 and 15 (tt, scratch runs): base 15.51/10.69 dBm; PMOS 48 um 15.82/11.11; stacks
-   0.8/1.6 um 15.92/10.80 (drop 5.12 dB, efficiency 24.7 % at code 31); both 16.24/11.12 (drop
-   5.12 dB, more drive power, no gain in efficiency). The stacks alone were kept.
-3. **A junction perimeter typed by hand was wrong** (XMNG1, pd = 7.58 um where rcpa/geom.py gives
-   4.08). Found by tests/test_netlists.py, which now checks every MOSFET's ad, as, pd, ps.
+1. **The first circuit was dead at ss_hot and ss_cold** (code 31 at -10.5 dBm and -47 dBm in the
+   first sign-off run). The section driver's gating nor2 (series PMOS on its rising edge) cut
+   CKS-high by 26 to 55 ps, and the cell driver's turn-on path, slowed on purpose by stacked pulls
+   for non-overlap, took 269 ps at ss_hot against 132 ps for turn-off; at ss_cold PG never fell below
+   1.57 V. Widening the weak stages to ordinary sizes did not rescue it (6.4 dBm at ss_hot). Fix: a
+   clock path in which every edge passes plain inverters only. Each clock inverter whose output must
+   be pinned takes the source of its pulling device from a rail driven by a static gate, with holds
+   on the same static signals, so the holds never fight the clock; the non-overlap comes from the
+   skew of pa_core's last PMOS-gate and NMOS-gate drivers.
+2. **The section bench had hidden the failure.** Its own bench inverters made sharper clocks than the
+   LO buffer does, and it still gave 0.72 dBm at ss_cold. Fix: the section bench is clocked by the
+   product's lo_buffer from 50 ohm LO sources, its clocks loaded as in the macro.
+3. **The first non-overlap came from ratioed stages and turned into overlap at ff_hot** (-4.5 and
+   -12.4 ps, 2.0 fC an edge). Fix: as item 1; gaps now 4.2 to 24.5 ps over tt, ss_cold and ff_hot.
+4. **The bench's CK duty read 58 to 70 % at ss_cold.** Cause: the LO sources started at -0.3 V while
+   the buffer's self-bias (about 5 ns) had not settled, and the CK loads were lumped. Fix: LO sources
+   start at their mean, and the CK network is built as in combiner_pa.
+5. **A two-stage section driver never reached the rail at ss_cold.** Cause: PMOS edges are the
+   slowest where VDD is below Vtn + |Vtp| (1.62 V against 0.72 + 0.995 V). Fix: one inverting stage
+   with a PMOS 2.6 times its NMOS, and PMOS-heavy fronts.
+6. **Skew tuned on a resistive test load gave a 32 ps gap at ss_cold on the transformer.** Cause: the
+   lagging primary current swings the end during the dead time, and the Miller step stalls a weak
+   turn-on pull-down (PG plateaued at 1.07 V). Fix: the timing table (`make drive`) loads one section
+   with the measured primary impedance, and the turn-on pulls are stronger.
+7. **Skew taken from the front inverters grew three times from ff_hot to ss_cold.** Fix: the skew
+   comes from the last stage alone.
+8. **The gap measure caught Miller re-crossings at ff_hot** (on-time read 12 ps, gap 217 ps). Fix:
+   turn-off is taken at the last threshold crossing and turn-on at the first.
+9. **The crowbar and output-stage power were biased.** ngspice's `@m[id]` reports reverse current with
+   a forward sign. Fix: the sign is taken from VDS and the crowbar integrated per edge (0.29 to
+   0.055 fC an edge at ff_hot); the first circuit's power split had the same bias.
+10. **The section bench took 6.5 CPU-minutes with three full off sections.** Fix: the off sections are
+    the real section driver and pa_core with the fronts' static outputs tied low; the off-state
+    resistance did not move (5.870 against 5.872 ohm), and a run takes about 2.5 CPU-minutes.
+11. **An end had both output devices on for about 100 ps at turn-off.** Cause: OFFI took about 500 ps
+    to rise and GN was pinned before GP. Fix: OFFI buffered per front, GN pinned only once the GP
+    rail is down, and a four-stage switch driver.
+12. **LO_OK rose late at ss_cold once the section driver's input grew to 26 fF** (8.6 ns at 4.5 fF,
+    17.2 ns at 26 fF, with the first detector). Cause: slower CK edges give the detector's edge
+    sensing smaller pulses.
 
-## ron_cell
+## LO buffer and LO detector
 
-1. **On-resistance read 248 ohm, not the 150 ohm of the tables.** The first bench loaded the cell with
-   100 ohm, about 5 mA. Cause: a 13 um NMOS saturates near 6 mA (table gmid: 452 uA/um at VGS = 1.8 V),
-   so at 5 mA both devices sit near saturation. Fix: 560 ohm, 2.6 mA, a cell's share of the peak-code
-   primary current; the bench now reads 173 ohm at tt (differential, PMOS plus NMOS).
-
-## Whole macro (codes)
-
-1. **First run: 5.5 dBm at code 31 and a 0.3 dB drop to code 15.** The cause was not pinned down: in
-   that run the mapper's first CLK edge came 0.15 ns after RST_N rose (a recovery-time risk for the
-   kit's dfrtp), and the LO cells were being edited by a helper while the run went on; the waveform
-   saved too little to tell. A rerun with the first edge 0.75 ns after the reset release, with the LO
-   cells settled, saved the mapper outputs: all 32 reached their code's rails, and code 31 gave
-   15.4 dBm. The benches now release reset at least 0.65 ns before the first CLK edge.
-2. **Simulation cost.** The section bench took 3.5 CPU-minutes for 19.5 ns and the whole macro
-   7.5 CPU-minutes for 27.6 ns. Causes: `tran 2p` caps ngspice's step at 2 ps (its maximum step
-   defaults to the print step), and each of about 3,100 devices is evaluated at every iteration.
-   Fix: `.option klu bypass=1`; print step 5 ps in the section bench and 10 ps in whole-macro benches.
-   Checked on one section at tt against 2 ps: at 5 ps output power -0.01 dB, section power -0.1 %,
-   dead time +0.04 ps, stress -0.02 V; at 10 ps -0.05 dB, -0.5 %, -0.3 ps, -0.06 V; at 20 ps the VDD
-   pin power was 16 % off, so 20 ps is not used. A whole-macro run of 28 ns now takes about
-   5 CPU-minutes (DR-8's budget).
-
-## enable_mapper (from the helper's report)
-
-1. **ngspice: unknown subcircuit sky130_fd_pr__special_nfet_01v8.** The kit's flip-flops use it, and
-   the continuous models do not define it. Fix: rcpa/kit.py loads the special nfet and hvt pfet corner
-   files beside the continuous models (sign-off's own model loading already has them).
-2. **Icarus and Verilator warnings** on constant selects in always_comb and width mismatches. Fix:
-   part-selects moved to assign statements, comparisons cast with int'().
-
-## lo_buffer and lo_detect (from the helper's report)
-
-1. **A level-sensing detector** (NMOS gated directly by CK/CKB) would read a clock stuck at mid-rail,
-   or both clocks high, as OK (found by reading, not simulated). Fix: edges are sensed through a MIM
-   and a resistor, so any DC level reads as a fault.
-2. **Edge pulses too weak at ss_cold**: with the resistor returned to VSS the pulses reached 0.78 V and
-   LO_OK never rose. Fix: return the resistor to a bias just below the sensing NMOS' threshold.
+1. **A level-sensing detector** (NMOS gated directly by CK and CKB) would read a clock stuck at
+   mid-rail, or both clocks high, as OK (found by reading). Fix: edges are sensed through a MIM and a
+   resistor, so any DC level reads as a fault.
+2. **Edge pulses too weak at ss_cold.** With the resistor returned to VSS the pulses reached 0.78 V
+   and LO_OK never rose. Fix: the resistor returns to a bias just below the sensing NMOS' threshold.
 3. **A MOS capacitor wired with the wrong port order** left a node with no capacitance; LO_OK reached
-   0.21 V in the power-up ramp with no LO. Fix: MIM capacitors on those nodes.
+   0.21 V in a power-up ramp with no LO. Fix: MIM capacitors on those nodes.
 4. **LO_OK fell 4.0 ns after the LO stopped at ss_cold** (limit 3 ns). Cause: a weak refill device
-   (L = 1) into a 9.8 fF node and narrow NOR NMOS. Fix: refill L = 0.6, 4.6 fF node, NOR 0.84 um; 2.05 ns.
-5. **The self-biased first stage starved at ss_cold** (1.62 V is below Vtn + |Vtp|): start-up 5.3 ns,
-   duty 46 %. Fix: first stages 3/6 and 3/4.5 um; 2.45 ns, 51 %.
+   (L = 1) into a 9.8 fF node and narrow NOR NMOS. Fix: refill L = 0.6, 4.6 fF node, NOR 0.84 um;
+   2.05 ns.
+5. **The self-biased first stage starved at ss_cold**: start-up 5.3 ns, duty 46 %. Fix: first stages
+   3/6 and 3/4.5 um; 2.45 ns, 51 %.
+6. **LO_OK rose 8.8 ns after the LO started in a wake-up at ss_cold.** Cause: the detector's bias VB
+   sat at 0.35 to 0.4 V (about 0.8 uA into 70 fF, not settled when VDDI only rises at the release),
+   and the clocks' first swing kicked it to 0.04 V through the two coupling capacitors. Fix: VB's
+   capacitance is a divider from VDDI (0.30 pF up, 0.64 pF down), so the ramp presets VB; 3.99 ns in
+   the macro at ss_cold.
+7. **lo_start did not test the wake-up.** It timed LO_OK's rise only after a restart, with VB settled.
+   Fix: copies with 10 ns and 18 ns VDDI ramps, t_lo_ok_ns timed from the LO start.
 
-## header and decap (from the helper's report)
+## Output network (xfmr4)
+
+1. **C_t tuned by the first phasor estimate cost efficiency on transistors.** With 1.5 pF the macro
+   gave 24.7 % at code 31 and a 5.12 dB drop at tt. Cause: the estimate had ideal square-wave
+   sources. Fix at the time: C_t = 1.0 pF from six whole-macro runs (26.1 %, 5.31 dB).
+2. **One section alone overdrives its ends.** With 6 nH primaries a section sees a load about 74 deg
+   inductive, so the primary current peaks at the switching instants (23 to 27 mA) and flows through
+   the devices just turned on: 2.43 V on a device and 2.58 V across the open switch at m = 4, ff_hot.
+   Fix, partial: 10 nH primaries behind 3 pF DC blocks, n = 0.45, k = 0.8 (candidate F in
+   doc/network_candidates.md), 0.15 to 0.3 V lower. The stress budget is still missed; the analysis
+   and three attempts are in doc/attempts/.
+3. **The phasor estimate was optimistic** (16.47 dBm, 32 %, 5.72 dB against 15.7 dBm, 25.4 %,
+   5.24 dB). Cause: the cells' effective source resistance is about 1.55 times the table value (the
+   fundamental of PA-PB at code 31 was 1.80 V against 2.23 V ideal). Fix: the estimate carries that
+   factor and the supply drop; it then matches power within 0.05 dB for three networks.
+4. **The stress estimate was pessimistic at one to three cells** (2.8 to 3.6 V predicted, 1.9 to
+   2.3 V simulated). Cause: a cell past its saturation current no longer drives the ends to the
+   rails. Fix: such states are marked current-limited and given no stress figure.
+5. **The section bench did not print the voltage across the open switch**, 0.05 to 0.31 V above the
+   worst end voltage. Fix: the reworked section bench prints abs(Vds), abs(Vgs) and abs(Vgd) of the
+   output devices and of the switch, PA-PB included.
+
+## Header and decap
 
 1. **Header at 0.70 ohm at ff_hot, not 0.35.** Cause: the kit's ff models of pfet_01v8_hvt give up to
-   twice the on-resistance for fingers of 4-6.5 um. Fix: 10 um fingers.
-2. **Turn-on took 35 ns.** Cause: the gate had to fall about 0.9 V through its own and the Miller
-   capacitance on the small mirror current before any conduction. Fix: a fast pull-down that a
-   standard-Vt replica stops just before the high-Vt header conducts.
-3. **ss_cold turn-on 19.7 ns while ff_hot inrush was 43-49 mA.** Cause: the reference current follows
-   VDD, Vt and R, which all move together at the ss and ff corners. Fix: a wider enable switch, VDDI
-   decap 150 pF, Miller capacitor 5.9 pF; margins are thin (17.3 ns against 18, 38.6 mA against 40).
-4. **Q <= 1 was out of reach with part of about 100 pF on VDDI behind a resistor**: the pole Q only falls
-   below 1 when the damped capacitance is about four times the undamped one, and on VDDI all of it
-   adds to the inrush. Fix: the damped bank (800 pF behind 1.1 ohm of metal 1) sits on VDD, with
-   100 pF of MIM directly on VDD and 150 pF of MOS capacitance on VDDI. This reverses the plan's
-   "smaller decap on VDD"; the plan's aim (Q <= 1) is met in the helper's bench (0.70-0.85).
+   twice the on-resistance for fingers of 4 to 6.5 um. Fix: 10 um fingers.
+2. **Turn-on took 35 ns.** Cause: the gate had to fall about 0.9 V on the small mirror current before
+   any conduction. Fix: a fast pull-down that a standard-Vt replica stops just before the high-Vt
+   header conducts.
+3. **ss_cold turn-on 19.7 ns while ff_hot inrush was 43 to 49 mA.** Cause: the reference current
+   follows VDD, Vt and R, which move together. Fix: a wider enable switch, VDDI decap 150 pF, Miller
+   capacitor 5.9 pF; margins are thin (17.3 ns against 18, 38.6 mA against 40).
+4. **Q <= 1 was out of reach with part of about 100 pF on VDDI behind a resistor.** The pole Q only
+   falls below 1 when the damped capacitance is about four times the undamped one, and on VDDI all of
+   it adds to the inrush. Fix: the damped bank (800 pF behind 1.1 ohm) sits on VDD, 100 pF of MIM
+   directly on VDD and 150 pF of MOS capacitance on VDDI (Q 0.70 to 0.85 on the supply bench).
 
-## xfmr4 (the output network)
+## Drawn core (pa_core)
 
-1. **The transformer's series capacitor tuned by the phasor estimate cost efficiency on transistors.**
-   With C_t = 1.5 pF (the plan's value, where the phasor estimate of ideal drive peaks) the whole macro
-   at tt gave 24.7 % at code 31 and a 31-to-15 drop of 5.12 dB, close to function_tt's 5 dB floor.
-   Cause: the estimate has ideal square-wave sources; on transistors the source resistance rises with
-   current and the edges depend on the lagging current at the switching instants, so the optimum
-   moves. Fix: C_t = 1.0 pF, chosen from six whole-macro runs each at codes 31 and 15 (1.0 to 2.5 pF,
-   scratch runs at tt; cells/xfmr4.spice lists them): 26.1 % and 5.31 dB. rcpa/network.py now uses
-   1.0 pF too.
+1. **The first DRC run had thousands of errors** (Magic: 4,741 licon.1, 1,928 met1.2, 3,748 via.5a;
+   KLayout: ct.4, via.4a). Cause: in the contact-array helper, rounding down a tiny negative float
+   moved single-contact columns one 5 nm grid step off their stripe. Fix: a small tolerance before
+   rounding down.
+2. **The core row missed at ss_cold because of its bench.** One 2/4 um inverter per input gave a 40 %
+   duty at ss_cold. Fix: two-stage bench drivers with the same last stage.
+3. **The PA and PB buses carry 181 fF each, not the 40 fF estimated**, and extraction costs 0.5 dB of
+   core output at ss_cold (gate nets 0.26 dB, buses 0.17 dB, junctions 0.17 dB).
 
-## Corners seen in the first sign-off run (open)
+## Power-down current (ipd)
 
-1. **The whole macro does not amplify at ss_hot and ss_cold** (first sign-off run: code 31 at
-   -10.5 dBm at ss_hot and -47 dBm at ss_cold; tt 15.7 dBm, ff_hot 16.9 dBm). Cause, from a scratch run
-   of the macro at ss_hot (code 31): the cell drivers' turn-on path (nand2, then two inverters to PG)
-   takes about 150 ps at ss_hot, of a 204 ps half period, so the PMOS gate's low pulse shrinks to
-   about 100 ps and reaches only 0.2-0.8 V; the output devices barely switch. The same section alone
-   in the section bench (sharper clock edges from the bench's inverters) still amplifies at ss_hot
-   (4.4 dBm against 5.2 at tt), which shows how little margin there is. Widening the weak first stages
-   to ordinary sizes (nand2 1.0 um, nor2 2.0 um) did not rescue the macro at ss_hot (6.4 dBm at code 31,
-   scratch run). Not fixed in this issue (the issue holds tt only): the non-overlap must come from
-   feedback of the real gate voltages, or from a driver whose turn-on edge is not slowed on purpose,
-   with the pulse-width loss measured at every corner. On signoff/pending.
-2. **Power-down current read as -51 uA at ff_hot and +42 uA at ss_cold.** Cause: the operating point of
-   the whole macro in power-down needs ngspice's gmin stepping and came out with the header's gate at
-   0.5 V and the damped decap's node far from VDD at ss_cold; the run needed about 15 ns to recover,
-   and the windows (15 and 18 ns) fell in that recovery. Fix: the wakeup bench sets those three nodes
-   for the operating point (.ic, values known by design for PD = 1), and the two windows moved to 24
-   and 28 ns.
-3. **The non-overlap turns into overlap at ff_hot** (section bench, sign-off run): true gaps of -4.5 ps
-   rising and -12.4 ps falling, 2.0 fC of crowbar charge an edge, where tt has 1.0 / 12.1 ps and
-   0.04 fC. Same cause as item 1: the gap rests on the ratio of deliberately weak and strong stages,
-   which moves with the corner. Open with item 1.
-4. **The code-31 supply power of codes and of wakeup differ by 6 % at ff_hot** (195.8 mW against
-   184.0 mW, sign-off run; 2.4 % at tt). Not pinned down: the codes window starts 2 ns after the code
-   reaches the sections, while the 900 pF of damped decoupling on VDD settles over a few ns, so energy
-   moving into or out of it may fall inside the window. On signoff/pending (dr7_checks).
+1. **Power-down current read 195 to 340 uA at ss_hot and -0.57 uA at ff_hot.** Cause: device bypass
+   let the 800 pF MOS decap report a current it cannot carry. Fix: its own bench, bypass off, the LO
+   held (it reaches only gates and a poly resistor), windows at 30 to 40 ns and 50 to 60 ns that must
+   agree within 10 %, and a negative or disagreeing reading prints no figure. 0.22 uA at ff_hot,
+   windows 2.9 % apart, 53 CPU-s.
+2. **The header's share read -0.25 uA.** Cause: the sign of the sense source's current (ngspice's
+   i(V) flows into its + terminal, which here faces the header). Fix: sign taken as the current into
+   the header; 0.20 uA, and the mapper's 0.02 uA is the rest (the VDD pin feeds only the header, the
+   decap and the mapper). A mapper replica was tried and dropped: it added 0.7 GB to the run.
+3. **A first operating point in power-down needed gmin stepping** and left the header's gate at
+   0.5 V and the damped decap's node far from VDD, recovering over about 15 ns. Fix: .ic on those
+   three nodes, whose power-down values are known by design.
+
+## Extractor (rcpa/extract.py)
+
+1. **A waveform cut inside its last number was read** (23.5 mW for 20 mW). Fix: the file must end
+   with a newline and every number must have wrdata's mantissa length.
+2. **An efficiency of 199.7 % was printed.** Fix: output power above supply power fails.
+3. **Wake-up was timed to a final window still rising 1.3 dB, swinging by 50 %, or dead.** Fix: the
+   final window's periods must lie within 0.2 dB of each other and it must carry at least the level
+   the bench gives (3 dBm for wakeup).
+4. **A period count of 2.7 was taken as 2.** Fix: a window's period count must be a whole number.
+5. **Phase was taken against each window's own start**, so the codes bench's windows differed by 180,
+   234 and 288 degrees. Fix: phase against the LO source in the same window.
+
+## Whole-macro benches and their cost
+
+1. **First run: 5.5 dBm at code 31 and a 0.3 dB drop.** Not pinned down (the mapper's first CLK edge
+   came 0.15 ns after RST_N rose, a recovery-time risk for the kit's dfrtp). The benches now release
+   reset at least 0.2 ns before the first CLK edge, and wakeup checks all 32 mapper outputs.
+2. **A whole-macro run holds 2.2 to 2.8 GB.** Cause: the kit's models make one model copy a
+   transistor instance, about 0.6 to 1 MB each, so memory follows the device count (1,000 copies of
+   one nfet took 1.0 GB). Open while the clock path's device count comes down.
+3. **The codes run took 309 CPU-s** (28.1 ns; about 75 ms a timepoint, most of it device evaluation).
+   Fix: CLK at 5.5 ns and windows of eight LO periods, 22.3 ns in all (269 CPU-s at tt on the first
+   circuit, code 31 within 0.03 dB and 0.04 points of the longer run; code 15's efficiency 0.4 points
+   lower, its supply still settling).
+4. **wakeup's mapper outputs sat 3.4 % under the rail 0.9 ns after the second CLK edge** (a dfrtp_1
+   drives 60 fF of EN line). Fix: the release comes 2 ns after the edge.
+5. **lo_loss read -13 mA with the LO stopped** 3 to 5 ns after the stop. Cause: the decoupling
+   recharges through the header for about 8 ns after the sections stop (VDD overshoots to 1.86 V at
+   tt). Fix: the stopped window starts 10 ns after the stop.
+6. **A weak LO at a fifth of its amplitude restarted the buffer** about 4 ns later (LO_OK rose). It is
+   a working LO, not a lost one. Fix: the weak case is a twentieth (30 mVpp).
+7. **Ends fall to -0.97 V at a section's turn-on** (0 to 31 step at tt in lo_loss and transitions on
+   the first circuit; -0.67 V when the LO returns). Open: the transitions and lo_loss stress rows.
