@@ -13,6 +13,8 @@ Tables
             rail that keeps the device in the state a class-D switch sees (drain at the source rail).
 - leak_w:   off current per width (nA/um) at |VDS| = vdd, VGS = 0.
 - gmid:     at L in (0.15, 0.5, 1.0), |VDS| = vdd/2: VGS, gm/ID (1/V), ID/W (uA/um), gm/gds, fT (GHz).
+- finger_w: saturation current per width (uA/um) at |VGS| = |VDS| = vdd and L = 0.15, against the width
+            of one finger, for the 1.8 V devices.
 - inv:      a unit inverter (Wn = 1 um, Wp = 2 um, L = 0.15) driving F copies of itself (F = 1, 2, 4, 8):
             tphl, tplh and 10-90 % output edges (ps).
 - passives: res_high_po sheet resistance (ohm/sq) at w = 0.35 and 1.41 um, cap_mim_m3_1 (fF/um^2).
@@ -30,6 +32,7 @@ from . import kit, ngspice
 OUT = kit.ROOT / "build" / "tables"
 DEVICES = {"nfet_01v8": "n", "pfet_01v8": "p", "pfet_01v8_hvt": "p"}
 GMID_L = (0.15, 0.5, 1.0)
+FINGERS_UM = (0.42, 0.875, 1.75, 3.5, 7.0)
 
 
 def _mos(name, device, d, g, s, b, w, l):
@@ -41,7 +44,7 @@ def _mos(name, device, d, g, s, b, w, l):
 
 def _static(corner):
     """ron_w, vth, leak_w and gmid, from DC analyses of one corner."""
-    vdd, rows = corner.vdd, {"ron_w": [], "vth": [], "leak_w": [], "gmid": []}
+    vdd, rows = corner.vdd, {"ron_w": [], "vth": [], "leak_w": [], "gmid": [], "finger_w": []}
     w = 10.0
     for device, kind in DEVICES.items():
         sign = 1 if kind == "n" else -1
@@ -90,6 +93,20 @@ def _static(corner):
                                          gm_id=round(gm / i, 2), id_w_ua_um=f"{i / w * 1e6:.4g}",
                                          gm_gds=round(gm / gds, 1) if gds > 0 else "",
                                          ft_ghz=f"{gm / (2 * math.pi * cgg) / 1e9:.4g}" if cgg > 0 else ""))
+    for device in ("nfet_01v8", "pfet_01v8"):
+        level = vdd if DEVICES[device] == "n" else 0
+        rail = "0" if DEVICES[device] == "n" else "vdd"
+        deck = [f"* finger width {device} at {corner.name}", *kit.model_lines(corner), f"Vdd vdd 0 {vdd}",
+                f"Vg g 0 {level}"]
+        for k, wf in enumerate(FINGERS_UM):
+            deck += [f"Vd{k} d{k} 0 {level}", _mos(f"M{k}", device, f"d{k}", "g", rail, rail, wf, 0.15)]
+        deck += [".control", "op", *(f"print abs(i(vd{k})) > f{k}.txt" for k in range(len(FINGERS_UM))), ".endc"]
+        folder = OUT / "runs" / corner.name / f"finger_{device}"
+        ngspice.run("\n".join(deck), folder, "finger")
+        for k, wf in enumerate(FINGERS_UM):
+            current = _first_number(folder / f"f{k}.txt")
+            rows["finger_w"].append(dict(device=device, corner=corner.name, finger_um=wf,
+                                         idsat_ua_um=round(current / wf * 1e6, 1)))
     return rows
 
 
