@@ -223,6 +223,13 @@ def section_load(net=NETWORK):
     return 1 / primaries[0]
 
 
+def windings_share(net=NETWORK):
+    """The share of the four sections' fundamental power that reaches R_L at code 31, from ideal sources."""
+    loop, primaries = solve([1.0] * 4, [0.0] * 4, net)
+    given = sum(current.conjugate().real / 2 for current in primaries)
+    return abs(loop) ** 2 * net.rl / 2 / given
+
+
 def figures(net=NETWORK, corners=None):
     """The rows' figures of one network: peak power, efficiency, drop, supply power, worst stress."""
     corners = corners or drives()
@@ -273,7 +280,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.load:
         z = section_load()
-        print(f"section load at code 31: {z.real:.1f} ohm in series with {z.imag / W0 * 1e9:.2f} nH")
+        print(f"section load at code 31: {z.real:.1f} ohm in series with {z.imag / W0 * 1e9:.2f} nH;"
+              f" the windings pass {100 * windings_share():.1f} % of the sections' power to the load")
         return 0
     corners = drives()
 

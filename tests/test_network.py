@@ -50,3 +50,12 @@ def test_corner_drives_come_from_the_tables():
     assert set(found) == {"tt", "ss_hot", "ss_cold", "ff_hot"}
     assert found["ss_hot"].rn > found["tt"].rn
     assert found["ff_hot"].cap_scale < 1.0 < found["ss_hot"].cap_scale
+
+
+def test_lossless_windings_pass_all_the_power():
+    assert network.windings_share(IDEAL_NET) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_lossier_windings_pass_less():
+    lossy = Network(lp=10e-9, ls=2e-9, k=0.8, ct=1e-12, cb=3e-12, q=5.0)
+    assert network.windings_share(lossy) < network.windings_share() < 1.0
