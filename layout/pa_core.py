@@ -5,16 +5,24 @@ from pathlib import Path
 import gdstk
 
 # DEVICE SIZES
-# Widths in um as in cells/pa_core.spice, and the fingers drawn; L = 0.15 throughout.
-# A stage is an NMOS and a PMOS with the same finger count, so their drains line up across the gap.
+# Widths in um as in cells/pa_core.spice, L = 0.15 throughout, and the columns (finger slots) that each
+# stage takes in its row. A device is drawn in the fewest fingers that its row allows (FINGER_N,
+# FINGER_P), so a width may change up to columns x that height by editing this table alone, and nothing
+# else moves. The ends' drivers have about a third more room than they use now.
+# Narrow NMOS fingers lose drive: at ss_cold 350 uA/um in fingers of 0.875 um against 393 in 3.5 um
+# (table finger_w), so the NMOS row holds the schematic's fingers of 3.25 and 3.5 um.
 STAGES = {
-    "nmos_gate_driver": (3.5, 5.0, 3),    # XDNN XDNP
-    "pmos_gate_driver": (4.0, 14.0, 5),   # XDPN XDPP
-    "output": (13.0, 36.0, 12),           # XMN XMP
-    "switch_driver_1": (2.0, 4.0, 2),     # XSG1N XSG1P
-    "switch_driver_2": (8.0, 16.0, 8),    # XSG2N XSG2P
+    "nmos_gate_driver": (15.7, 6.6, 6),   # XDNN XDNP
+    "pmos_gate_driver": (3.5, 19.5, 8),   # XDPN XDPP
+    "output": (13.0, 36.0, 11),           # XMN XMP
+    "switch_driver_1": (0.42, 1.05, 1),   # XSG1N XSG1P
+    "switch_driver_2": (1.0, 2.5, 1),     # XSG2N XSG2P
+    "switch_driver_3": (3.0, 7.5, 3),     # XSG3N XSG3P
+    "switch_driver_4": (10.0, 25.0, 10),  # XSG4N XSG4P
 }
 SWITCH = (80.0, 24)                       # XSW, as two stacked halves of opposite stripe order
+FINGER_N = 3.6                            # tallest NMOS finger a row holds
+FINGER_P = 3.3                            # tallest PMOS finger a row holds
 BUS_WIDTH = 4.0                           # PA and PB on met2, met3 and met4: 60 mA rms on met3 alone
 CELLS = 8
 
@@ -80,13 +88,32 @@ def via3s(cell, *b):
     cuts(cell, VIA3, 0.2, 0.2, *b)
 
 
+def least_finger(name):
+    # the output's drains land a row of via1 on the plates
+    return 0.56 if name == "output" else 0.42
+
+
 def fingers(name):
-    wn, wp, nf = STAGES[name]
-    fn, fp = snap(wn / nf), snap(wp / nf)
-    for w, f in ((wn, fn), (wp, fp)):
-        if abs(f * nf - w) > 0.005 * w:
-            sys.exit(f"{name}: {nf} fingers of {f} um draw {f * nf:.3f} um for {w} um")
-    return fn, fp, nf
+    """NMOS finger width and count, PMOS finger width and count, of one stage."""
+    wn, wp, columns = STAGES[name]
+    drawn = []
+    for w, tallest in ((wn, FINGER_N), (wp, FINGER_P)):
+        count = math.ceil(w / tallest - 1e-9)
+        f = snap(w / count)
+        if count > columns:
+            sys.exit(f"{name}: {w} um takes {count} fingers of at most {tallest} um, in {columns} columns")
+        if f < least_finger(name):
+            sys.exit(f"{name}: fingers of {f} um, under {least_finger(name)} um")
+        if abs(f * count - w) > 0.005 * w:
+            sys.exit(f"{name}: {count} fingers of {f} um draw {f * count:.3f} um for {w} um")
+        drawn += [f, count]
+    return tuple(drawn)
+
+
+def room(name):
+    """The widths, in um, that a stage's NMOS and PMOS may take without moving anything else."""
+    columns = STAGES[name][2]
+    return (least_finger(name), FINGER_N * columns), (least_finger(name), FINGER_P * columns)
 
 
 def switch_finger():
@@ -103,13 +130,13 @@ def label(cell, text, layer, x, y):
 
 # ROW GEOMETRY
 # A row runs from its VSS rail (y = 0) to its VDDI rail (y = HEIGHT); NMOS hang from the gap, PMOS stand on it.
-HN = max(fingers(name)[0] for name in STAGES)
-HP = max(fingers(name)[1] for name in STAGES)
-Y_NT = snap(0.5 + HN)
+Y_NT = snap(0.5 + FINGER_N)
 Y_PB = snap(Y_NT + GAP)
-HEIGHT = snap(Y_PB + HP + 0.5)
+HEIGHT = snap(Y_PB + FINGER_P + 0.5)
 T2 = Y_NT + 0.275     # NMOS-side gate bar, its contacts and met2 track
 T1 = Y_PB - 0.32      # PMOS-side gate bar, its contacts and met2 track
+N_BAR = (Y_NT + 0.14, Y_NT + 0.41)
+P_BAR = (Y_PB - 0.455, Y_PB - 0.185)
 
 
 def gate_contact(cell, x, y):
@@ -121,99 +148,124 @@ def gate_contact(cell, x, y):
 
 
 def track(cell, y, x0, x1, vias=()):
+    x0, x1 = sorted((x0, x1))
     box(cell, MET2, x0 - 0.16, y - 0.13, x1 + 0.16, y + 0.13)
     for x in vias:
         box(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
 
 def stage(cell, x0, name, bar, contacts):
-    """One NMOS and one PMOS, vertical fingers, sources on even stripes and drains on odd ones.
+    """One NMOS and one PMOS, vertical fingers from the stage's first column, sources on even stripes
+    and drains on odd ones.
 
     bar is "n" or "p" (one gate, its bar on that side of the gap) or "split" (NMOS gate on the
     n side, PMOS gate on the p side); contacts are made at the first source stripe or at all."""
-    fn, fp, nf = fingers(name)
-    xs = [snap(x0 + i * PITCH) for i in range(nf + 1)]
-    sources, drains = xs[0::2], xs[1::2]
+    fn, nn, fp, np = fingers(name)
+    columns = STAGES[name][2]
+    xs = [snap(x0 + i * PITCH) for i in range(columns + 1)]
+    sources = xs[0::2]
     # diffusions
-    box(cell, DIFF, xs[0] - EDGE, Y_NT - fn, xs[-1] + EDGE, Y_NT)
-    box(cell, DIFF, xs[0] - EDGE, Y_PB, xs[-1] + EDGE, Y_PB + fp)
+    box(cell, DIFF, xs[0] - EDGE, Y_NT - fn, xs[nn] + EDGE, Y_NT)
+    box(cell, DIFF, xs[0] - EDGE, Y_PB, xs[np] + EDGE, Y_PB + fp)
     # gates and bars
-    for i in range(nf):
+    # A finger that one device lacks runs only from the other's diffusion to the bar.
+    for i in range(columns):
         xg = x0 + (i + 0.5) * PITCH
+        n_gate = (Y_NT - fn - 0.13, N_BAR[1]) if i < nn else None
+        p_gate = (P_BAR[0], Y_PB + fp + 0.13) if i < np else None
         if bar == "split":
-            box(cell, POLY, xg - 0.075, Y_NT - fn - 0.13, xg + 0.075, Y_NT + 0.41)
-            box(cell, POLY, xg - 0.075, Y_PB - 0.455, xg + 0.075, Y_PB + fp + 0.13)
+            spans = [span for span in (n_gate, p_gate) if span]
+        elif n_gate or p_gate:
+            lo = n_gate[0] if n_gate else (N_BAR if bar == "n" else P_BAR)[0]
+            hi = p_gate[1] if p_gate else (N_BAR if bar == "n" else P_BAR)[1]
+            spans = [(lo, hi)]
         else:
-            box(cell, POLY, xg - 0.075, Y_NT - fn - 0.13, xg + 0.075, Y_PB + fp + 0.13)
-    if bar in ("n", "split"):
-        box(cell, POLY, xs[0] - 0.165, Y_NT + 0.14, xs[-1] + 0.165, Y_NT + 0.41)
-    if bar in ("p", "split"):
-        box(cell, POLY, xs[0] - 0.165, Y_PB - 0.455, xs[-1] + 0.165, Y_PB - 0.185)
-    box(cell, NPC, xs[0] - 0.3, Y_NT + 0.09, xs[-1] + 0.3, Y_PB - 0.135)
-    places = sources if contacts == "all" else sources[:1]
-    for x in places:
-        if bar in ("n", "split"):
-            gate_contact(cell, x, T2)
-        if bar in ("p", "split"):
-            gate_contact(cell, x, T1)
+            spans = []
+        for lo, hi in spans:
+            box(cell, POLY, xg - 0.075, lo, xg + 0.075, hi)
+    # each bar spans the fingers that it feeds
+    used = max(nn, np)
+    spans = {"n": nn, "p": np} if bar == "split" else {bar: used}
+    for side, count in spans.items():
+        y_bar, y_contact = (N_BAR, T2) if side == "n" else (P_BAR, T1)
+        box(cell, POLY, xs[0] - 0.165, y_bar[0], xs[count] + 0.165, y_bar[1])
+        places = [x for x in sources if x <= xs[count]]
+        for x in places if contacts == "all" else places[:1]:
+            gate_contact(cell, x, y_contact)
+    box(cell, NPC, xs[0] - 0.3, Y_NT + 0.09, xs[used] + 0.3, Y_PB - 0.135)
+    sources = [x for x in sources if x <= xs[used]]
     # stripes: sources run out to their rails, drains join across the gap
+    n_drains, p_drains = [], []
     for i, x in enumerate(xs):
         source = i % 2 == 0
+        has_n, has_p = i <= nn, i <= np
+        if not (has_n or has_p):
+            continue
         n_lo, n_hi = Y_NT - fn + 0.06, Y_NT - (0.14 if source else 0.06)
         p_lo, p_hi = Y_PB + (0.14 if source else 0.06), Y_PB + fp - 0.06
-        for lo, hi in ((n_lo, n_hi), (p_lo, p_hi)):
-            licons(cell, x - 0.085, lo, x + 0.085, hi)
-            box(cell, LI, x - 0.085, lo - 0.08, x + 0.085, hi + 0.08)
+        for present, lo, hi in ((has_n, n_lo, n_hi), (has_p, p_lo, p_hi)):
+            if present:
+                licons(cell, x - 0.085, lo, x + 0.085, hi)
+                box(cell, LI, x - 0.085, lo - 0.08, x + 0.085, hi + 0.08)
         if source:
-            mcons(cell, x - 0.085, n_lo, x + 0.085, n_hi)
-            mcons(cell, x - 0.085, p_lo, x + 0.085, p_hi)
-            box(cell, MET1, x - 0.13, 0, x + 0.13, n_hi + 0.06)
-            box(cell, MET1, x - 0.13, p_lo - 0.06, x + 0.13, HEIGHT)
+            if has_n:
+                mcons(cell, x - 0.085, n_lo, x + 0.085, n_hi)
+                box(cell, MET1, x - 0.13, 0, x + 0.13, n_hi + 0.06)
+            if has_p:
+                mcons(cell, x - 0.085, p_lo, x + 0.085, p_hi)
+                box(cell, MET1, x - 0.13, p_lo - 0.06, x + 0.13, HEIGHT)
         else:
             n_lo, p_hi = max(n_lo, RAIL + 0.2), min(p_hi, HEIGHT - RAIL - 0.2)
-            mcons(cell, x - 0.085, n_lo, x + 0.085, n_hi)
-            mcons(cell, x - 0.085, p_lo, x + 0.085, p_hi)
-            box(cell, MET1, x - 0.13, n_lo - 0.06, x + 0.13, p_hi + 0.06)
-    return xs, sources, drains
+            if has_n:
+                mcons(cell, x - 0.085, n_lo, x + 0.085, n_hi)
+                n_drains.append(x)
+            if has_p:
+                mcons(cell, x - 0.085, p_lo, x + 0.085, p_hi)
+                p_drains.append(x)
+            box(cell, MET1, x - 0.13, n_lo - 0.06 if has_n else Y_NT, x + 0.13, p_hi + 0.06 if has_p else Y_PB)
+    return xs, sources, sorted(set(n_drains + p_drains)), n_drains, p_drains
 
 
 def implants(cell, x0, x1):
-    box(cell, NSDM, x0 - EDGE - 0.125, Y_NT - HN - 0.125, x1 + EDGE + 0.125, Y_NT + 0.125)
-    box(cell, PSDM, x0 - EDGE - 0.125, Y_PB - 0.125, x1 + EDGE + 0.125, Y_PB + HP + 0.125)
+    box(cell, NSDM, x0 - EDGE - 0.125, Y_NT - FINGER_N - 0.125, x1 + EDGE + 0.125, Y_NT + 0.125)
+    box(cell, PSDM, x0 - EDGE - 0.125, Y_PB - 0.125, x1 + EDGE + 0.125, Y_PB + FINGER_P + 0.125)
 
 
 def end_cell():
-    """One end of a unit cell: NMOS-gate driver, PMOS-gate driver and output devices, outer edge at x = 0."""
+    """One end of a unit cell: PMOS-gate driver, NMOS-gate driver and output devices, outer edge at x = 0."""
     cell = gdstk.Cell("pa_core_end_row")
-    x_dn = 1.0
-    dn, dn_s, dn_d = stage(cell, x_dn, "nmos_gate_driver", "n", "first")
-    dp, dp_s, dp_d = stage(cell, dn[-1] + STAGE_SPACE, "pmos_gate_driver", "p", "first")
-    out, out_s, out_d = stage(cell, dp[-1] + STAGE_SPACE, "output", "split", "all")
+    dp, dp_s, dp_d, _, _ = stage(cell, 1.0, "pmos_gate_driver", "p", "first")
+    dn, dn_s, dn_d, _, _ = stage(cell, dp[-1] + STAGE_SPACE, "nmos_gate_driver", "n", "first")
+    out, _, _, out_n, out_p = stage(cell, dn[-1] + STAGE_SPACE, "output", "split", "all")
     x_end = snap(out[-1] + 0.5)
-    implants(cell, dn[0], out[-1])
+    implants(cell, dp[0], out[-1])
     # inputs from the outer edge, and the two gate nets into the output devices
+    _, nn, _, np = fingers("output")
     track(cell, T2, 0.16, dn_s[0])
     track(cell, T1, 0.16, dp_s[0])
-    track(cell, T2, dn_d[0], out_s[-1], dn_d)
-    track(cell, T1, dp_d[0], out_s[-1], dp_d)
+    track(cell, T2, dn_d[0], out[nn // 2 * 2], dn_d)
+    track(cell, T1, dp_d[0], out[np // 2 * 2], dp_d)
     # drains to the bus on both diffusions
-    fn, fp, _ = fingers("output")
-    for y0, y1 in ((Y_NT - fn + 0.1, Y_NT - 0.1), (Y_PB + 0.1, Y_PB + fp - 0.1)):
-        box(cell, MET2, out_d[0] - 0.16, y0, x_end, y1)
-        for x in out_d:
+    # A plate over 3 um tall is wide metal: 0.28 um from the gate tracks and the straps' pads.
+    fn, _, fp, _ = fingers("output")
+    n_plate = (max(Y_NT - fn + 0.1, RAIL + 0.28), T2 - 0.13 - 0.28)
+    p_plate = (T1 + 0.13 + 0.28, min(Y_PB + fp - 0.1, HEIGHT - RAIL - 0.28))
+    for (y0, y1), on in ((n_plate, out_n), (p_plate, out_p)):
+        box(cell, MET2, on[0] - 0.16, y0, x_end, y1)
+        for x in on:
             via1s(cell, x - 0.075, y0 + 0.085, x + 0.075, y1 - 0.085)
     return cell, x_end, out[0], out[-1]
 
 
 def driver_cell(name, bar):
+    """A switch-driver stage centred on x = 0, gate contacts on every source, drains on a track."""
     cell = gdstk.Cell(f"pa_core_{name}")
-    nf = STAGES[name][2]
-    xs, sources, drains = stage(cell, -nf * PITCH / 2, name, bar, "all")
+    xs, sources, drains, _, _ = stage(cell, -STAGES[name][2] * PITCH / 2, name, bar, "all")
     implants(cell, xs[0], xs[-1])
-    track(cell, T2 if bar == "n" else T1, sources[0], sources[-1])
-    if len(drains) > 1:
-        track(cell, T1 if bar == "n" else T2, drains[0], drains[-1], drains)
-    return cell, xs, sources, drains
+    gate, drain = (T2, T1) if bar == "n" else (T1, T2)
+    track(cell, gate, sources[0], sources[-1])
+    track(cell, drain, drains[0], drains[-1], drains)
+    return cell, xs, sources, drains, gate, drain
 
 
 def rail(cell, y, x0, x1, supply, tap=True):
@@ -267,9 +319,9 @@ def switch(cell, x_bus, y_pad):
 
 def build():
     end, x_end, out_x0, out_x1 = end_cell()
-    sg1 = driver_cell("switch_driver_1", "n")[0]
-    sg2, sg2_xs, _, _ = driver_cell("switch_driver_2", "p")
-    x_bus = snap(max(sg2_xs[-1] + 0.165, switch_finger()[0] / 2 + 0.46) + 0.45)
+    drivers = [driver_cell(f"switch_driver_{k + 1}", "np"[k % 2]) for k in range(4)]
+    widest = max(xs[-1] for _, xs, *_ in drivers)
+    x_bus = snap(max(widest + 0.165, switch_finger()[0] / 2 + 0.46) + 0.45)
     half = snap(x_bus + BUS_WIDTH + x_end)
     top = CELLS * HEIGHT
     core = gdstk.Cell("pa_core")
@@ -283,39 +335,51 @@ def build():
         flip = k % 2 == 1
         core.add(gdstk.Reference(end, (-half, y), x_reflection=flip))
         core.add(gdstk.Reference(end, (half, y), rotation=math.pi, x_reflection=not flip))
-    core.add(gdstk.Reference(sg1, (0, 0)))
-    core.add(gdstk.Reference(sg2, (0, 2 * HEIGHT), x_reflection=True))
 
-    # SWITCH AND ITS DRIVER
-    y_pad = 2 * HEIGHT + 0.9
+    # SWITCH DRIVER
+    # One stage a row up the axis from SW at the bottom, each gate bar on the side of the rail that its
+    # row shares with the row below, so every link is one met2 strap at x = 0.
+    links = []
+    for k, (cell, xs, sources, drains, gate, drain) in enumerate(drivers):
+        flip = k % 2 == 1
+        base = (k + 1) * HEIGHT if flip else k * HEIGHT
+        core.add(gdstk.Reference(cell, (0, base), x_reflection=flip))
+        at = (lambda y: base - y) if flip else (lambda y: base + y)
+        track(core, at(gate), sources[0], 0)
+        track(core, at(drain), drains[0], 0)
+        links.append((at(gate), at(drain)))
+    box(core, MET2, -0.13, -RAIL, 0.13, links[0][0])
+    for (_, y0), (y1, _) in zip(links, links[1:]):
+        box(core, MET2, -0.13, y0, 0.13, y1)
+
+    # SWITCH
+    rows = len(drivers)
+    y_pad = rows * HEIGHT + 0.9
     x_bar, switch_top = switch(core, x_bus, y_pad)
-    if switch_top > 5 * HEIGHT - RAIL - 0.5:
-        sys.exit("the switch does not fit between rails 2 and 5")
-    box(core, MET2, -0.13, -RAIL, 0.13, T2)
-    fp1 = fingers("switch_driver_1")[1]
-    y_swi = Y_PB + fp1 - 0.3
-    box(core, VIA1, -0.075, y_swi - 0.075, 0.075, y_swi + 0.075)
-    box(core, MET2, -0.13, y_swi - 0.16, 0.13, 2 * HEIGHT - T1)
-    track(core, 2 * HEIGHT - T2, -x_bar, x_bar)
+    over = math.ceil((switch_top + RAIL + 0.5 - rows * HEIGHT) / HEIGHT)
+    if rows + over > CELLS:
+        sys.exit("the switch does not fit above its driver")
+    track(core, links[-1][1], -x_bar, x_bar)
     for side in (-1, 1):
-        box(core, MET2, side * x_bar - 0.13, 2 * HEIGHT - T2, side * x_bar + 0.13, y_pad + 0.16)
+        box(core, MET2, side * x_bar - 0.13, links[-1][1], side * x_bar + 0.13, y_pad + 0.16)
 
     # RAILS, TAPS AND WELLS
-    # Rails cross the middle except where the switch stands; taps and wells stop short of the buses.
+    # Rails cross the middle except where the switch stands; taps and wells stop short of the buses
+    # beside the switch and above it.
     inner = snap(x_bus + BUS_WIDTH + 0.3)
     for b in range(CELLS + 1):
         supply = "VSS" if b % 2 == 0 else "VDDI"
         y = b * HEIGHT
-        if b <= 2:
+        if b <= rows:
             rail(core, y, -half, half, supply)
         else:
-            if b > 4:
+            if b >= rows + over:
                 rail(core, y, -half, half, supply, tap=False)
             for side in (-1, 1):
                 rail(core, y, side * half, side * inner, supply)
         if supply == "VDDI":
             reach = HEIGHT - Y_NT - 0.55
-            if b == 1:
+            if b < rows:
                 box(core, NWELL, -half, y - reach, half, y + reach)
             else:
                 for side in (-1, 1):
@@ -331,20 +395,25 @@ def build():
         via3s(core, min(xa, xb) + 0.15, y0 + 0.15, max(xa, xb) - 0.15, y1 - 0.15)
 
     # SUPPLY STRAPS
-    # VSS and VDDI in met3 over each half's output devices, dropped onto every rail of their own.
+    # VSS and VDDI over each half's output devices, dropped onto every rail of their own. They are met4,
+    # which the kit gives met3's 47 mohm/sq, and stop 1 um short of the bus: met3 straps 0.5 um from it
+    # put 24 fF more on each bus, mostly through the drain plates below.
     strap = snap((out_x1 - out_x0 + 0.2 - 0.5) / 2)
-    straps = {"VSS": (out_x0 - 0.2, out_x0 - 0.2 + strap), "VDDI": (out_x1 - strap, out_x1)}
+    inside = out_x1 - 0.5
+    straps = {"VSS": (inside - 2 * strap - 0.5, inside - strap - 0.5), "VDDI": (inside - strap, inside)}
     for supply, (a, b) in straps.items():
         for side in (-1, 1):
             xa, xb = side * (half - a), side * (half - b)
             lo, hi = min(xa, xb), max(xa, xb)
-            box(core, MET3, lo, y0, hi, y1)
+            box(core, MET4, lo, y0, hi, y1)
             for r in range(0 if supply == "VSS" else 1, CELLS + 1, 2):
                 y = r * HEIGHT
                 box(core, MET2, lo, y - RAIL, hi, y + RAIL)
+                box(core, MET3, lo, y - RAIL, hi, y + RAIL)
                 via1s(core, lo + 0.1, y - RAIL + 0.085, hi - 0.1, y + RAIL - 0.085)
                 via2s(core, lo + 0.1, y - RAIL + 0.085, hi - 0.1, y + RAIL - 0.085)
-            label(core, supply, MET3, (lo + hi) / 2, y0 + 0.5)
+                via3s(core, lo + 0.1, y - RAIL + 0.085, hi - 0.1, y + RAIL - 0.085)
+            label(core, supply, MET4, (lo + hi) / 2, y0 + 0.5)
 
     # PORTS
     for k in range(CELLS):
@@ -360,7 +429,7 @@ def build():
     box(core, BOUNDARY, -half, y0, half, y1)
 
     library = gdstk.Library("pa_core", unit=1e-6, precision=1e-9)
-    library.add(core, end, sg1, sg2)
+    library.add(core, end, *(cell for cell, *_ in drivers))
     return library, 2 * half, y1 - y0
 
 

@@ -20,6 +20,8 @@ DEVICES = {
     "output": ("XMN", "XMP"),
     "switch_driver_1": ("XSG1N", "XSG1P"),
     "switch_driver_2": ("XSG2N", "XSG2P"),
+    "switch_driver_3": ("XSG3N", "XSG3P"),
+    "switch_driver_4": ("XSG4N", "XSG4P"),
 }
 METAL_LABELS = {(68, 5), (69, 5), (70, 5), (71, 5)}
 
@@ -38,9 +40,15 @@ def top():
 
 @pytest.mark.parametrize("stage", sorted(DEVICES))
 def test_drawn_widths_match_the_schematic(stage):
-    fn, fp, nf = layout.fingers(stage)
-    for device, drawn in zip(DEVICES[stage], (fn * nf, fp * nf)):
+    fn, nn, fp, np = layout.fingers(stage)
+    for device, drawn in zip(DEVICES[stage], (fn * nn, fp * np)):
         assert drawn == pytest.approx(width(device), rel=0.01), f"{device}: drawn {drawn:.3f} um"
+
+
+def test_every_stage_of_the_schematic_is_drawn():
+    assert set(layout.STAGES) == set(DEVICES)
+    drawn = {device for pair in DEVICES.values() for device in pair} | {"XSW"}
+    assert drawn == set(re.findall(r"(?m)^(X(?:SG|SW|M|D)\w*)\s", SCHEMATIC))
 
 
 def test_switch_width_matches_the_schematic():
@@ -73,3 +81,20 @@ def test_end_b_mirrors_end_a(top):
             polygon.mirror((0, 0), (0, 1))
         difference = gdstk.boolean(a, b, "xor")
         assert sum(p.area() for p in difference) < 1e-4, f"layer {layer} differs between the ends"
+
+
+def footprint(library):
+    top = next(cell for cell in library.cells if cell.name == "pa_core")
+    (x0, y0), (x1, y1) = top.bounding_box()
+    labels = sorted((label.text, round(label.origin[0], 3), round(label.origin[1], 3)) for label in top.labels)
+    return round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3), labels
+
+
+@pytest.mark.parametrize("stage", sorted(DEVICES))
+@pytest.mark.parametrize("end", [0, 1])
+def test_a_width_within_its_room_moves_nothing_else(stage, end, monkeypatch):
+    nominal = footprint(layout.build()[0])
+    columns = layout.STAGES[stage][2]
+    (n_low, n_high), (p_low, p_high) = layout.room(stage)
+    monkeypatch.setitem(layout.STAGES, stage, ((n_low, n_high)[end], (p_low, p_high)[end], columns))
+    assert footprint(layout.build()[0]) == nominal
