@@ -61,8 +61,8 @@ XSWI vddi sw vddi 0 bench_inverter wn=1 wp=2
 * One section's load at code 31, all four sections driving in phase (python3 -m rcpa.network --load)
 XDUT gpa0 gna0 gpb0 gnb0 gpa1 gna1 gpb1 gnb1 gpa2 gna2 gpb2 gnb2 gpa3 gna3 gpb3 gnb3
 + gpa4 gna4 gpb4 gnb4 gpa5 gna5 gpb5 gnb5 gpa6 gna6 gpb6 gnb6 gpa7 gna7 gpb7 gnb7 sw pa pb vddi 0 pa_core
-RL pa pl 76.0
-LL pl pb 3.99n
+RL pa pl 119.4
+LL pl pb 2.28n
 .control
 set num_threads=1
 save v(pa) v(pb) v(pl) v(vddi) i(vdd)
@@ -77,7 +77,7 @@ meas tran qs integ vs from=1.63265n to=4.89796n
 meas tran idd avg i(vdd) from=1.63265n to=4.89796n
 meas tran vdd_v avg v(vddi) from=1.63265n to=4.89796n
 let amplitude = 2 * sqrt(qc^2 + qs^2) / 3.26531n
-let pout_mw = 1e3 * amplitude^2 / (2 * 76.0)
+let pout_mw = 1e3 * amplitude^2 / (2 * 119.4)
 let pout_dbm = 10 * log10(pout_mw)
 let pdc_mw = -1e3 * vdd_v * idd
 let eff_pct = 100 * pout_mw / pdc_mw
