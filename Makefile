@@ -36,12 +36,14 @@ layout: setup
 layout-plot: layout
 	$(VPY) layout/plot.py
 
-# The drawn core extracted with capacitance, build/extracted/pa_core.spice (never committed).
+# The drawn core extracted with capacitance, build/extracted/pa_core.spice, and the same with its
+# fingers merged, which the macro's benches simulate (neither is committed).
 extract: layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract signoff/pa_core.toml pa_core
+	$(VPY) -m rcpa.fingers build/extracted/pa_core.spice build/extracted/pa_core_merged.spice
 
 # The test command: the project's tests, then `signoff run` whole on each configuration in signoff/.
-test: setup tables netlist layout
+test: setup tables netlist extract
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m pytest -q
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || exit 1; done
