@@ -60,7 +60,7 @@ RL rfout 0 50
 
 .control
 save i(vvdd) v(vdd) v(xdut.vddi) v(xdut.lo_ok) v(p0a) v(p0b) v(p1a) v(p1b) v(p2a) v(p2b) v(p3a) v(p3b)
-+ v(xt.p0m) v(xt.p1m) v(xt.p2m) v(xt.p3m)
++ v(xt.p0c) v(xt.p1c) v(xt.p2c) v(xt.p3c) v(xt.p0m) v(xt.p1m) v(xt.p2m) v(xt.p3m)
 tran 10p $&tend
 
 * SUPPLY CURRENT WITH THE LO STOPPED, AND AFTER IT CAME BACK
@@ -78,11 +78,12 @@ meas tran ok_back avg v(xdut.lo_ok) from=$&tw2 to=$&te2
 print ok_back
 
 * DC PRIMARY CURRENT
-* the mean current through each primary's series resistance over both windows
-let rp = 9.236
+* the mean current through each primary's series resistance (RP of xfmr4, behind its blocking
+* capacitor) over both windows
+let rp = 15.39
 let idc_ma = 0
 foreach s 0 1 2 3
-  let ip = (v(p{$s}a) - v(xt.p{$s}m)) / rp
+  let ip = (v(xt.p{$s}c) - v(xt.p{$s}m)) / rp
   foreach w 1 2
     let tw = tw$w
     let te = te$w

@@ -80,10 +80,20 @@ XT p0a p0b p1a p1b p2a p2b pa_winding pb rfout 0 xfmr4
 RL rfout 0 50
 
 * OFF-STATE RESISTANCE
-* a fourth off section away from the transformer, its clock inputs tied low so that CK and CKB
-* carry the macro's four section drivers and no more
-XROFF 0 0 opa opb vddi 0 off_section
+* a fourth section, the product's own, held off and away from the transformer; its clock inputs are
+* tied low so that CK and CKB carry the macro's four section drivers and no more
+XROFF 0 0 0 0 0 0 0 0 0 vddi ok opa opb vddi 0 pa_section
 Itest opb opa pwl(0 0 0.5n 0 0.6n 5m 1.5n 5m 1.6n -5m)
+
+* CROWBAR REPLICA
+* The extracted core's devices carry no names, so a copy of cell 0 end A's output pair, at the
+* schematic's sizes, sees the same gate, drain and supply voltages through unity-gain sources.
+Erepg rpg 0 xs3.xcore.xa0_pg 0 1
+Erepng rng 0 xs3.xcore.xa0_ng 0 1
+Erepd rd 0 pa 0 1
+Erepv rvdd 0 vddis 0 1
+XREPP rd rpg rvdd rvdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=1.74 ps=14.32
+XREPN rd rng 0 0 sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=4 ad=1.885 as=2.827 pd=1.16 ps=8.24
 
 * THRESHOLD REFERENCES
 * output-device sizes at 100 nA * W / L: v(vtn) = Vtn, v(vtp) = VDDI - |Vtp|
@@ -97,16 +107,8 @@ set wr_singlescale
 set wr_vecnames
 save v(rfout) v(vdd) i(vvdd) i(vsec) i(vprimary) v(vddis) v(pa) v(pb) v(opa) v(opb) v(vtn) v(vtp)
 + v(ck3) v(xs3.cks) v(xs3.offi) v(xs3.gpa0) v(xs3.gna0)
-+ v(xs3.xcore.xa0.pg) v(xs3.xcore.xa0.ng) v(xs3.xcore.xb0.pg) v(xs3.xcore.xb0.ng) v(xs3.xcore.swg)
-+ @m.xs3.xcore.xa0.xmn.msky130_fd_pr__nfet_01v8[id]
-+ @m.xs3.xcore.xa0.xmp.msky130_fd_pr__pfet_01v8[id] @m.xs3.xcore.xb0.xmp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xs3.xcore.xa1.xmp.msky130_fd_pr__pfet_01v8[id] @m.xs3.xcore.xb1.xmp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xs3.xcore.xa2.xmp.msky130_fd_pr__pfet_01v8[id] @m.xs3.xcore.xb2.xmp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xs3.xcore.xa3.xmp.msky130_fd_pr__pfet_01v8[id] @m.xs3.xcore.xb3.xmp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xs3.xcore.xa4.xmp.msky130_fd_pr__pfet_01v8[id] @m.xs3.xcore.xb4.xmp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xs3.xcore.xa5.xmp.msky130_fd_pr__pfet_01v8[id] @m.xs3.xcore.xb5.xmp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xs3.xcore.xa6.xmp.msky130_fd_pr__pfet_01v8[id] @m.xs3.xcore.xb6.xmp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xs3.xcore.xa7.xmp.msky130_fd_pr__pfet_01v8[id] @m.xs3.xcore.xb7.xmp.msky130_fd_pr__pfet_01v8[id]
++ v(xs3.xcore.xa0_pg) v(xs3.xcore.xa0_ng) v(xs3.xcore.xb0_pg) v(xs3.xcore.xb0_ng) v(xs3.xcore.swg)
++ @m.xrepp.msky130_fd_pr__pfet_01v8[id] @m.xrepn.msky130_fd_pr__nfet_01v8[id]
 + @m.xs3.xdriver.xap.msky130_fd_pr__pfet_01v8[id] @m.xs3.xdriver.xbp.msky130_fd_pr__pfet_01v8[id]
 tran 5p 25.0n
 
@@ -123,10 +125,10 @@ let off_stop = 61 * tper
 
 * NAMES
 let vddi = v(vddis)
-let pga = v(xs3.xcore.xa0.pg)
-let nga = v(xs3.xcore.xa0.ng)
-let pgb = v(xs3.xcore.xb0.pg)
-let ngb = v(xs3.xcore.xb0.ng)
+let pga = v(xs3.xcore.xa0_pg)
+let nga = v(xs3.xcore.xa0_ng)
+let pgb = v(xs3.xcore.xb0_pg)
+let ngb = v(xs3.xcore.xb0_ng)
 let swg = v(xs3.xcore.swg)
 let fails = 0
 
@@ -141,45 +143,36 @@ let fails = fails + (vtn_level gt 1e29) + (vtp_level gt 1e29) + (vddi_m8 gt 1e29
 let half = vddi_m8 / 2
 
 * POWER
-* The kit's MOSFETs report a reverse drain current with the sign of a forward one, so each
-* output PMOS current takes the sign of its source-drain voltage: negative while the end is above
-* VDDI and the device returns charge.
+* The drawn core's devices are renumbered by extraction, so the power into the primary stands for
+* the output stage: the section's losses are the rest.
 let side_a = (vddi - v(pa)) / (abs(vddi - v(pa)) + 1u)
-let side_b = (vddi - v(pb)) / (abs(vddi - v(pb)) + 1u)
-let ipout_a = @m.xs3.xcore.xa0.xmp.msky130_fd_pr__pfet_01v8[id] + @m.xs3.xcore.xa1.xmp.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xs3.xcore.xa2.xmp.msky130_fd_pr__pfet_01v8[id] + @m.xs3.xcore.xa3.xmp.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xs3.xcore.xa4.xmp.msky130_fd_pr__pfet_01v8[id] + @m.xs3.xcore.xa5.xmp.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xs3.xcore.xa6.xmp.msky130_fd_pr__pfet_01v8[id] + @m.xs3.xcore.xa7.xmp.msky130_fd_pr__pfet_01v8[id]
-let ipout_b = @m.xs3.xcore.xb0.xmp.msky130_fd_pr__pfet_01v8[id] + @m.xs3.xcore.xb1.xmp.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xs3.xcore.xb2.xmp.msky130_fd_pr__pfet_01v8[id] + @m.xs3.xcore.xb3.xmp.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xs3.xcore.xb4.xmp.msky130_fd_pr__pfet_01v8[id] + @m.xs3.xcore.xb5.xmp.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xs3.xcore.xb6.xmp.msky130_fd_pr__pfet_01v8[id] + @m.xs3.xcore.xb7.xmp.msky130_fd_pr__pfet_01v8[id]
-let ipout = side_a * ipout_a + side_b * ipout_b
 let isd = @m.xs3.xdriver.xap.msky130_fd_pr__pfet_01v8[id] + @m.xs3.xdriver.xbp.msky130_fd_pr__pfet_01v8[id]
 let psec = vddi * i(vsec)
-let pout = vddi * ipout
+let pprim = (v(pa) - v(pb)) * i(vprimary)
 let psd = vddi * isd
 let p_sec_m8 = 1e30
-let p_out_m8 = 1e30
+let p_prim_m8 = 1e30
 let p_sd_m8 = 1e30
 let p_sec_m4 = 1e30
 let p_sec_m1 = 1e30
 let p_sec_off = 1e30
 meas tran p_sec_m8 avg psec from=$&m8_start to=$&m8_stop
-meas tran p_out_m8 avg pout from=$&m8_start to=$&m8_stop
+meas tran p_prim_m8 avg pprim from=$&m8_start to=$&m8_stop
 meas tran p_sd_m8 avg psd from=$&m8_start to=$&m8_stop
 meas tran p_sec_m4 avg psec from=$&m4_start to=$&m4_stop
 meas tran p_sec_m1 avg psec from=$&m1_start to=$&m1_stop
 meas tran p_sec_off avg psec from=$&off_start to=$&off_stop
-let fails = fails + (p_sec_m8 gt 1e29) + (p_out_m8 gt 1e29) + (p_sd_m8 gt 1e29)
+let fails = fails + (p_sec_m8 gt 1e29) + (p_prim_m8 gt 1e29) + (p_sd_m8 gt 1e29)
 let fails = fails + (p_sec_m4 gt 1e29) + (p_sec_m1 gt 1e29) + (p_sec_off gt 1e29)
 
 * CROWBAR
-* current from VDDI through both output devices of cell 0 end A to VSS, integrated over each edge
-* from 20 ps before the first threshold crossing to 20 ps after the last; outside the edges it is
-* the off device's leakage
-let ipa = @m.xs3.xcore.xa0.xmp.msky130_fd_pr__pfet_01v8[id] * side_a
-let ina = @m.xs3.xcore.xa0.xmn.msky130_fd_pr__nfet_01v8[id] * v(pa) / (abs(v(pa)) + 1u)
+* current from VDDI through both output devices of cell 0 end A to VSS, taken from the replica pair
+* and integrated over each edge from 20 ps before the first threshold crossing to 20 ps after the
+* last; outside the edges it is the off device's leakage
+* The kit's MOSFETs report a reverse drain current with the sign of a forward one, so each
+* current takes the sign of its own drain-source voltage.
+let ipa = @m.xrepp.msky130_fd_pr__pfet_01v8[id] * side_a
+let ina = @m.xrepn.msky130_fd_pr__nfet_01v8[id] * v(pa) / (abs(v(pa)) + 1u)
 let ipp = (ipa + abs(ipa)) / 2
 let inp = (ina + abs(ina)) / 2
 let icb = (ipp + inp - abs(ipp - inp)) / 2
@@ -218,25 +211,25 @@ repeat 8
   let n_on_last = 1e30
   let n_deep_f2 = 1e30
   let n_off2 = 1e30
-  meas tran n_deep_f when v(xs3.xcore.xa0.ng)=$&n_deep_low fall=1 td=$&tk
+  meas tran n_deep_f when v(xs3.xcore.xa0_ng)=$&n_deep_low fall=1 td=$&tk
   let t_from = n_deep_f - quarter
-  meas tran n_off when v(xs3.xcore.xa0.ng)=$&vtn_level fall=last from=$&t_from to=$&n_deep_f
+  meas tran n_off when v(xs3.xcore.xa0_ng)=$&vtn_level fall=last from=$&t_from to=$&n_deep_f
   let t_from = n_off - 100p
-  meas tran p_on when v(xs3.xcore.xa0.pg)=$&vtp_level fall=1 td=$&t_from
-  meas tran p_deep_f when v(xs3.xcore.xa0.pg)=$&p_deep_low fall=1 td=$&p_on
+  meas tran p_on when v(xs3.xcore.xa0_pg)=$&vtp_level fall=1 td=$&t_from
+  meas tran p_deep_f when v(xs3.xcore.xa0_pg)=$&p_deep_low fall=1 td=$&p_on
   let t_from = p_on - 10p
-  meas tran p_on_last when v(xs3.xcore.xa0.pg)=$&vtp_level fall=last from=$&t_from to=$&p_deep_f
-  meas tran p_deep_r when v(xs3.xcore.xa0.pg)=$&p_deep_high rise=1 td=$&p_deep_f
+  meas tran p_on_last when v(xs3.xcore.xa0_pg)=$&vtp_level fall=last from=$&t_from to=$&p_deep_f
+  meas tran p_deep_r when v(xs3.xcore.xa0_pg)=$&p_deep_high rise=1 td=$&p_deep_f
   let t_from = p_deep_r - quarter
-  meas tran p_off when v(xs3.xcore.xa0.pg)=$&vtp_level rise=last from=$&t_from to=$&p_deep_r
+  meas tran p_off when v(xs3.xcore.xa0_pg)=$&vtp_level rise=last from=$&t_from to=$&p_deep_r
   let t_from = p_off - 100p
-  meas tran n_on when v(xs3.xcore.xa0.ng)=$&vtn_level rise=1 td=$&t_from
-  meas tran n_deep_r when v(xs3.xcore.xa0.ng)=$&n_deep_high rise=1 td=$&n_on
+  meas tran n_on when v(xs3.xcore.xa0_ng)=$&vtn_level rise=1 td=$&t_from
+  meas tran n_deep_r when v(xs3.xcore.xa0_ng)=$&n_deep_high rise=1 td=$&n_on
   let t_from = n_on - 10p
-  meas tran n_on_last when v(xs3.xcore.xa0.ng)=$&vtn_level rise=last from=$&t_from to=$&n_deep_r
-  meas tran n_deep_f2 when v(xs3.xcore.xa0.ng)=$&n_deep_low fall=1 td=$&n_deep_r
+  meas tran n_on_last when v(xs3.xcore.xa0_ng)=$&vtn_level rise=last from=$&t_from to=$&n_deep_r
+  meas tran n_deep_f2 when v(xs3.xcore.xa0_ng)=$&n_deep_low fall=1 td=$&n_deep_r
   let t_from = n_deep_f2 - quarter
-  meas tran n_off2 when v(xs3.xcore.xa0.ng)=$&vtn_level fall=last from=$&t_from to=$&n_deep_f2
+  meas tran n_off2 when v(xs3.xcore.xa0_ng)=$&vtn_level fall=last from=$&t_from to=$&n_deep_f2
   let fails = fails + (n_deep_f gt 1e29) + (n_off gt 1e29) + (p_on gt 1e29) + (p_deep_f gt 1e29)
   let fails = fails + (p_on_last gt 1e29) + (p_deep_r gt 1e29) + (p_off gt 1e29) + (n_on gt 1e29)
   let fails = fails + (n_deep_r gt 1e29) + (n_on_last gt 1e29) + (n_deep_f2 gt 1e29) + (n_off2 gt 1e29)
@@ -317,8 +310,8 @@ meas tran h_ck_r when v(ck3)=$&half rise=1 td=$&lo_rise
 meas tran h_cks_f when v(xs3.cks)=$&half fall=1 td=$&h_ck_r
 meas tran h_gp_r when v(xs3.gpa0)=$&half rise=1 td=$&h_cks_f
 meas tran h_gn_r when v(xs3.gna0)=$&half rise=1 td=$&h_cks_f
-meas tran h_pg_f when v(xs3.xcore.xa0.pg)=$&half fall=1 td=$&h_gp_r
-meas tran h_ng_f when v(xs3.xcore.xa0.ng)=$&half fall=1 td=$&h_gn_r
+meas tran h_pg_f when v(xs3.xcore.xa0_pg)=$&half fall=1 td=$&h_gp_r
+meas tran h_ng_f when v(xs3.xcore.xa0_ng)=$&half fall=1 td=$&h_gn_r
 let h_ck_f = 1e30
 let h_cks_r = 1e30
 let h_gp_f = 1e30
@@ -329,8 +322,8 @@ meas tran h_ck_f when v(ck3)=$&half fall=1 td=$&lo_fall
 meas tran h_cks_r when v(xs3.cks)=$&half rise=1 td=$&h_ck_f
 meas tran h_gp_f when v(xs3.gpa0)=$&half fall=1 td=$&h_cks_r
 meas tran h_gn_f when v(xs3.gna0)=$&half fall=1 td=$&h_cks_r
-meas tran h_pg_r when v(xs3.xcore.xa0.pg)=$&half rise=1 td=$&h_gp_f
-meas tran h_ng_r when v(xs3.xcore.xa0.ng)=$&half rise=1 td=$&h_gn_f
+meas tran h_pg_r when v(xs3.xcore.xa0_pg)=$&half rise=1 td=$&h_gp_f
+meas tran h_ng_r when v(xs3.xcore.xa0_ng)=$&half rise=1 td=$&h_gn_f
 let fails = fails + (h_ck_r gt 1e29) + (h_cks_f gt 1e29) + (h_gp_r gt 1e29) + (h_gn_r gt 1e29)
 let fails = fails + (h_pg_f gt 1e29) + (h_ng_f gt 1e29) + (h_ck_f gt 1e29) + (h_cks_r gt 1e29)
 let fails = fails + (h_gp_f gt 1e29) + (h_gn_f gt 1e29) + (h_pg_r gt 1e29) + (h_ng_r gt 1e29)
@@ -429,10 +422,10 @@ let t_pga = 1e30
 let t_nga = 1e30
 let t_pgb = 1e30
 let t_ngb = 1e30
-meas tran t_pga when v(xs3.xcore.xa0.pg)=$&half rise=last
-meas tran t_nga when v(xs3.xcore.xa0.ng)=$&half rise=last
-meas tran t_pgb when v(xs3.xcore.xb0.pg)=$&half rise=last
-meas tran t_ngb when v(xs3.xcore.xb0.ng)=$&half rise=last
+meas tran t_pga when v(xs3.xcore.xa0_pg)=$&half rise=last
+meas tran t_nga when v(xs3.xcore.xa0_ng)=$&half rise=last
+meas tran t_pgb when v(xs3.xcore.xb0_pg)=$&half rise=last
+meas tran t_ngb when v(xs3.xcore.xb0_ng)=$&half rise=last
 let fails = fails + (t_offi gt 1e29) + (t_switch gt 1e29) + (t_pga gt 1e29) + (t_nga gt 1e29) + (t_pgb gt 1e29) + (t_ngb gt 1e29)
 let t_cells = (t_pga + t_nga + abs(t_pga - t_nga)) / 2
 let t_cells = (t_cells + t_pgb + abs(t_cells - t_pgb)) / 2
@@ -454,9 +447,9 @@ if fails gt 0
   echo "Error: section: $&fails measures failed, no figure printed"
 else
   let p_sec_m8_mw = 1e3 * p_sec_m8
-  let p_out_m8_mw = 1e3 * p_out_m8
+  let p_prim_m8_mw = 1e3 * p_prim_m8
   let p_secdrv_m8_mw = 1e3 * p_sd_m8
-  let p_front_m8_mw = 1e3 * (p_sec_m8 - p_out_m8 - p_sd_m8)
+  let p_loss_m8_mw = 1e3 * (p_sec_m8 - p_prim_m8)
   let p_sec_m4_mw = 1e3 * p_sec_m4
   let p_sec_m1_mw = 1e3 * p_sec_m1
   let p_sec_off_mw = 1e3 * p_sec_off
@@ -478,7 +471,7 @@ else
   let switch_skew_ps = 1e12 * (t_switch - t_cells)
   let switch_delay_ps = 1e12 * (t_switch - t_offi)
   let roff_ohm = (vo_pos - vo_neg) / 10m
-  print p_sec_m8_mw p_out_m8_mw p_front_m8_mw p_secdrv_m8_mw p_sec_m4_mw p_sec_m1_mw p_sec_off_mw
+  print p_sec_m8_mw p_prim_m8_mw p_loss_m8_mw p_secdrv_m8_mw p_sec_m4_mw p_sec_m1_mw p_sec_off_mw
   print on_time_ps on_time_pmos_ps on_time_nmos_ps gap_min_ps gap_max_ps crowbar_fc gate_swing_v
   print duty_a_pct duty_b_pct
   print latency_ps latency_pg_on_ps latency_pg_off_ps latency_ng_on_ps latency_ng_off_ps latency_lo_buffer_ps
