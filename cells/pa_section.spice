@@ -7,22 +7,14 @@ XDRIVER CK CKB OFF LO_OK CKS CKSB OFFI VDDI VSS section_driver
 
 * CELL FRONTS
 * Cell 0 has no enable, so a running section is never left undriven while EN and OFF change.
-XFA0 CKS VDDI OFFI GPA0 GNA0 VDDI VSS cell_front
-XFB0 CKSB VDDI OFFI GPB0 GNB0 VDDI VSS cell_front
-XFA1 CKS EN1 OFFI GPA1 GNA1 VDDI VSS cell_front
-XFB1 CKSB EN1 OFFI GPB1 GNB1 VDDI VSS cell_front
-XFA2 CKS EN2 OFFI GPA2 GNA2 VDDI VSS cell_front
-XFB2 CKSB EN2 OFFI GPB2 GNB2 VDDI VSS cell_front
-XFA3 CKS EN3 OFFI GPA3 GNA3 VDDI VSS cell_front
-XFB3 CKSB EN3 OFFI GPB3 GNB3 VDDI VSS cell_front
-XFA4 CKS EN4 OFFI GPA4 GNA4 VDDI VSS cell_front
-XFB4 CKSB EN4 OFFI GPB4 GNB4 VDDI VSS cell_front
-XFA5 CKS EN5 OFFI GPA5 GNA5 VDDI VSS cell_front
-XFB5 CKSB EN5 OFFI GPB5 GNB5 VDDI VSS cell_front
-XFA6 CKS EN6 OFFI GPA6 GNA6 VDDI VSS cell_front
-XFB6 CKSB EN6 OFFI GPB6 GNB6 VDDI VSS cell_front
-XFA7 CKS EN7 OFFI GPA7 GNA7 VDDI VSS cell_front
-XFB7 CKSB EN7 OFFI GPB7 GNB7 VDDI VSS cell_front
+XF0 CKS CKSB VDDI OFFI GPA0 GNA0 GPB0 GNB0 VDDI VSS cell_front
+XF1 CKS CKSB EN1 OFFI GPA1 GNA1 GPB1 GNB1 VDDI VSS cell_front
+XF2 CKS CKSB EN2 OFFI GPA2 GNA2 GPB2 GNB2 VDDI VSS cell_front
+XF3 CKS CKSB EN3 OFFI GPA3 GNA3 GPB3 GNB3 VDDI VSS cell_front
+XF4 CKS CKSB EN4 OFFI GPA4 GNA4 GPB4 GNB4 VDDI VSS cell_front
+XF5 CKS CKSB EN5 OFFI GPA5 GNA5 GPB5 GNB5 VDDI VSS cell_front
+XF6 CKS CKSB EN6 OFFI GPA6 GNA6 GPB6 GNB6 VDDI VSS cell_front
+XF7 CKS CKSB EN7 OFFI GPA7 GNA7 GPB7 GNB7 VDDI VSS cell_front
 
 XCORE GPA0 GNA0 GPB0 GNB0 GPA1 GNA1 GPB1 GNB1 GPA2 GNA2 GPB2 GNB2 GPA3 GNA3 GPB3 GNB3
 + GPA4 GNA4 GPB4 GNB4 GPA5 GNA5 GPB5 GNB5 GPA6 GNA6 GPB6 GNB6 GPA7 GNA7 GPB7 GNB7 OFFI PA PB VDDI VSS pa_core
@@ -30,8 +22,8 @@ XCORE GPA0 GNA0 GPB0 GNB0 GPA1 GNA1 GPB1 GNB1 GPA2 GNA2 GPB2 GNB2 GPA3 GNA3 GPB3
 * ESTIMATED WIRE LOADS
 * Estimates for a first floor plan (eight cells in a row of about 150 um, the switch centred
 * between the ends) until the section is drawn: the clock lines and OFFI run along the row
-* (150 um of metal 2 at 0.2 fF/um); each cell front sits beside its end of the core (20 um);
-* the ends are wide metal 4 and 5 buses to the section's pads.
+* (150 um of metal 2 at 0.2 fF/um); each end's clock inverters sit beside that end of the core
+* (20 um); the ends are wide metal 4 and 5 buses to the section's pads.
 CWCKS CKS VSS 30f
 CWCKSB CKSB VSS 30f
 CWOFFI OFFI VSS 30f

@@ -35,8 +35,8 @@ VARIANTS = [
     ("pg_pulldown_x1.25", "pa_core", "XDPN", 1.25),
     ("ng_pullup_x0.8", "pa_core", "XDNP", 0.8),
     ("ng_pullup_x1.25", "pa_core", "XDNP", 1.25),
-    ("gp_pullup_x0.8", "cell_front", "XGPP", 0.8),
-    ("gn_pullup_x0.8", "cell_front", "XGNP", 0.8),
+    ("gp_pullup_x0.8", "cell_front", "XGPPA", 0.8),
+    ("gn_pullup_x0.8", "cell_front", "XGNPA", 0.8),
 ]
 
 

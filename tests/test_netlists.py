@@ -15,7 +15,7 @@ PORTS = {
     "lo_buffer": "LOP LON CK CKB VDDI VSS",
     "lo_detect": "CK CKB LO_OK VDDI VSS",
     "section_driver": "CK CKB OFF LO_OK CKS CKSB OFFI VDDI VSS",
-    "cell_front": "CK EN OFFI GP GN VDDI VSS",
+    "cell_front": "CKS CKSB EN OFFI GPA GNA GPB GNB VDDI VSS",
     "pa_core": " ".join(f"GPA{k} GNA{k} GPB{k} GNB{k}" for k in range(8)) + " SW PA PB VDDI VSS",
     "pa_section": "CK CKB EN1 EN2 EN3 EN4 EN5 EN6 EN7 OFF LO_OK PA PB VDDI VSS",
     "header": "VDD VDDI PD VSS",
