@@ -49,15 +49,15 @@ test: setup tables netlist extract
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || exit 1; done
 
 # Output power and system efficiency against all 32 codes at tt, on transistors (long: about 32 runs).
-typical: setup
+typical: extract
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m rcpa.typical
 
 # Every transistor bench at every corner, into doc/corners.csv and the README's corner table.
-corners: setup
+corners: extract
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m rcpa.corners
 
 # Seeded mismatch samples of the unit cell's on-resistance, into doc/mismatch_tt.csv.
-mismatch: setup
+mismatch: extract
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m rcpa.mismatch
 
 clean:

@@ -413,11 +413,12 @@ repeat 3
 end
 
 * SWITCH TIMING AT TURN-OFF
-* from OFFI rising to the switch gate at mid-rail, against the last rise of cell 0's gates
+* from OFFI rising to the switch gate's first crossing of mid-rail, against the last rise of cell
+* 0's gates
 let t_offi = 1e30
 meas tran t_offi when v(xs3.offi)=$&half rise=1 td=$&m1_stop
 let t_switch = 1e30
-meas tran t_switch when v(xs3.xcore.swg)=$&half rise=1 td=$&m1_stop
+meas tran t_switch when v(xs3.xcore.swg)=$&half cross=1 td=$&m1_stop
 let t_pga = 1e30
 let t_nga = 1e30
 let t_pgb = 1e30

@@ -1,62 +1,98 @@
-"""make corners: every transistor bench of the configuration at every corner, through `signoff sim`.
+"""make corners: every row of the configuration at every corner it names, through `signoff run --only spec`.
 
-Writes doc/corners.csv (generated: its first lines say so), one line a row of the specification or of the
-project, with its limit, its value at each corner and the status that signoff gave it, and prints the
-same as a Markdown table for the README. A run that failed is written as such, with signoff's words.
+Writes doc/corners.csv (generated: its first lines say so), one line a row and bench point, with its limit,
+its value at each corner and the status that signoff gave the row, and prints the same as a Markdown table
+for the README. signoff's own table and values are read as written; a row it printed no value for keeps
+signoff's status.
 """
 
 import csv
 import datetime
-import re
+import shutil
+import subprocess
 import sys
+import tomllib
 
-from . import kit, runs
+from . import kit
 
-BENCHES = ["codes", "wakeup", "ipd", "section", "lobuf_loop", "lo_loss", "transitions"]
+CONFIG = "signoff/combiner_pa.toml"
+SPEC = kit.ROOT / "build" / "signoff" / "combiner_pa" / "spec"
 CSV = kit.ROOT / "doc" / "corners.csv"
-ROW = re.compile(r"^row (?P<name>\w+), (?P<status>[^:]+): .*?\((?P<limit>[^)]*)\)")
 
 
-def table(output, values_csv, corners):
-    """[{row, limit, unit, CORNER..., status}] from signoff's printed rows and its values.csv."""
-    rows = {}
-    for line in output.splitlines():
-        if match := ROW.match(line):
-            rows[match["name"]] = dict(row=match["name"], limit=match["limit"], unit="", status=match["status"])
+def rows_of(config):
+    """[(name, about, limit)] of the configuration's rows, its included files' first."""
+    data = tomllib.loads((kit.ROOT / config).read_text())
+    found = []
+    for include in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+        found += rows_of(include)
+    for row in data.get("spec", []):
+        limit = " ".join(f"{key} {row[key]}" for key in ("min", "max") if key in row)
+        found.append((row["name"], row.get("about", ""), f"{limit} {row.get('unit', '')}".strip()))
+    return found
+
+
+def statuses(table_md):
+    """{about: status} from signoff's table.md."""
+    found = {}
+    for line in table_md.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) >= 8 and cells[0] not in ("Row", "---"):
+            found[cells[0]] = cells[-1]
+    return found
+
+
+def values(values_csv, corners):
+    """{(row, point): {corner: value}}; the point is what follows the corner in signoff's 'where'."""
+    found = {}
     with open(values_csv, newline="") as stream:
         for entry in csv.DictReader(stream):
-            row = rows.setdefault(entry["row"], dict(row=entry["row"], limit="", unit="", status="not printed"))
-            row["unit"] = entry["unit"]
-            corner = entry["where"].split()[0]
+            corner, _, point = entry["where"].partition(" ")
             if corner in corners:
-                row[corner] = f"{float(entry['value']):.4g}"
-    return list(rows.values())
+                found.setdefault((entry["row"], point.strip()), {})[corner] = f"{float(entry['value']):.4g}"
+    return found
+
+
+def table(config, table_md, values_csv, corners):
+    status = statuses(table_md)
+    measured = values(values_csv, corners)
+    lines = []
+    for name, about, limit in rows_of(config):
+        points = sorted(point for row, point in measured if row == name) or [""]
+        for point in points:
+            line = dict(row=f"{name} {point}".strip(), limit=limit, status=status.get(about, "not in signoff's table"))
+            line.update(measured.get((name, point), {}))
+            lines.append(line)
+    return lines
 
 
 def main(argv=None):
+    if not shutil.which("signoff"):
+        print("corners: signoff is not on PATH", file=sys.stderr)
+        return 1
     corners = list(kit.corners())
-    benches = [name for name in BENCHES if (kit.ROOT / "benches" / f"{name}.sp").is_file()]
-    _, failed, output = runs.sim(benches, corners)
-    found = table(output, runs.folder(benches) / "values.csv", corners)
-    fields = ["row", "limit", "unit", *corners, "status"]
-    CSV.parent.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(["signoff", "run", CONFIG, "--only", "spec"], cwd=kit.ROOT, capture_output=True,
+                          text=True, timeout=150 * 60)
+    output = done.stdout + done.stderr
+    if not (SPEC / "table.md").is_file() or not (SPEC / "values.csv").is_file():
+        print(f"corners: signoff left no table or values under {SPEC}:\n{output[-3000:]}", file=sys.stderr)
+        return 1
+    found = table(CONFIG, (SPEC / "table.md").read_text(), SPEC / "values.csv", corners)
+    fields = ["row", "limit", *corners, "status"]
     with open(CSV, "w", newline="") as stream:
-        stream.write(f"# GENERATED by `make corners` (python3 -m rcpa.corners) on {datetime.date.today()} from `signoff sim` of\n"
-                     f"# {', '.join(benches)} at {', '.join(corners)} on the configured netlists. Do not edit.\n")
-        writer = csv.DictWriter(stream, fieldnames=fields)
+        stream.write(f"# GENERATED by `make corners` (python3 -m rcpa.corners) on {datetime.date.today()} from\n"
+                     f"# `signoff run {CONFIG} --only spec`. Do not edit.\n")
+        writer = csv.DictWriter(stream, fieldnames=fields, restval="")
         writer.writeheader()
         writer.writerows(found)
-        for point, why in failed.items():
-            writer.writerow(dict(row=point, status=f"run failed: {why[:200]}"))
     print("| row | limit | " + " | ".join(corners) + " | status |")
     print("|---" * (len(corners) + 3) + "|")
-    for row in found:
-        print(f"| {row['row']} | {row['limit']} {row['unit']} | " + " | ".join(row.get(c, "") for c in corners)
-              + f" | {row['status']} |")
-    for point, why in failed.items():
-        print(f"run failed: {point}: {why}")
+    for line in found:
+        print(f"| {line['row']} | {line['limit']} | " + " | ".join(line.get(c, "") for c in corners)
+              + f" | {line['status']} |")
+    print(output.strip().splitlines()[-1] if output.strip() else "corners: signoff printed nothing")
     print(f"corners: wrote {CSV.relative_to(kit.ROOT)}")
-    return 1 if failed else 0
+    return 0 if done.returncode == 0 else 1
 
 
 if __name__ == "__main__":

@@ -9,10 +9,12 @@ secondaries still flows through it at low loss (the technique of "Digitally-scal
 Transformer-combining Power Amplifier Techniques", doctoral dissertation, 2012, chapter 5). It powers
 down between bursts through a slew-controlled PMOS header and has a defined wake-up.
 
-Status: first cut on transistors (schematic), every block hand-written SPICE on the kit's devices,
-the mapper synthesised to the kit's standard cells. No block is drawn yet; the corners are run by
-sign-off but not closed; the model, the mapper's benches and flow, the planted faults and the
-datasheet are not built (signoff/pending lists each).
+Status: every block on transistors, hand-written SPICE on the kit's devices, and the section's core
+(pa_core) drawn with a gdstk script, checked (DRC in KLayout and Magic, LVS in netgen) and extracted
+with capacitance; every whole-macro bench simulates the extracted core in all four sections. The mapper
+is synthesised to the kit's standard cells. The model, the mapper's own benches and flow, two of the
+planted faults and the datasheet are not built yet (signoff/pending lists each, with every figure not
+met).
 
 ## Block diagram
 
@@ -23,7 +25,8 @@ datasheet are not built (signoff/pending lists each).
       ├─ enable_mapper (kit cells, always on)                └─ pa_section ×4 (S0..S3)
       │    CLK, RST_N, CODE[4:0] ─► EN[27:0], OFF[3:0]            PxA, PxB ─► xfmr4 ─► RFOUT ─ 50 Ω
  pa_section = section_driver (OFFI = OFF or not LO_OK; CKS, CKSB held high when off)
-              + 16 × cell_front (EN/OFFI gating on static rails; cell 0 has no enable) + pa_core
+              + 8 × cell_front (one a cell, both ends; EN/OFFI gating on static rails;
+                cell 0 has no enable) + pa_core (drawn and extracted)
  pa_core    = per cell and end a PMOS-gate and an NMOS-gate driver skewed for non-overlap
               and the output devices (NMOS 13 um, PMOS 36 um), + the primary switch and its driver
  xfmr4      = four primaries of 10 nH, each behind a 3 pF DC block, four series secondaries of 2 nH
@@ -60,17 +63,17 @@ row says otherwise. Limits are the specification's (locked); "budget" rows are t
 
 Not yet built, so not in the table: the model and its agreement rows, the mapper's logic bench and
 flow rows, the drawn and extracted section. At the ss corners the macro does not amplify: the cell
-drivers' slowed turn-on edge uses up the half period at 1.62 V (docs/design-notes.md). Every row not
+drivers' slowed turn-on edge uses up the half period at 1.62 V (doc/design-notes.md). Every row not
 met stands on signoff/pending with its reason; the verdict is SIGNOFF OPEN.
 
-The 32 codes at tt (make typical of 2026-12-20, schematic; docs/typical_tt.csv, beside the phasor
+The 32 codes at tt (make typical of 2026-12-20, schematic; doc/typical_tt.csv, beside the phasor
 estimate): monotonic from -4.4 dBm at code 0 to 15.8 dBm at code 31; code 15 at 10.5 dBm (5.3 dB down,
 16.5 %), code 7 at 4.8 dBm (11.0 dB down, 9.2 %); the largest steps are 8 to 7 (1.9 dB) and 1 to 0
 (5.2 dB); the phase moves 18 degrees by code 15, 26 by code 7 and 76 at code 0 (DR-10). These single-code
 runs settle 2 ns longer than the codes bench, so their code-31 and code-15 figures differ from it by
 up to 0.1 dB and 1 point of efficiency.
 
-![output power and efficiency against code, tt](docs/plots/typical_tt.png)
+![output power and efficiency against code, tt](doc/plots/typical_tt.png)
 
 Simulation cost (review finding DR-8; ngspice's transient analysis time, one thread, from the same
 run): the whole macro takes about 10.8 CPU-seconds per simulated ns at code 31 (codes at tt: 304 s for
@@ -90,28 +93,34 @@ CPU-minutes a whole-macro run; the section bench 94-97 s. .ci/run prints each ru
 
 Code mapping: active cells = code + 1; codes 31..24 scale S0 (8..1 cells) with S1..S3 on; 23..16 S1 with
 S0 off; 15..8 S2 with S0, S1 off; 7..0 S3 alone. Steps are not uniform (review finding DR-10): see
-docs/typical_tt.csv for all 32 codes.
+doc/typical_tt.csv for all 32 codes.
 
 ## Commands
 
 Each command sets up its own Python on a fresh machine of this kind (`make setup`: a virtual
-environment in build/venv with the pinned packages of requirements.txt); ngspice, Yosys, Icarus and
-`signoff` come with the machine.
+environment in build/venv with the pinned packages of requirements.txt); ngspice, Magic, netgen,
+KLayout, Yosys, Icarus and `signoff` come with the machine.
 
-- `make test`: builds the device tables and the mapper's netlist check, runs the project's tests
-  (pytest), then `signoff run` whole on each configuration in signoff/. This is the test command
-  that CI (.ci/run) calls.
-- `make typical`: output power and system efficiency against all 32 codes at tt, on transistors (one
-  whole-macro run a code, as many at once as there are cores; about 3 CPU-minutes a code). Writes
-  docs/typical_tt.csv and docs/plots/typical_tt.png; a code that fails is written with its error.
-- `make layout`: draws the section's core, pa_core, with layout/pa_core.py (gdstk) into
-  build/layout/pa_core.gds; `make extract` extracts it with capacitance into
-  build/extracted/pa_core.spice; `make layout-plot` redraws doc/plots/pa_core_layout.png. Neither the
-  GDS nor the extraction is committed.
+- `make test`: builds the device tables, the mapper's netlist check and the extracted core, runs the
+  project's tests (pytest), then `signoff run` whole on each configuration in signoff/. This is the
+  test command that CI (.ci/run) calls.
+- `make layout` draws the section's core, pa_core, with layout/pa_core.py (gdstk) into
+  build/layout/pa_core.gds; `make extract` extracts it with capacitance and merges its fingers into
+  build/extracted/pa_core_merged.spice, which the benches simulate; `make layout-plot` redraws
+  doc/plots/pa_core_layout.png. Neither the GDS nor the extraction is committed.
+- `make corners`: every row at every corner it names, through `signoff run --only spec`, into
+  doc/corners.csv and the table printed for this README (about 20 minutes on 8 cores).
+- `make mismatch`: the unit cell's on-resistance over 40 seeded samples at tt (ron_cell), into
+  doc/mismatch_tt.csv for the model.
+- `make typical`: output power and system efficiency against all 32 codes at tt (one whole-macro run
+  a code). Writes doc/typical_tt.csv and doc/plots/typical_tt.png.
+- `make tables` and `make drive`: the kit's device tables and the clock path's timing table
+  (build/tables) that the sizes in cells/ cite.
 
-While designing: `python3 -m rcpa.sim benches/NAME.sp --corner tt` runs one deck at one corner;
-`python3 -m rcpa.tables --show` prints the kit's tables that the sizes in cells/ cite;
-`python3 -m rcpa.network` prints the phasor estimate of the network.
+While designing, one bench at one corner: `signoff sim signoff/combiner_pa.toml BENCH --corner tt`
+(add `--schematic` to simulate pa_core's schematic; the section bench reads the extracted core's net
+names and needs the extracted core). `python3 -m rcpa.network` prints the phasor estimate of the
+network.
 
 ## Sign-off
 
@@ -128,12 +137,13 @@ benches/pa_core.sp: output power into one section's load at code 31).
 
 - cells/: one block a file, hand-written SPICE with each size's reason beside the device;
   cells/enable_mapper.spice is generated from rtl/enable_mapper.sv by `python3 -m rcpa.synth`.
-- benches/: plain ngspice decks (codes, wakeup, lobuf_loop, ron_cell, section, code_point, pa_core; lo_start
-  and supply are design checks of the LO path and the supply, run by hand).
-- rcpa/: the project's Python: kit corners and tables, the extractor, the sweeps, the generators.
-- rtl/: the enable mapper. tests/: pytest; tests/cases/ holds inputs the project writes itself, and
-  tests/faults/ the planted faults that sign-off applies to a copy.
+- benches/: plain ngspice decks, each a bench of signoff/combiner_pa.toml (codes, wakeup, ipd,
+  lobuf_loop, ron_cell, section, lo_loss, transitions; lo_start, supply and code_point are design
+  checks with no row) and benches/pa_core.sp of signoff/pa_core.toml.
+- rcpa/: the project's Python: kit corners and tables, the extractor, the sweeps, the finger merge.
 - layout/: the gdstk script that draws pa_core, its sizes in one table at the top, and the script of
   its picture.
-- docs/: design notes (failures, causes, fixes), the review table, the 32-code table and plots.
-- doc/design_review.rst: the cases of the second review of the plan that held.
+- rtl/: the enable mapper. tests/: pytest; tests/cases/ holds inputs the project writes itself, and
+  tests/faults/ the planted faults that sign-off applies to a copy.
+- doc/: design notes (failures, causes, fixes), the review table (design_review.rst), the network
+  candidates, the attempt records of unmet rows, the corner, mismatch and 32-code tables, and plots.

@@ -47,6 +47,18 @@ run), unless an entry says extracted.
 12. **LO_OK rose late at ss_cold once the section driver's input grew to 26 fF** (8.6 ns at 4.5 fF,
     17.2 ns at 26 fF, with the first detector). Cause: slower CK edges give the detector's edge
     sensing smaller pulses.
+13. **Whole-macro runs held 2.8 GB and took up to 500 CPU-s** with sixteen cell fronts a section
+    (33 devices each), whose two fronts of a cell duplicated their static gates, rails and rail
+    decoupling. Fix: one front a cell, both ends sharing them (39 devices against 66). codes at tt
+    then held 2.14 GB and took 130 CPU-s (schematic core).
+14. **A shared GN top rail with one end's driver let the ends cross at ff_hot** (0.205 fC of crowbar
+    against 0.2, gap_min 3.05 ps, section bench, schematic). Cause: the ends switch in antiphase, so
+    each rail serves an edge every half period and carries twice the mean current; the GN top rail
+    sets when NG falls against PG. Fix: its driver 14.5 um (0.184 fC, 3.81 ps at ff_hot); at 16.5 um
+    the gap at ss_cold reached 26.6 ps against 25.
+15. **Doubling all three rail drivers made the ends overlap at ff_hot.** Cause: a stiffer GP rail lifts
+    GP sooner, so the PMOS turns on before the NMOS is off. Fix: the GP and GN bottom rail drivers keep
+    one end's width.
 
 ## LO buffer and LO detector
 
@@ -144,6 +156,19 @@ run), unless an entry says extracted.
 4. **A period count of 2.7 was taken as 2.** Fix: a window's period count must be a whole number.
 5. **Phase was taken against each window's own start**, so the codes bench's windows differed by 180,
    234 and 288 degrees. Fix: phase against the LO source in the same window.
+
+## Benches on the drawn core
+
+1. **The section bench gave no figure on the extracted core.** Its power split and crowbar read the
+   output devices' currents by name, and extraction renumbers the devices. Fix: the power into the
+   primary stands for the output stage, and a replica of cell 0 end A's output pair, its gates,
+   drain and supply copied through unity-gain sources, gives the crowbar current.
+2. **The replica's first crowbar read 3.2 fC an edge at tt.** Cause: its currents were taken at the
+   source terminals, which also carry the junction and gate charge of each swing. Fix: the replica's
+   channel currents (`@m[id]`), as before.
+3. **The off-state row read a bench copy of an off section**, so a slip in pa_section's switch path
+   could not fail it. Fix: the off-state resistance is measured on a product pa_section held off;
+   the planted fault switch_inverted (one inversion too many before the switch) must fail it.
 
 ## Whole-macro benches and their cost
 
