@@ -15,7 +15,8 @@ from .ngspice import printed
 
 CONFIG = "signoff/combiner_pa.toml"
 POINT = re.compile(r"^(?P<bench>\w+) (?P<point>[^:]+): (?P<rest>.*)$")
-FIGURES = re.compile(r"^\w+=\S+(, \w+=\S+)*( and \d+ more)?$")
+FIGURE = r"\w+=[^\s,(]+( ?\(sigma [^)]*\))?"
+FIGURES = re.compile(rf"^{FIGURE}(, {FIGURE})*( and \d+ more)?$")
 
 
 def failures(output, benches):

@@ -15,3 +15,9 @@ def test_failures_are_the_points_without_figures():
 
 def test_other_benches_are_not_read():
     assert runs.failures(OUTPUT, ["codes"]) == {}
+
+
+def test_sampled_figures_with_their_sigma_are_figures():
+    output = ("ron_cell tt mismatch: vd_1=-1.3683..-1.3658(sigma 0.000675), ron_ohm=176.87..178.04(sigma 0.269)\n"
+              "ron_cell ss_cold mismatch: vd_1=-1.3683..-1.3658(sigma 0.000675), Error: ngspice stopped\n")
+    assert list(runs.failures(output, ["ron_cell"])) == ["ron_cell ss_cold mismatch"]
