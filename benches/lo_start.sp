@@ -9,20 +9,47 @@
 .include ../cells/lo_buffer.spice
 .include ../cells/lo_detect.spice
 
-* LOAD OF ONE CLOCK OR OF LO_OK
-* Four section-driver inputs (Wn 1.5 / Wp 3 um, about 5 fF of gate from table cgate_w) and an
-* estimated 40 fF of wire (MIM 4.44 x 4.44 um at 2.03 fF/um^2, table passives).
-.subckt lo_load IN VDDL VSS
-XN1 Y1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=2.08 ps=2.08
-XP1 Y1 IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XN2 Y2 IN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=2.08 ps=2.08
-XP2 Y2 IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XN3 Y3 IN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=2.08 ps=2.08
-XP3 Y3 IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XN4 Y4 IN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=2.08 ps=2.08
-XP4 Y4 IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
+* LOAD OF ONE CLOCK
+* As cells/combiner_pa.spice wires it: a 40 fF trunk, then a 20 ohm / 10 fF branch to each of the four
+* section drivers, each ending on that driver's clock inverter (XAN 6.5 um / XAP 16.7 um as in
+* cells/section_driver.spice, 26 fF of gate, table cgate_w), running, their outputs on their own drains.
+* Until LO_OK rises the product's inverters pull down to a rail held at VDDI and their NMOS barely
+* load the clock, so this load is the heavier. Wire as MIM at 2.03 fF/um^2 (table passives): 4.44 x
+* 4.44 um for 40 fF, 2.22 x 2.22 um for 10 fF.
+.subckt lo_clk_inv IN VDDL VSS
+XN Y IN VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=0.58 ps=7.66
+XP Y IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=16.7 l=0.15 nf=4 ad=2.421 as=3.632 pd=1.16 ps=10.09
+.ends lo_clk_inv
+.subckt lo_clk_load IN VDDL VSS
 XCW IN VSS sky130_fd_pr__cap_mim_m3_1 w=4.44 l=4.44
-.ends lo_load
+R1 IN B1 20
+XC1 B1 VSS sky130_fd_pr__cap_mim_m3_1 w=2.22 l=2.22
+X1 B1 VDDL VSS lo_clk_inv
+R2 IN B2 20
+XC2 B2 VSS sky130_fd_pr__cap_mim_m3_1 w=2.22 l=2.22
+X2 B2 VDDL VSS lo_clk_inv
+R3 IN B3 20
+XC3 B3 VSS sky130_fd_pr__cap_mim_m3_1 w=2.22 l=2.22
+X3 B3 VDDL VSS lo_clk_inv
+R4 IN B4 20
+XC4 B4 VSS sky130_fd_pr__cap_mim_m3_1 w=2.22 l=2.22
+X4 B4 VDDL VSS lo_clk_inv
+.ends lo_clk_load
+
+* LOAD OF LO_OK
+* The four section drivers' LO_OK gates (XSTN1 0.84 um NMOS and XSTP1 0.84 um PMOS, about 2 fF, table
+* cgate_w) and an estimated 40 fF of wire (MIM 4.44 x 4.44 um).
+.subckt lo_ok_gate IN VDDL VSS
+XN Y IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+XP Y IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+.ends lo_ok_gate
+.subckt lo_ok_load IN VDDL VSS
+X1 IN VDDL VSS lo_ok_gate
+X2 IN VDDL VSS lo_ok_gate
+X3 IN VDDL VSS lo_ok_gate
+X4 IN VDDL VSS lo_ok_gate
+XCW IN VSS sky130_fd_pr__cap_mim_m3_1 w=4.44 l=4.44
+.ends lo_ok_load
 
 * LO SOURCES
 * 0.6 Vpp centred on 0 V, 50 ps edges, complementary, each side from 50 ohm. lp/ln stop and restart,
@@ -50,9 +77,9 @@ RLP lp lop 50
 RLN ln lon 50
 XBUF lop lon ck ckb vddi 0 lo_buffer
 XDET ck ckb lo_ok vddd 0 lo_detect
-XLCK ck vddl 0 lo_load
-XLCB ckb vddl 0 lo_load
-XLOK lo_ok vddl 0 lo_load
+XLCK ck vddl 0 lo_clk_load
+XLCB ckb vddl 0 lo_clk_load
+XLOK lo_ok vddl 0 lo_ok_load
 
 * DUT 2: NO LO, THE 10 NS RAMP
 VSUP2 sup2 0 pwl(0 0 1n 0 11n {vdd})
@@ -61,9 +88,9 @@ RLP2 lop2 0 50
 RLN2 lon2 0 50
 XBUF2 lop2 lon2 ck2 ckb2 vddi2 0 lo_buffer
 XDET2 ck2 ckb2 lo_ok2 vddi2 0 lo_detect
-XLCK2 ck2 vddi2 0 lo_load
-XLCB2 ckb2 vddi2 0 lo_load
-XLOK2 lo_ok2 vddi2 0 lo_load
+XLCK2 ck2 vddi2 0 lo_clk_load
+XLCB2 ckb2 vddi2 0 lo_clk_load
+XLOK2 lo_ok2 vddi2 0 lo_ok_load
 
 * DUT 3: LO PRESENT, VDDI FROM 0 TO VDD IN 18 NS
 * the slowest ramp of the macro (ss_cold)
@@ -73,9 +100,9 @@ RLP3 lq lop3 50
 RLN3 lm lon3 50
 XBUF3 lop3 lon3 ck3 ckb3 vddi3 0 lo_buffer
 XDET3 ck3 ckb3 lo_ok3 vddi3 0 lo_detect
-XLCK3 ck3 vddi3 0 lo_load
-XLCB3 ckb3 vddi3 0 lo_load
-XLOK3 lo_ok3 vddi3 0 lo_load
+XLCK3 ck3 vddi3 0 lo_clk_load
+XLCB3 ckb3 vddi3 0 lo_clk_load
+XLOK3 lo_ok3 vddi3 0 lo_ok_load
 
 * DUT 4: NO LO, THE 18 NS RAMP
 VSUP4 sup4 0 pwl(0 0 1n 0 19n {vdd})
@@ -84,9 +111,9 @@ RLP4 lop4 0 50
 RLN4 lon4 0 50
 XBUF4 lop4 lon4 ck4 ckb4 vddi4 0 lo_buffer
 XDET4 ck4 ckb4 lo_ok4 vddi4 0 lo_detect
-XLCK4 ck4 vddi4 0 lo_load
-XLCB4 ckb4 vddi4 0 lo_load
-XLOK4 lo_ok4 vddi4 0 lo_load
+XLCK4 ck4 vddi4 0 lo_clk_load
+XLCB4 ckb4 vddi4 0 lo_clk_load
+XLOK4 lo_ok4 vddi4 0 lo_ok_load
 
 .control
 set num_threads=1
@@ -172,15 +199,18 @@ echo "ok_rise_cycles = $&ok_rise_cycles"
 echo "ok_fall_low_ns = $&ok_fall_low_ns"
 
 * LO_OK AFTER THE LO STARTS IN A RAMP
-* The LO starts when CK first falls below 10 % of VDD after rising above 90 %, as in the wakeup bench.
+* The LO starts when CK or CKB first rises above 90 % of VDD, whichever is first. The wakeup bench
+* times LO_OK from CK's first such rise. Early in a ramp the cross-coupled pair holds one clock at VDDI
+* before the LO can flip it, and that clock crosses 90 % 1-2 ns before the clocks run (ss_cold), on
+* either side.
 meas tran tok1 when v(lo_ok)=$&vh rise=1
 meas tran ckhi1 when v(ck)=$&v90 rise=1
-meas tran cklo1 when v(ck)=$&v10 fall=1 td=$&ckhi1
+meas tran ckbhi1 when v(ckb)=$&v90 rise=1
 meas tran tok3 when v(lo_ok3)=$&vh rise=1
 meas tran ckhi3 when v(ck3)=$&v90 rise=1
-meas tran cklo3 when v(ck3)=$&v10 fall=1 td=$&ckhi3
-let t_lo_ok_fast_ns = 1e9*(tok1 - cklo1)
-let t_lo_ok_slow_ns = 1e9*(tok3 - cklo3)
+meas tran ckbhi3 when v(ckb3)=$&v90 rise=1
+let t_lo_ok_fast_ns = 1e9*(tok1 - (ckhi1 + ckbhi1 - abs(ckhi1 - ckbhi1))/2)
+let t_lo_ok_slow_ns = 1e9*(tok3 - (ckhi3 + ckbhi3 - abs(ckhi3 - ckbhi3))/2)
 let t_lo_ok_ns = (t_lo_ok_fast_ns + t_lo_ok_slow_ns + abs(t_lo_ok_fast_ns - t_lo_ok_slow_ns))/2
 echo "t_lo_ok_fast_ns = $&t_lo_ok_fast_ns"
 echo "t_lo_ok_slow_ns = $&t_lo_ok_slow_ns"

@@ -47,11 +47,14 @@ XCBD VB VSS sky130_fd_pr__cap_mim_m3_1 w=17.76 l=17.76
 XA CK NA VB VDDI VSS lo_det_edge
 XB CKB NB VB VDDI VSS lo_det_edge
 
-* F = NOR(NA, NB), SLOW RISE, FAST FALL
-* Pull-up: two series PMOS 0.42 / 0.5 um, some 8 uA into F's 8 fF or so, so F needs about 1 ns of
-* both N low, a few clean LO periods, before it crosses VDDI / 2.
-XP1 S1 NA VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1 ps=1
-XP2 F NB S1 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1 ps=1
+* F = NOR(NA, NB), QUICK RISE, FAST FALL
+* Pull-up: two series PMOS 0.84 / 0.15 um, about 35 uA at ss_cold (table gmid pfet_01v8 L = 0.15:
+* 83 uA/um at |VGS| = 1.6 V, halved by the stack) into F's 10 fF or so: F crosses VDDI / 2 within an
+* LO period of both N going low. The stack was 0.42 / 0.5 um (19 uA/um, table gmid), to wait a few
+* periods: F then took 1.9 ns at ss_cold to cross VDDI / 2, and LO_OK rose 4.9 ns after the LO start
+* (lo_start); 0.42 / 0.15 um gave 3.4 ns.
+XP1 S1 NA VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+XP2 F NB S1 VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
 * Pull-down: 0.84 um each, 930 ohm (table ron_w nfet_01v8 L = 0.15, 784.7 ohm um), empties F in tens
 * of ps. 0.84 rather than 0.42 um, so that the NOR trips at a lower N.
 XN1 F NA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
@@ -61,10 +64,11 @@ XN2 F NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.
 XCF F VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
 * OUTPUT
-* The last inverter drives the four section drivers and about 40 fF of wire: 1 / 2 um, 785 / 1667 ohm
-* (table ron_w), 50 / 100 ps into 60 fF.
+* LO_OK carries four section drivers' gates (4 x 1.9 fF, table cgate_w) and about 40 fF of wire. Last
+* inverter 1 / 4 um: 785 / 834 ohm at tt (table ron_w), the PMOS 1065 ohm at ss_cold, about 50 ps into
+* 50 fF. With a 2 um PMOS LO_OK rose 0.08 ns later at ss_cold (lo_start).
 XNO1 G F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1 ps=1
 XPO1 G F VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
 XNO2 LO_OK G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XPO2 LO_OK G VDDI VDDI sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XPO2 LO_OK G VDDI VDDI sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 .ends lo_detect
