@@ -47,8 +47,15 @@ XSG1N sw_1 SW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XSG1P sw_1 SW VDDI VDDI sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=1.63 ps=1.63
 XSG2N sw_2 sw_1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XSG2P sw_2 sw_1 VDDI VDDI sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=3.08 ps=3.08
-XSG3N sw_3 sw_2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
+* XSG3N takes SWG's closing edge: 1.9 um for XSG4N's smaller gate keeps the closing delay at 194 ps
+* after OFFI at tt (196 ps with 3 um on the old load; section, tt, schematic)
+XSG3N sw_3 sw_2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=2.48 ps=2.48
 XSG3P sw_3 sw_2 VDDI VDDI sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.087 as=2.175 pd=0.58 ps=8.66
-XSG4N SWG sw_3 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+* Opening pull-down, weak on purpose: the switch must still carry the loop current through the
+* cells' first edges, or that current drives an end through its NMOS body diode (-0.71 V with
+* 10 um, transitions part 1, ff_hot, schematic). 1 um sinks 0.61 mA (table finger_w) from SWG's
+* 106 fF (table cgate_w), about 5 V/ns at ff_hot: SWG is still at 1.3 V at the first edge, the end
+* stops at -0.18 V. At 0.42 um the ends' Miller steps lift SWG to 2.25 V (same bench and corner).
+XSG4N SWG sw_3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XSG4P SWG sw_3 VDDI VDDI sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=6.74 ps=6.74
 .ends pa_core

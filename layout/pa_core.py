@@ -17,8 +17,8 @@ STAGES = {
     "output": (13.0, 36.0, 11),           # XMN XMP
     "switch_driver_1": (0.42, 1.05, 1),   # XSG1N XSG1P
     "switch_driver_2": (1.0, 2.5, 1),     # XSG2N XSG2P
-    "switch_driver_3": (3.0, 7.5, 3),     # XSG3N XSG3P
-    "switch_driver_4": (10.0, 25.0, 10),  # XSG4N XSG4P
+    "switch_driver_3": (1.9, 7.5, 3),     # XSG3N XSG3P
+    "switch_driver_4": (1.0, 25.0, 10),   # XSG4N XSG4P
 }
 SWITCH = (80.0, 24)                       # XSW, as two stacked halves of opposite stripe order
 FINGER_N = 3.6                            # tallest NMOS finger a row holds
