@@ -1,8 +1,8 @@
 * lo_buffer: LO input buffer of the rescaling-combiner-pa (SKY130, 2.45 GHz).
 *
 * LOP, LON: complementary 2.45 GHz LO, 0.6 Vpp from 50 ohm, AC-coupled here.
-* CK, CKB:  full-swing complementary clocks on VDDI, each driving the four section drivers
-*           (about 4 x 5 fF of gate) and an estimated 40 fF of wire (60 fF in the benches).
+* CK, CKB:  full-swing complementary clocks on VDDI, each driving the four section drivers'
+*           clock inverters (4 x 26 fF of gate) and an estimated 80 fF of wire.
 *
 * Per side:  C_c -> self-biased inverter S1 (R_f from its output to its input)
 *            -> S2 -> cross-coupled pair (aligns the two sides) -> S3 -> S4 -> CK / CKB.
@@ -76,24 +76,24 @@ XPLP ZP ZN VDDI VDDI sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 
 XNLN ZN ZP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XPLN ZN ZP VDDI VDDI sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
-* ---- S3: 4x unit inverter, drives S4 ----
-* S4's input is about 47 fF of gate (table cgate_w 12 x 1.273 + 30 x 1.055 fF/um):
-* fanout about 3.5 from S3's own input (13.5 fF); table inv fanout 4: 46 / 56 ps delays.
-XN3P WP ZP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XP3P WP ZP VDDI VDDI sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XN3N WN ZN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XP3N WN ZN VDDI VDDI sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=8.58 ps=8.58
+* ---- S3: 6x unit inverter, drives S4 ----
+* S4's input is about 71 fF of gate (table cgate_w 18 x 1.273 + 45 x 1.055 fF/um):
+* fanout about 3.5 from S3's own input (20 fF); table inv fanout 4: 46 / 56 ps delays.
+XN3P WP ZP VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=6.58 ps=6.58
+XP3P WP ZP VDDI VDDI sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+XN3N WN ZN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=6.58 ps=6.58
+XP3N WN ZN VDDI VDDI sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
 
-* ---- S4: output drivers, 60 fF each (about 18 unit-inverter inputs of 3.4 fF, table cgate_w) ----
-* plus lo_detect's coupling capacitor (18 fF MIM in series with its pulse node, about 14 fF).
-* NMOS 12 um (2 fingers of 6 um): 65 ohm (table ron_w nfet_01v8 L=0.15 tt, 784.7 ohm*um);
-* effective fanout about 1.6 (74 fF on 47 fF of input), table inv fanout 1-2: 25-38 ps falls.
-* PMOS 30 um (6 fingers of 5 um): Wp/Wn = 2.5, not 2, because the PMOS of table inv rises
-* 1.6x slower than its NMOS falls (38.8 against 24.7 ps at fanout 1); 111 ohm (table ron_w
-* pfet_01v8 L=0.15 tt, 3334 ohm*um).
-XN4P CK WP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
-XP4P CK WP VDDI VDDI sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
-XN4N CKB WN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
-XP4N CKB WN VDDI VDDI sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
+* ---- S4: output drivers ----
+* Each clock carries four section-driver inputs of 26 fF, 80 fF of wire and lo_detect's coupling
+* capacitor (about 14 fF), about 200 fF. At 12 / 30 um CK peaked at 1.49 V of 1.62 V with a 45 %
+* duty at ss_cold (lo_start, product load); at 18 / 45 um it reaches the rail with 100 / 70 ps edges
+* there. NMOS 18 um: 44 ohm (table ron_w nfet_01v8 L=0.15 tt, 784.7 ohm*um). PMOS 45 um: Wp/Wn = 2.5,
+* because the PMOS of table inv rises 1.6x slower than its NMOS falls (38.8 against 24.7 ps at
+* fanout 1); 74 ohm (table ron_w pfet_01v8 L=0.15 tt, 3334 ohm*um).
+XN4P CK WP VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=3 ad=2.61 as=3.48 pd=0.87 ps=13.5
+XP4P CK WP VDDI VDDI sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=9 ad=6.525 as=7.25 pd=2.61 ps=15.0
+XN4N CKB WN VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=3 ad=2.61 as=3.48 pd=0.87 ps=13.5
+XP4N CKB WN VDDI VDDI sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=9 ad=6.525 as=7.25 pd=2.61 ps=15.0
 
 .ends lo_buffer_core

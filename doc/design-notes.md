@@ -81,6 +81,18 @@ run), unless an entry says extracted.
    the macro at ss_cold.
 7. **lo_start did not test the wake-up.** It timed LO_OK's rise only after a restart, with VB settled.
    Fix: copies with 10 ns and 18 ns VDDI ramps, t_lo_ok_ns timed from the LO start.
+8. **LO_OK rose 4.9 ns after the LO start at ss_cold** with the product's clock load (lo_start;
+   4.8 ns in a scratch wake-up run, schematic). Cause: the NOR's 0.42/0.5 um series pull-up took
+   1.9 ns to lift F to VDDI/2 once both N were low, and the LO-start reference was a clock latched at
+   VDDI, which crosses 90 % about 1.6 ns before the clocks run. The edge pulses were not the cause (N
+   emptied within 0.3 ns) and VB sat at 0.50 to 0.54 V at the LO start. Fix: a 0.84/0.15 um pull-up and
+   a 4 um LO_OK PMOS; 2.87 ns in lo_start and 2.82 ns in the wake-up at ss_cold.
+9. **lo_start did not load the clocks as the product does** (5 fF inputs and one 40 fF wire; LO_OK
+   timed from CK alone). Fix: the combiner_pa wire with four section-driver clock inverters on each
+   clock, four LO_OK gates and 40 fF, and timing from the first of CK or CKB above 90 %.
+10. **With that load CK peaked at 1.49 V of 1.62 V with a 45 % duty at ss_cold** (lo_start). Cause:
+    S4 was sized for 60 fF and drives about 200 fF. Fix: S3 6 / 12 um and S4 18 / 45 um; CK reaches
+    the rail with 100 / 70 ps edges and a 46 % duty there.
 
 ## Output network (xfmr4)
 
@@ -190,4 +202,12 @@ run), unless an entry says extracted.
 6. **A weak LO at a fifth of its amplitude restarted the buffer** about 4 ns later (LO_OK rose). It is
    a working LO, not a lost one. Fix: the weak case is a twentieth (30 mVpp).
 7. **Ends fall to -0.97 V at a section's turn-on** (0 to 31 step at tt in lo_loss and transitions on
-   the first circuit; -0.67 V when the LO returns). Open: the transitions and lo_loss stress rows.
+   the first circuit; -0.67 V when the LO returns; -0.71 V and 2.61 V at ff_hot in transitions part 1
+   on the re-chosen network, schematic). Cause: the switch opened 171 ps after OFFI, before the
+   cells' first edges, so the loop current of the off primary could only flow through an NMOS body
+   diode. Fix: a 1 um opening pull-down (XSG4N), so SWG is still at 1.3 V at the first edge and the
+   end stops at -0.18 V; XSG3N 1.9 um keeps the closing edge (194 ps after OFFI at tt). What remains,
+   2.21 V at ff_hot, is the single-section steady state (doc/attempts/transitions_1.md to _3.md).
+8. **A 0.42 um opening pull-down let SWG rise to 2.25 V** (scratch copy of transitions part 1,
+   ff_hot). Cause: the ends' edges couple onto the weakly held gate through the switch's gate-drain
+   capacitance. Fix: 1 um (highest SWG 2.05 V).
