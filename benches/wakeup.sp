@@ -71,7 +71,8 @@ end
 print state_worst_pct
 
 * SUPPLY AND LO START
-* the LO buffer's start is CK's first rise above 90 % and fall below 10 % of VDD after the release
+* The LO buffer's start is CK's first rise above 90 % and fall below 10 % of VDD after the release,
+* and LO_OK is timed from it: CK can sit latched at VDDI for a while before the clocks run.
 let v90 = 0.9 * vdd_v
 let v10 = 0.1 * vdd_v
 let vmid = 0.5 * vdd_v
@@ -81,7 +82,7 @@ meas tran ck_lo when v(xdut.ck)=$&v10 fall=1 td=$&ck_hi
 meas tran ok_hi when v(xdut.lo_ok)=$&vmid rise=1 td=$&trel
 let t_vddi90_ns = 1e9 * (t_v90 - trel)
 let t_lo_start_ns = 1e9 * (ck_lo - trel)
-let t_lo_ok_ns = 1e9 * (ok_hi - ck_hi)
+let t_lo_ok_ns = 1e9 * (ok_hi - ck_lo)
 print t_vddi90_ns t_lo_start_ns t_lo_ok_ns
 
 * WAVEFORM FOR THE EXTRACTOR
