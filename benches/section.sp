@@ -182,7 +182,9 @@ let qcb = 0
 * Each period is anchored on NG of cell 0 end A well below Vtn. A device turns off at the last
 * crossing of its threshold and on at the first, so a gate that a Miller step pushes back across
 * its threshold counts against the gap; the on-time runs from the last crossing. The search for
-* the turning-on edge starts 100 ps early, so an overlap reads as a negative gap.
+* the turning-on edge starts 100 ps early, so an overlap reads as a negative gap. A fast edge can
+* cross the threshold and the deeper level within one time step, so each last-crossing search runs
+* 10 ps past the deeper crossing.
 let k = 0
 let on_p = 1
 let on_n = 1
@@ -212,24 +214,29 @@ repeat 8
   let n_deep_f2 = 1e30
   let n_off2 = 1e30
   meas tran n_deep_f when v(xs3.xcore.xa0_ng)=$&n_deep_low fall=1 td=$&tk
+  let n_deep_f_late = n_deep_f + 10p
   let t_from = n_deep_f - quarter
-  meas tran n_off when v(xs3.xcore.xa0_ng)=$&vtn_level fall=last from=$&t_from to=$&n_deep_f
+  meas tran n_off when v(xs3.xcore.xa0_ng)=$&vtn_level fall=last from=$&t_from to=$&n_deep_f_late
   let t_from = n_off - 100p
   meas tran p_on when v(xs3.xcore.xa0_pg)=$&vtp_level fall=1 td=$&t_from
   meas tran p_deep_f when v(xs3.xcore.xa0_pg)=$&p_deep_low fall=1 td=$&p_on
+  let p_deep_f_late = p_deep_f + 10p
   let t_from = p_on - 10p
-  meas tran p_on_last when v(xs3.xcore.xa0_pg)=$&vtp_level fall=last from=$&t_from to=$&p_deep_f
+  meas tran p_on_last when v(xs3.xcore.xa0_pg)=$&vtp_level fall=last from=$&t_from to=$&p_deep_f_late
   meas tran p_deep_r when v(xs3.xcore.xa0_pg)=$&p_deep_high rise=1 td=$&p_deep_f
+  let p_deep_r_late = p_deep_r + 10p
   let t_from = p_deep_r - quarter
-  meas tran p_off when v(xs3.xcore.xa0_pg)=$&vtp_level rise=last from=$&t_from to=$&p_deep_r
+  meas tran p_off when v(xs3.xcore.xa0_pg)=$&vtp_level rise=last from=$&t_from to=$&p_deep_r_late
   let t_from = p_off - 100p
   meas tran n_on when v(xs3.xcore.xa0_ng)=$&vtn_level rise=1 td=$&t_from
   meas tran n_deep_r when v(xs3.xcore.xa0_ng)=$&n_deep_high rise=1 td=$&n_on
+  let n_deep_r_late = n_deep_r + 10p
   let t_from = n_on - 10p
-  meas tran n_on_last when v(xs3.xcore.xa0_ng)=$&vtn_level rise=last from=$&t_from to=$&n_deep_r
+  meas tran n_on_last when v(xs3.xcore.xa0_ng)=$&vtn_level rise=last from=$&t_from to=$&n_deep_r_late
   meas tran n_deep_f2 when v(xs3.xcore.xa0_ng)=$&n_deep_low fall=1 td=$&n_deep_r
+  let n_deep_f2_late = n_deep_f2 + 10p
   let t_from = n_deep_f2 - quarter
-  meas tran n_off2 when v(xs3.xcore.xa0_ng)=$&vtn_level fall=last from=$&t_from to=$&n_deep_f2
+  meas tran n_off2 when v(xs3.xcore.xa0_ng)=$&vtn_level fall=last from=$&t_from to=$&n_deep_f2_late
   let fails = fails + (n_deep_f gt 1e29) + (n_off gt 1e29) + (p_on gt 1e29) + (p_deep_f gt 1e29)
   let fails = fails + (p_on_last gt 1e29) + (p_deep_r gt 1e29) + (p_off gt 1e29) + (n_on gt 1e29)
   let fails = fails + (n_deep_r gt 1e29) + (n_on_last gt 1e29) + (n_deep_f2 gt 1e29) + (n_off2 gt 1e29)
