@@ -28,7 +28,7 @@ Neither tt nor ff_hot was run with these cells.
 
 S3 at 14 um balances the output devices' on-times in the section bench at ss_cold (173 / 180 ps),
 but the gaps open to 23-29 ps and the macro still does not amplify. In the committed cells' codes
-run at ss_cold (nodes of S0 saved, scratch copy of the deck), CK's duty drifts from about 53 % high
+run at ss_cold (nodes of S0 saved, scratch copy of the deck), CK's duty drifts from about 52 % high
 at 8.5 ns to 46 % at 20 ns while S1's self-bias settles; with CKS high for under 100 ps, GPA0 and
 GNA0 swing only between 0.6 and 1.5 V, PG of S0 end A stays low while its end is held high, and the
 primary carries 1.2-1.4 V of mean difference between its ends from 8.5 to 9.5 ns. The clock chain's
