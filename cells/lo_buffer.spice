@@ -91,9 +91,9 @@ XP3N WN ZN VDDI VDDI sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd
 * there. NMOS 18 um: 44 ohm (table ron_w nfet_01v8 L=0.15 tt, 784.7 ohm*um). PMOS 45 um: Wp/Wn = 2.5,
 * because the PMOS of table inv rises 1.6x slower than its NMOS falls (38.8 against 24.7 ps at
 * fanout 1); 74 ohm (table ron_w pfet_01v8 L=0.15 tt, 3334 ohm*um).
-XN4P CK WP VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=3 ad=2.61 as=3.48 pd=0.87 ps=13.5
-XP4P CK WP VDDI VDDI sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=9 ad=6.525 as=7.25 pd=2.61 ps=15.0
-XN4N CKB WN VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=3 ad=2.61 as=3.48 pd=0.87 ps=13.5
-XP4N CKB WN VDDI VDDI sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=9 ad=6.525 as=7.25 pd=2.61 ps=15.0
+XN4P CK WP VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=3 ad=3.48 as=3.48 pd=7.16 ps=7.16
+XP4P CK WP VDDI VDDI sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=9 ad=7.25 as=7.25 pd=7.9 ps=7.9
+XN4N CKB WN VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=3 ad=3.48 as=3.48 pd=7.16 ps=7.16
+XP4N CKB WN VDDI VDDI sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=9 ad=7.25 as=7.25 pd=7.9 ps=7.9
 
 .ends lo_buffer_core

@@ -23,61 +23,61 @@ sign-off run.
      - high
      - lo_detect drives LO_OK; OFFI = OFF or not LO_OK forces every section off
      - lo_loss (tt, ss_cold, ff_hot)
-     - RESULT_DR1
+     - tt and ff_hot: see README; ss_cold part 1: 0.20 mA stopped, safe state 3.26 ns, 2.20 V (the last two unmet, pending)
    * - DR-2
      - section turn-off with every cell tri-stated and the switch open; decoder glitches
      - high
      - cell 0 follows OFF; mapper outputs registered; switch driver matched to the drive-low path
      - transitions (ff_hot, ss_cold); tests/test_mapper.py
-     - RESULT_DR2
+     - unmet: 2.21 V at ff_hot, 2.34 V at ss_cold (single-section steady state; three records, out of reach)
    * - DR-3
      - driver power under budget; off sections' drivers toggling
      - medium
      - section clocks held when off; driver budget 50 mW
      - section (power split)
-     - RESULT_DR3
+     - tt, m = 8: section 30.7 mW, of which 5.7 mW into the primary; off 0.05 mW
    * - DR-4
      - dead time at 50 % crossings hides overlap
      - high
      - gap measured at the device thresholds, 0 to 25 ps
      - section rows section_gap_min, section_gap_max, section_crowbar
-     - RESULT_DR4
+     - tt: gap 11.7 / 15.1 ps, 0.008 fC; ff_hot: 3.1 / 7.5 ps, 0.277 fC (unmet); ss_cold: 18.4 / 26.0 ps (unmet)
    * - DR-5
      - output power margin at ss_hot
      - high
      - n = 0.5, header at most 0.6 ohm at ss_hot
      - codes at ss_hot (pout_peak_dbm against 14.5 dBm, vddi_drop_peak_mv)
-     - RESULT_DR5
+     - unmet: 8.1 dBm at ss_hot (the clock chain at the slow corners, LR-1)
    * - DR-6
      - LO buffer self-bias too slow at ss_cold
      - medium
      - R_f (C_c + C_in) = 5.6 ns at ss_cold
      - wakeup at ss_cold (5 ns margin to 40 ns)
-     - RESULT_DR6
+     - no figure at ss_cold: the output does not settle (LR-1)
    * - DR-7
      - wakeup never loads code 31; power-down current read unsettled
      - high
      - two CLK edges load code 31 before the release; power-down current in its own bench
      - wakeup (wakeup_state); ipd
-     - RESULT_DR7
+     - wakeup_state met at tt and ff_hot; ipd 0.23 uA at ff_hot
    * - DR-8
      - simulation cost of whole-macro runs
      - medium
      - lengths fixed in LO periods; saved nodes only; KLU
      - CI's record of each run's CPU time and memory
-     - RESULT_DR8
+     - codes at tt 169 CPU-s and 2.14 GB; every run's record printed by CI
    * - DR-9
      - supply ringing at code steps and at the header's turn-off
      - high
      - header turn-off slewed; damped decap on VDD
      - transitions (31 to 7, PD at code 31)
-     - RESULT_DR9
+     - see DR-2
    * - DR-10
      - tri-stating gives non-uniform steps
      - low
      - the 32-code table is published; nothing claims uniform steps
      - make typical (doc/typical_tt.csv)
-     - RESULT_DR10
+     - doc/typical_tt.csv is of the first circuit, not rerun since
    * - DR-11
      - a model fitted to a static on-resistance misses real effects
      - medium
@@ -89,100 +89,100 @@ sign-off run.
      - high
      - wakeup gives two edges and holds the output after wake-up to 13 dBm
      - wakeup (wakeup_state, wakeup_final)
-     - RESULT_C1
+     - wakeup_final met at tt and ff_hot; no figure at the slow corners (LR-1)
    * - C-2
      - a primary switch that never closes passes every row
      - high
      - off-state resistance row
      - section (section_roff); the circuit fault
-     - RESULT_C2
+     - 5.91 ohm at tt; the planted fault switch_inverted reads 15.2 ohm and fails the row
    * - C-3
      - losing the LO at code 31 gives the largest supply surge
      - high
      - see DR-1 and LR-8
      - lo_loss at ff_hot
-     - RESULT_C3
+     - see DR-1 and LR-8
    * - C-4
      - partly enabled sections exceed 2.08 V every LO cycle
      - high
      - see LR-2
      - section (section_stress_m4)
-     - RESULT_C4
+     - unmet: 2.12 V at m = 4, ff_hot, extracted (2.44 V on the schematic); out of reach
    * - LR-1
      - the macro is dead at ss_hot and ss_cold: the clock pulse is lost in series stacks and weak stages
      - high
      - clock edges pass plain inverters only, gating on static nodes; non-overlap from the last stage's skew
      - section rows at tt, ss_cold, ff_hot; codes and wakeup at every corner
-     - RESULT_LR1
+     - open at ss_hot and ss_cold: codes 8.1 and 5.2 dBm at code 31; four records (doc/attempts/sscold_*)
    * - LR-2
      - at m = 4, ff_hot an off device sees 2.43 V and the open switch 2.58 V
      - high
-     - RESULT_LR2_FIX
+     - 10 nH primaries behind 3 pF MIM blocks, n = 0.45, k = 0.8; the switch opens slowly
      - section rows section_stress_*; transitions
-     - RESULT_LR2
+     - open: 2.07 V (m = 8) and 2.12 V (m = 4) at ff_hot, extracted; three records, out of reach
    * - LR-3
      - power-down current read through device bypass: 340 uA, and negative
      - high
      - its own bench, bypass off, settled windows that must agree, header and mapper shares printed
      - ipd at ff_hot
-     - RESULT_LR3
+     - fixed: 0.23 uA at ff_hot, windows 3.4 % apart, header 0.19 uA, mapper 0.04 uA
    * - LR-4
      - extractor accepts cut numbers, 199.7 % efficiency, unsettled or dead final windows, 2.7 periods; phase per window
      - high
      - each fails with a message; phase against the LO source in the same window
      - tests/test_extract.py
-     - RESULT_LR4
+     - fixed: tests/test_extract.py passes
    * - LR-5
      - 31-to-15 drop 0.24 dB above its floor
      - high
-     - RESULT_LR5_FIX
+     - network re-chosen (doc/network_candidates.md, candidate F)
      - codes (function) at every corner
-     - RESULT_LR5
+     - 5.13 dB at tt and 5.48 dB at ff_hot, extracted: inside 5-7 dB, but 0.13 dB from the floor at tt
    * - LR-6
      - whole-macro runs of 2.2 GB; runs killed for memory
      - medium
      - wakeup from a power-down state set by .ic; ipd apart; each bench at its rows' corners
      - CI's record of CPU time and peak memory
-     - RESULT_LR6
+     - fixed: whole-macro runs 2.1-2.2 GB and under 300 CPU-s each
    * - LR-7
      - LO_OK rises 8.8 ns after the LO starts at ss_cold
      - medium
-     - RESULT_LR7_FIX
+     - faster NOR pull-up in lo_detect; the LO buffer's output stage sized for its load
      - wakeup (t_lo_ok_ns) at every corner
-     - RESULT_LR7
+     - fixed in lo_start (2.87 ns at ss_cold) and in a wake-up at ss_cold (2.82 ns, schematic); wakeup_lo_ok has no figure at the slow corners while the output does not settle
    * - LR-8
      - LO stopped at code 31: the sections draw 264 mA until LO_OK falls
      - high
-     - RESULT_LR8_FIX
+     - 3 pF MIM blocks in xfmr4 take the DC path away
      - lo_loss at ff_hot
-     - RESULT_LR8
+     - 0.20 mA with the LO stopped at ss_cold; see DR-1
    * - DR-12
      - a load angle within 30 degrees needs resonated primaries, which cut the drop to 2-3 dB
      - high
      - angle rule withdrawn; network chosen against the rows and the stress
      - codes (function); section stress rows
-     - RESULT_DR12
+     - fixed: candidate F chosen against the rows and the stress
    * - DR-13
      - a switch across a resonated winding sees 3-7 V
      - high
      - no resonating series capacitor; switch between PA and PB
      - section (stress across the open switch)
-     - RESULT_DR13
+     - fixed: no series capacitor across the switch; stress_off 1.99 V at ff_hot
    * - DR-14
      - nodes behind series capacitors float
      - high
      - no node of the switch behind a capacitor
      - transitions
-     - RESULT_DR14
+     - fixed: the switch sits between PA and PB, so none of its nodes floats
    * - DR-15
      - a sensed break-before-make loop costs 70-90 ps at ss_cold
      - high
      - non-overlap open-loop in the last stage
      - section rows at ss_cold and ff_hot
-     - RESULT_DR15
+     - fixed: the skew is open-loop in pa_core's last drivers
    * - DR-16
      - a switch across the winding has no port and the off-state row would read the capacitor path
      - medium
      - switch between PA and PB
      - section (section_roff); LVS of pa_core
-     - RESULT_DR16
+     - fixed: section_roff 5.91 ohm at tt on a product pa_section; pa_core's LVS matches
