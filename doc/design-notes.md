@@ -59,6 +59,16 @@ run), unless an entry says extracted.
 15. **Doubling all three rail drivers made the ends overlap at ff_hot.** Cause: a stiffer GP rail lifts
     GP sooner, so the PMOS turns on before the NMOS is off. Fix: the GP and GN bottom rail drivers keep
     one end's width.
+16. **The macro is dead at ss_cold and ss_hot on the extracted core** (codes: 5.2 and 8.1 dBm at code
+    31). Cause: at ss_cold no stage after CK reaches a rail plateau within the 204 ps half period
+    (CKS has 100 to 125 ps edges, GPA0 reaches 1.1 to 1.3 V), so every stage passes CK's duty on; CK
+    is high 45 to 46 % of the period once the LO buffer's self-bias has settled and drifts by about
+    6 % while it settles, and the ends then fall to 40 % duty or stop. The drawn gate nets (10 fF on
+    PG, 7 fF on NG) tipped the schematic's thin margin over. Open: five attempts are recorded
+    (doc/attempts/sscold_1.md to _5.md), wider stages, a re-balanced S3, and fronts clocked by the LO
+    buffer directly; the last made the section switch at ss_cold but not the macro, and cost 10 mW at
+    tt. A chain whose duty does not follow CK's, or a CK that is settled before the cells run, is
+    still to be designed.
 
 ## LO buffer and LO detector
 
@@ -141,6 +151,11 @@ run), unless an entry says extracted.
    duty at ss_cold. Fix: two-stage bench drivers with the same last stage.
 3. **The PA and PB buses carry 181 fF each, not the 40 fF estimated**, and extraction costs 0.5 dB of
    core output at ss_cold (gate nets 0.26 dB, buses 0.17 dB, junctions 0.17 dB).
+4. **Extraction costs 2.6 points of efficiency at tt** (codes at code 31: 22.3 % and 159 mW on the
+   schematic core, 19.7 % and 170 mW extracted). Cause: 169 fF of wiring on each bus, mostly to the
+   VDDI well and VSS through the drain plates, and 10 / 7 fF on each PG / NG net, all switched every
+   LO period. Open: eff_peak is unmet at tt and ff_hot; the drawing of the output devices would have to
+   change (fewer, wider fingers, drain straps away from the sources) to recover it.
 
 ## Power-down current (ipd)
 
@@ -181,6 +196,13 @@ run), unless an entry says extracted.
 3. **The off-state row read a bench copy of an off section**, so a slip in pa_section's switch path
    could not fail it. Fix: the off-state resistance is measured on a product pa_section held off;
    the planted fault switch_inverted (one inversion too many before the switch) must fail it.
+4. **At ff_hot the section bench could lose every figure** when NG fell from Vtn to half of Vtn within
+   one 5 ps time step: the last-crossing search ended at the deeper crossing and missed the threshold
+   crossing in the same step. Fix: each last-crossing search runs 10 ps past the deeper crossing.
+5. **Under the planted fault the section bench printed nothing** (its switch-timing measure looked for
+   a rising switch gate, which a wrong polarity never gives), so the fault voided the run instead of
+   failing section_roff. Fix: the switch gate's first mid-rail crossing after OFFI rises, either way;
+   the faulty copy then reads 15.2 ohm.
 
 ## Whole-macro benches and their cost
 
