@@ -23,7 +23,7 @@ sign-off run.
      - high
      - lo_detect drives LO_OK; OFFI = OFF or not LO_OK forces every section off
      - lo_loss (tt, ss_cold, ff_hot)
-     - tt and ff_hot: see README; ss_cold part 1: 0.20 mA stopped, safe state 3.26 ns, 2.20 V (the last two unmet, pending)
+     - supply 0.19-1.67 mA and safe state 1.26-1.84 ns at tt and ff_hot; unmet: safe state 3.25-3.27 ns at ss_cold, stress 2.48 V at tt and 2.35 V at ss_cold
    * - DR-2
      - section turn-off with every cell tri-stated and the switch open; decoder glitches
      - high
@@ -41,13 +41,13 @@ sign-off run.
      - high
      - gap measured at the device thresholds, 0 to 25 ps
      - section rows section_gap_min, section_gap_max, section_crowbar
-     - tt: gap 11.7 / 15.1 ps, 0.008 fC; ff_hot: 3.1 / 7.5 ps, 0.277 fC (unmet); ss_cold: 18.4 / 26.0 ps (unmet)
+     - tt: gap 11.7 / 14.4 ps, 0.008 fC; ff_hot: 3.1 / 7.5 ps, 0.288 fC (unmet); ss_cold: 15.7 / 25.6 ps (unmet)
    * - DR-5
      - output power margin at ss_hot
      - high
      - n = 0.5, header at most 0.6 ohm at ss_hot
      - codes at ss_hot (pout_peak_dbm against 14.5 dBm, vddi_drop_peak_mv)
-     - unmet: 8.1 dBm at ss_hot (the clock chain at the slow corners, LR-1)
+     - unmet: 8.11 dBm at ss_hot (the clock chain at the slow corners, LR-1)
    * - DR-6
      - LO buffer self-bias too slow at ss_cold
      - medium
@@ -59,13 +59,13 @@ sign-off run.
      - high
      - two CLK edges load code 31 before the release; power-down current in its own bench
      - wakeup (wakeup_state); ipd
-     - wakeup_state met at tt and ff_hot; ipd 0.23 uA at ff_hot
+     - wakeup_state 0.025 % at tt, 0.027 % at ff_hot, no figure at the slow corners; ipd 0.23 uA at ff_hot
    * - DR-8
      - simulation cost of whole-macro runs
      - medium
      - lengths fixed in LO periods; saved nodes only; KLU
      - CI's record of each run's CPU time and memory
-     - codes at tt 169 CPU-s and 2.14 GB; every run's record printed by CI
+     - whole-macro runs 146-280 CPU-s and 2.1-2.2 GB; every run's record printed by CI
    * - DR-9
      - supply ringing at code steps and at the header's turn-off
      - high
@@ -89,7 +89,7 @@ sign-off run.
      - high
      - wakeup gives two edges and holds the output after wake-up to 13 dBm
      - wakeup (wakeup_state, wakeup_final)
-     - wakeup_final met at tt and ff_hot; no figure at the slow corners (LR-1)
+     - wakeup_final 15.37 dBm at tt, 16.30 at ff_hot; no figure at the slow corners (LR-1)
    * - C-2
      - a primary switch that never closes passes every row
      - high
@@ -113,13 +113,13 @@ sign-off run.
      - high
      - clock edges pass plain inverters only, gating on static nodes; non-overlap from the last stage's skew
      - section rows at tt, ss_cold, ff_hot; codes and wakeup at every corner
-     - open at ss_hot and ss_cold: codes 8.1 and 5.2 dBm at code 31; four records (doc/attempts/sscold_*)
+     - open at ss_hot and ss_cold: 8.11 and 5.61 dBm at code 31; five records (doc/attempts/sscold_*)
    * - LR-2
      - at m = 4, ff_hot an off device sees 2.43 V and the open switch 2.58 V
      - high
      - 10 nH primaries behind 3 pF MIM blocks, n = 0.45, k = 0.8; the switch opens slowly
      - section rows section_stress_*; transitions
-     - open: 2.07 V (m = 8) and 2.12 V (m = 4) at ff_hot, extracted; three records, out of reach
+     - m = 8 met (2.07 V); open at m = 4 (2.12 V at ff_hot, extracted; three records, out of reach)
    * - LR-3
      - power-down current read through device bypass: 340 uA, and negative
      - high
@@ -143,19 +143,19 @@ sign-off run.
      - medium
      - wakeup from a power-down state set by .ic; ipd apart; each bench at its rows' corners
      - CI's record of CPU time and peak memory
-     - fixed: whole-macro runs 2.1-2.2 GB and under 300 CPU-s each
+     - fixed: whole-macro runs 2.1-2.2 GB and at most 280 CPU-s each
    * - LR-7
      - LO_OK rises 8.8 ns after the LO starts at ss_cold
      - medium
      - faster NOR pull-up in lo_detect; the LO buffer's output stage sized for its load
      - wakeup (t_lo_ok_ns) at every corner
-     - fixed in lo_start (2.87 ns at ss_cold) and in a wake-up at ss_cold (2.82 ns, schematic); wakeup_lo_ok has no figure at the slow corners while the output does not settle
+     - fixed: wakeup_lo_ok -0.32 ns at tt and -3.60 ns at ff_hot; 2.19 ns printed by the ss_cold run, whose other figures are lost with the unsettled output
    * - LR-8
      - LO stopped at code 31: the sections draw 264 mA until LO_OK falls
      - high
      - 3 pF MIM blocks in xfmr4 take the DC path away
      - lo_loss at ff_hot
-     - 0.20 mA with the LO stopped at ss_cold; see DR-1
+     - 0.19-1.67 mA with the LO stopped; see DR-1
    * - DR-12
      - a load angle within 30 degrees needs resonated primaries, which cut the drop to 2-3 dB
      - high

@@ -21,11 +21,13 @@ def test_values_by_row_point_and_corner(tmp_path):
                     "stress,ff_hot part=2,2.22,V,schematic\n"
                     "pout,tt,15.46,dBm,schematic\n"
                     "pout,ss_cold,9.54,dBm,schematic\n"
-                    "pout,nocorner,1,dBm,schematic\n")
+                    "pout,nocorner,1,dBm,schematic\n"
+                    "ron,\"tt, sigma/mean of 20 samples\",0.0018,,schematic\n")
     found = corners.values(path, ["tt", "ss_cold", "ff_hot"])
     assert found[("stress", "part=1")] == {"ff_hot": "2.61"}
     assert found[("stress", "part=2")] == {"ff_hot": "2.22"}
     assert found[("pout", "")] == {"tt": "15.46", "ss_cold": "9.54"}
+    assert found[("ron", "sigma/mean of 20 samples")] == {"tt": "0.0018"}
 
 
 def test_garbled_values_fail(tmp_path):

@@ -35,50 +35,65 @@ met).
 
 ## Results
 
-All figures are from the sign-off run of 2026-12-19 (`signoff run signoff/combiner_pa.toml`,
-the same runs that CI makes), on the **schematic** (transistors; no block is drawn yet), unless the
-row says otherwise. Limits are the specification's (locked); "budget" rows are the plan's.
+Figures are from `make corners` of 2026-12-20, which is `signoff run signoff/combiner_pa.toml --only
+spec`, the same runs that CI makes (doc/corners.csv holds every row). Every whole-macro and section
+run simulates pa_core **extracted** from its layout with capacitance, in all four sections, and the
+other blocks on their **schematic** (transistors with estimated wire loads). Limits are the
+specification's; rows marked "project" are the design's own budgets. A figure in bold misses its limit.
 
 | figure (bench) | limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| peak output power, code 31 (codes) | >= 13 dBm | **15.7** | -10.5 (fails) | -47.2 (fails) | 16.9 |
-| system efficiency at peak (codes; VDD pin, all blocks) | >= 20 % | **25.4** | 0.2 (fails) | 0.0 (fails) | 24.9 |
-| system efficiency, code 15, 6 dB back-off (codes) | >= 12 % | **17.6** | 0.5 (fails) | 0.0 (fails) | 16.2 |
-| drop from code 31 to code 15 (codes; function_tt, function) | 5-7 dB | **5.24** | -1.1 (fails) | -6.7 (fails) | 5.60 |
-| supply power at peak (codes) | <= 200 mW at tt | **147** | 39 | 21 | 196 |
-| code 7 (12 dB back-off): output, efficiency (codes) | stretch row is on the model | 4.8 dBm, 9.1 % | | | 5.5 dBm, 8.2 % |
-| header drop at peak (codes, vddi_drop_peak_mv) | | 32 mV | 12 mV | 6 mV | 33 mV |
-| wake-up, release to within 1 dB (wakeup) | <= 40 ns | **16.3** | 26.1 (to a dead output) | 27.8 (to a dead output) | 11.8 |
-| LO buffer start, release to full-swing CK (wakeup) | <= 40 ns | **12.1** | 17.9 | 15.6 | 10.0 |
-| VDDI at 90 % after release (wakeup) | budget 10-15 ns | 12.2 | 16.8 | 15.0 | 10.0 |
-| power-down current (wakeup) | <= 20 uA at ff_hot | 0.19 | 340 (windows disagree; see pending) | 1.0 | -0.57 (below the bench's ~1 uA resolution) |
-| mapper outputs at code 31 before release (wakeup, worst % of VDD) | project row <= 10 % | 0.0001 | 0.0009 | 0.0001 | 0.0001 |
-| output after wake-up, code 31 (wakeup) | project row >= 13 dBm | 15.8 | -9.7 (fails) | -41.0 (fails) | 16.9 |
-| LO buffer self-bias loop phase margin (lobuf_loop) | >= 45 deg | **88.0** | 84.4 | 88.3 | 92.7 |
-| unit-cell on-resistance, sigma/mean of 20 seeded samples (ron_cell) | <= 5 % | **0.15 %** (mean 173 ohm differential at 2.6 mA) | | | |
-| off-state resistance PA-PB (section) | project row <= 8 ohm at tt | **5.84** | | | 6.45 |
-| worst off-device voltage at the primary ends, 4 cells (section) | project row <= 2.08 V at ff_hot | 2.24 | | | 2.43 (fails) |
-| section power at m8: total / output stage / cell drivers / section driver (section) | budget: 50 mW cell drivers for four sections | 31.0 / 17.6 / 11.4 / 1.9 mW | | | 38.1 / 22.5 / 13.1 / 2.5 mW |
-| true dead time, rising / falling, and crowbar per edge (section) | budget 10-20 ps | 1.0 / 12.1 ps, 0.04 fC | | | -4.5 / -12.4 ps, 2.0 fC |
+| peak output power, code 31 (codes) | >= 13 dBm | 15.24 | **8.11** | **5.61** | 16.29 |
+| system efficiency at peak (codes; VDD pin, all blocks) | >= 20 % | **19.39** | **7.71** | **5.36** | **18.66** |
+| system efficiency, code 15 (codes) | >= 12 % | 15.6 | 12.55 | **6.53** | 12.99 |
+| drop from code 31 to code 15 (codes; function_tt, function) | 5-7 dB | 5.13 | **-0.21** | **1.66** | 5.48 |
+| supply power at peak (codes) | <= 200 mW at tt | 172.2 | 83.9 | 67.9 | 228.1 |
+| code 7: output, efficiency (codes; the stretch row is on the model) | | 4.40 dBm, 7.6 % | 3.04 dBm, 7.5 % | 1.79 dBm, 6.2 % | 5.04 dBm, 6.6 % |
+| wake-up, release to within 1 dB (wakeup) | <= 40 ns | 15.1 | no figure | no figure | 13.1 |
+| LO buffer start, release to full-swing CK (wakeup) | <= 40 ns | 12.6 | (18.3) | (16.3) | 12.5 |
+| LO_OK after the first full-swing CK (wakeup; project) | <= 5 ns | -0.32 | (0.08) | (2.19) | -3.60 |
+| output after wake-up, code 31 (wakeup; project) | >= 13 dBm | 15.37 | no figure | no figure | 16.30 |
+| mapper outputs before release, worst % of VDD (wakeup; project) | <= 10 % | 0.025 | (0.25) | (0.73) | 0.027 |
+| power-down current (ipd) | <= 20 uA at ff_hot | | | | 0.23 |
+| LO buffer self-bias loop phase margin (lobuf_loop, schematic) | >= 45 deg | 88.0 | 84.4 | 88.3 | 92.7 |
+| unit-cell on-resistance, sigma/mean of 20 seeded samples (ron_cell) | <= 5 % | 0.18 % | | | |
+| off-state resistance PA-PB (section; project) | <= 8 ohm at tt | 5.91 | | | |
+| on-time of the output devices (section; project) | >= 150 ps | 183.2 | | **143.7** | 186.5 |
+| true gap, least / greatest (section; project) | 0 to 25 ps | 11.7 / 14.4 | | 15.7 / **25.6** | 3.1 / 7.5 |
+| crowbar charge an edge (section; project) | <= 0.2 fC | 0.008 | | 0.005 | **0.288** |
+| output gates from the rails (section; project) | <= 0.1 V | 0 | | **0.20** | 0 |
+| LO source to the output gates (section; project) | <= 350 ps at tt | **414.6** | | | |
+| worst device voltage at m = 8 / 4 / 1 / off (section; project) | <= 2.08 V at ff_hot | | | | 2.07 / **2.12** / 2.05 / 1.99 |
+| LO stopped: supply current, high / low (lo_loss; project) | <= 2 mA | 0.58 / 1.00 | | 0.23 / 0.19 | 1.03 / 1.67 |
+| LO stopped: time to the safe state, high / low (lo_loss; project) | <= 3 ns | 1.83 / 1.84 | | **3.25 / 3.27** | 1.26 / 1.27 |
+| LO stopped: worst device voltage, high / low (lo_loss; project) | <= 2.08 V | **2.48** / 1.98 | | **2.35 / 2.35** | 2.06 / 2.06 |
+| code steps and power-down: worst device voltage (transitions; project) | <= 2.08 V | | | **2.28** | **2.12** |
+| the core alone into one section's load, code 31 (pa_core.toml) | >= 10.04 dBm | 11.34 | | **9.54** | 12.45 |
 
-Not yet built, so not in the table: the model and its agreement rows, the mapper's logic bench and
-flow rows, the drawn and extracted section. At the ss corners the macro does not amplify: the cell
-drivers' slowed turn-on edge uses up the half period at 1.62 V (doc/design-notes.md). Every row not
+"No figure": the wakeup bench's final window does not settle at the slow corners, so its post prints
+nothing and every wakeup row has no value there; figures in parentheses are what those runs printed
+before the post. The core row is from the runs of signoff/pa_core.toml (extracted; 9.93 dBm on its
+schematic at ss_cold).
+
+The macro does not amplify at ss_hot and ss_cold: no stage of the clock chain after CK reaches a rail
+plateau within the half period at 1.62 V, so the output devices follow CK's duty and the gates do not
+swing (doc/design-notes.md, clock path 16; five attempts in doc/attempts/sscold_*.md). Efficiency at
+peak misses at tt and ff_hot on the extracted core: the drawn buses and gate nets cost 2.6 points at
+tt (22.3 % with pa_core's schematic, `signoff sim ... codes --corner tt --schematic`). The stress,
+latency and transitions rows are recorded as out of reach after three attempts each. Every row not
 met stands on signoff/pending with its reason; the verdict is SIGNOFF OPEN.
 
-The 32 codes at tt (make typical of 2026-12-20, schematic; doc/typical_tt.csv, beside the phasor
-estimate): monotonic from -4.4 dBm at code 0 to 15.8 dBm at code 31; code 15 at 10.5 dBm (5.3 dB down,
-16.5 %), code 7 at 4.8 dBm (11.0 dB down, 9.2 %); the largest steps are 8 to 7 (1.9 dB) and 1 to 0
-(5.2 dB); the phase moves 18 degrees by code 15, 26 by code 7 and 76 at code 0 (DR-10). These single-code
-runs settle 2 ns longer than the codes bench, so their code-31 and code-15 figures differ from it by
-up to 0.1 dB and 1 point of efficiency.
+The 32 codes at tt in doc/typical_tt.csv (make typical) are of the first circuit and have not been
+rerun on this one.
 
-![output power and efficiency against code, tt](doc/plots/typical_tt.png)
+![output power and efficiency against code, tt, first circuit](doc/plots/typical_tt.png)
 
-Simulation cost (review finding DR-8; ngspice's transient analysis time, one thread, from the same
-run): the whole macro takes about 10.8 CPU-seconds per simulated ns at code 31 (codes at tt: 304 s for
-28.1 ns); codes 255-325 s and wakeup 534-607 s (64.1 ns) a corner, against DR-8's budget of 5
-CPU-minutes a whole-macro run; the section bench 94-97 s. .ci/run prints each run's time.
+![pa_core as drawn](doc/plots/pa_core_layout.png)
+
+Simulation cost (DR-8, LR-6; ngspice's analysis time, one thread, from the same run): every
+whole-macro run holds 2.1-2.2 GB; codes 157-178 CPU-s, wakeup 237-280 s, lo_loss 204-255 s,
+transitions 146-228 s a run; the section bench 168-171 s and 1.1 GB; 94 CPU-minutes for the 95 runs
+of the specification rows, 13 minutes on 8 cores. .ci/run prints each run's time and memory.
 
 ## Pins (top subcircuit combiner_pa, cells/combiner_pa.spice)
 
