@@ -233,3 +233,7 @@ run), unless an entry says extracted.
 8. **A 0.42 um opening pull-down let SWG rise to 2.25 V** (scratch copy of transitions part 1,
    ff_hot). Cause: the ends' edges couple onto the weakly held gate through the switch's gate-drain
    capacitance. Fix: 1 um (highest SWG 2.05 V).
+9. **The worst stress of lo_loss at tt comes at the LO's return** (2.48 V, part 1). In a scratch copy
+   of the run with the ends saved, it falls 3.3 ns after the LO came back: every section's B end rides
+   between 1.4 and 2.5 V for about a nanosecond while the A ends already swing rail to rail. Open: the
+   cause of that imbalance in the first nanosecond of a restart is not found yet.
