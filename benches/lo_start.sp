@@ -11,14 +11,14 @@
 
 * LOAD OF ONE CLOCK
 * As cells/combiner_pa.spice wires it: a 40 fF trunk, then a 20 ohm / 10 fF branch to each of the four
-* section drivers, each ending on that driver's clock inverter (XAN 6.5 um / XAP 16.7 um as in
-* cells/section_driver.spice, 26 fF of gate, table cgate_w), running, their outputs on their own drains.
+* section drivers, each ending on that driver's clock inverter (XAN 8.45 um / XAP 21.7 um as in
+* cells/section_driver.spice, 34 fF of gate, table cgate_w), running, their outputs on their own drains.
 * Until LO_OK rises the product's inverters pull down to a rail held at VDDI and their NMOS barely
 * load the clock, so this load is the heavier. Wire as MIM at 2.03 fF/um^2 (table passives): 4.44 x
 * 4.44 um for 40 fF, 2.22 x 2.22 um for 10 fF.
 .subckt lo_clk_inv IN VDDL VSS
-XN Y IN VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=0.58 ps=7.66
-XP Y IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=16.7 l=0.15 nf=4 ad=2.421 as=3.632 pd=1.16 ps=10.09
+XN Y IN VSS VSS sky130_fd_pr__nfet_01v8 w=8.45 l=0.15 nf=2 ad=1.225 as=2.45 pd=0.58 ps=9.61
+XP Y IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=21.7 l=0.15 nf=4 ad=3.146 as=4.72 pd=1.16 ps=12.59
 .ends lo_clk_inv
 .subckt lo_clk_load IN VDDL VSS
 XCW IN VSS sky130_fd_pr__cap_mim_m3_1 w=4.44 l=4.44

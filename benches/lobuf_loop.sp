@@ -51,7 +51,7 @@ XLOK lo_ok vddi 0 lo_load
 .control
 op
 let vbias_ap = v(ap)
-let id_s1_ua = 1e6*@m.xdut.xn1p.msky130_fd_pr__nfet_01v8[id]
+let id_s1_ua = 1e6*@m.xdut.xn1p.msky130_fd_pr__nfet_01v8_lvt[id]
 print vbias_ap id_s1_ua
 ac dec 50 1e4 1e11
 alter @vprb[acmag] = 0

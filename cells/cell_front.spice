@@ -51,17 +51,15 @@ XCTR VSS gn_rail_top VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=
 XCBR gn_rail_bottom VDDI gn_rail_bottom VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
 * END A CLOCK INVERTERS
-* GP drives pa_core's PMOS-gate driver and 4 fF of wire, 27 fF at tt (table cgate_w). The pull-up
-* starts the output PMOS' turn-on and is sized for ss_cold, where VDD is below Vtn + |Vtp| (table
-* vth) and a PMOS edge is the slowest: PMOS on-time 161 ps there, 99 ps at 0.8 times this width
-* (table drive, gp_pullup_x0.8).
-XGPPA GPA CKS gp_rail VDDI sky130_fd_pr__pfet_01v8 w=5.1 l=0.15 nf=2 ad=0.7395 as=1.479 pd=0.58 ps=6.26
-XGPNA GPA CKS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=2.08 ps=2.08
-* GN drives the NMOS-gate driver and its wire, 27 fF. The pull-up must lift GN past that driver's
-* low trip point at ss_cold: at 0.8 times this width NG no longer falls below Vtn there and the ends
-* overlap by 10 ps at tt (table drive, gn_pullup_x0.8).
-XGNPA GNA CKS gn_rail_top VDDI sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=3.88 ps=3.88
-XGNNA GNA CKS gn_rail_bottom VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=1.83 ps=1.83
+* GP drives pa_core's PMOS-gate driver and its drawn net, about 33 fF at tt (table cgate_w). Both
+* inverters are sized for ss_cold, where VDD is below Vtn + |Vtp| (table vth) and the pull-ups are the
+* slowest edges. At 5.1 / 1.5 um for GP and 3.3 / 1.25 um for GN, GN reached 0.9-1.3 V there and the
+* macro did not switch at code 31 (code_point and codes, ss_cold and ss_hot, extracted core).
+XGPPA GPA CKS gp_rail VDDI sky130_fd_pr__pfet_01v8 w=6.63 l=0.15 nf=2 ad=0.9613 as=1.923 pd=0.58 ps=7.79
+XGPNA GPA CKS VSS VSS sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=2.53 ps=2.53
+* GN drives the NMOS-gate driver and its drawn net, about 30 fF
+XGNPA GNA CKS gn_rail_top VDDI sky130_fd_pr__pfet_01v8 w=4.29 l=0.15 ad=1.244 as=1.244 pd=4.87 ps=4.87
+XGNNA GNA CKS gn_rail_bottom VSS sky130_fd_pr__nfet_01v8 w=1.625 l=0.15 ad=0.4712 as=0.4712 pd=2.205 ps=2.205
 
 * END A HOLDS
 XHGPA GPA gp_hold VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
@@ -70,10 +68,10 @@ XHGOA GNA gn_pin VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3
 
 * END B CLOCK INVERTERS
 * as end A, on the complementary clock
-XGPPB GPB CKSB gp_rail VDDI sky130_fd_pr__pfet_01v8 w=5.1 l=0.15 nf=2 ad=0.7395 as=1.479 pd=0.58 ps=6.26
-XGPNB GPB CKSB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=2.08 ps=2.08
-XGNPB GNB CKSB gn_rail_top VDDI sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=3.88 ps=3.88
-XGNNB GNB CKSB gn_rail_bottom VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=1.83 ps=1.83
+XGPPB GPB CKSB gp_rail VDDI sky130_fd_pr__pfet_01v8 w=6.63 l=0.15 nf=2 ad=0.9613 as=1.923 pd=0.58 ps=7.79
+XGPNB GPB CKSB VSS VSS sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=2.53 ps=2.53
+XGNPB GNB CKSB gn_rail_top VDDI sky130_fd_pr__pfet_01v8 w=4.29 l=0.15 ad=1.244 as=1.244 pd=4.87 ps=4.87
+XGNNB GNB CKSB gn_rail_bottom VSS sky130_fd_pr__nfet_01v8 w=1.625 l=0.15 ad=0.4712 as=0.4712 pd=2.205 ps=2.205
 
 * END B HOLDS
 XHGPB GPB gp_hold VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58

@@ -2,7 +2,7 @@
 *
 * LOP, LON: complementary 2.45 GHz LO, 0.6 Vpp from 50 ohm, AC-coupled here.
 * CK, CKB:  full-swing complementary clocks on VDDI, each driving the four section drivers'
-*           clock inverters (4 x 26 fF of gate) and an estimated 80 fF of wire.
+*           clock inverters (4 x 34 fF of gate) and an estimated 80 fF of wire.
 *
 * Per side:  C_c -> self-biased inverter S1 (R_f from its output to its input)
 *            -> S2 -> cross-coupled pair (aligns the two sides) -> S3 -> S4 -> CK / CKB.
@@ -25,36 +25,28 @@ X1 LOP LON CK CKB AP AN AP AN VDDI VSS lo_buffer_core
 
 * ---- input coupling and self-biased first stage (S1), P side then N side ----
 * C_c: 10 x 10 um MIM = 203 fF (table passives, cap_mim_m3_1 2.03 fF/um^2, tt; 228 fF at
-* ss_cold). Against S1's input, about 10 fF of gate (table cgate_w: 3 um x 1.273 + 6 um x 1.055
-* fF/um) plus its Miller part, about 85-90 % of the LO swing reaches the gate.
+* ss_cold). Against S1's input, about 17 fF of gate (table cgate_w: 3 um x 1.297 + 6 um x 2.255
+* fF/um) plus its Miller part, about 85 % of the LO swing reaches the gate.
 XCCP LOP AP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCCN LON AN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * R_f: res_high_po w=0.35 l=19.5 = 55.7 squares x 357.9 ohm/sq (table passives, tt) = 19.9 kohm;
-* 383.1 ohm/sq at ss_cold -> 21.3 kohm. DR-6: R_f * (C_c + C_in) = 21.3 kohm * (228 + ~35) fF
-* = 5.6 ns <= 6 ns at ss_cold. The self-bias loop's unity-gain frequency (benches/lobuf_loop.sp)
+* 383.1 ohm/sq at ss_cold -> 21.3 kohm. DR-6: R_f * (C_c + C_in) = 21.3 kohm * (228 + ~42) fF
+* = 5.8 ns <= 6 ns at ss_cold. The self-bias loop's unity-gain frequency (benches/lobuf_loop.sp)
 * is 0.07-0.31 GHz over the corners, far below 2.45 GHz, so the loop does not cancel the LO.
 * A smaller R_f (10 and 11.7 kohm) was tried in scratch runs at ss_cold (S1 then at 2 / 4 um)
 * for a faster re-centring after an LO interruption: the clocks came back later, not sooner.
 XRFP YP FP VSS sky130_fd_pr__res_high_po w=0.35 l=19.5
 XRFN YN FN VSS sky130_fd_pr__res_high_po w=0.35 l=19.5
-* S1 NMOS: self-biased at its trip point, VGS about 0.85 V at tt: between the gmid rows
-* nfet_01v8 L=0.15 tt VGS 0.8 V (gm/ID 10.7, ID/W 20.8 uA/um) and 0.9 V (7.1, 49.0) -> about
-* gm/ID 9, ID/W 27 uA/um at VDS = VDD/2 -> W = 3 um for about 80 uA, gm about 0.7 mS.
-* Sized for ss_cold rather than tt: there VDD (1.62 V) is below Vth,n + |Vth,p| (0.72 + 0.995 V,
-* table vth L=0.15), the stage idles in weak inversion (a few uA) and only the LO swing turns it
-* on. With S1 at 2 / 4 um (S2 2 / 3 um, cross-coupled pair 0.5 / 1 um) benches/lo_start.sp
-* gave 5.3 ns from VDDI at 90 % to clean clocks at ss_cold and 46 % duty; with 3 / 6 um
-* (S2 3 / 4.5 um, pair 1 / 2 um) 2.4 ns and 51 %.
-XN1P YP AP VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XN1N YN AN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
-* S1 PMOS: Wp/Wn = 2 as the unit inverter of table inv, which puts the trip point (and so the
-* self-bias point) near 0.85 V at tt; gmid pfet_01v8 L=0.15 tt |VGS| 0.9-1.0 V: gm/ID 8.1-5.9,
-* ID/W 9.1-17.8 uA/um -> 6 um carries the NMOS current. Input gate about 10 fF (table cgate_w
-* 3 x 1.273 + 6 x 1.055 fF/um). With both devices, gm/C at the output (S2's 8.6 fF of gate, own
-* drains, R_f) puts the stage's unity gain near 15 GHz at tt (an estimate): gain about 6 at
-* 2.45 GHz, so the 0.55 Vpp at the gate drives the output close to the rails.
-XP1P YP AP VDDI VDDI sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=6.58 ps=6.58
-XP1N YN AN VDDI VDDI sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=6.58 ps=6.58
+* S1: low-Vt devices. With standard ones VDD at ss_cold (1.62 V) is below Vth,n + |Vth,p| (0.72 +
+* 0.995 V, table vth), S1 idles in weak inversion, and its output edges follow VDDI exponentially: the
+* sections' supply ripple then moved CK's edges by up to 50 ps and the macro stopped switching there.
+* Low-Vt: 0.665 + 0.605 V at ss_cold (table vth, pfet_01v8_lvt at its shortest L of 0.35 um).
+* NMOS: gmid nfet_01v8 L=0.15 tt about gm/ID 9, ID/W 27 uA/um at the trip point -> 3 um for 80 uA
+XN1P YP AP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XN1N YN AN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
+* PMOS: twice the NMOS, as the unit inverter of table inv, for a trip point near mid-rail
+XP1P YP AP VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=6.58 ps=6.58
+XP1N YN AN VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=6.58 ps=6.58
 
 * ---- S2: squares S1's output ----
 * Same NMOS as S1 (fanout about 1 from S1, table inv fanout 1: 25 ps). S2's Wp sets the duty
@@ -63,8 +55,11 @@ XP1N YN AN VDDI VDDI sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=6.58 
 * scaled with S1 to 3 / 4.5 um.
 XN2P ZP YP VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XP2P ZP YP VDDI VDDI sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=5.08 ps=5.08
+* N side's PMOS 4.7 um against the P side's 4.5: with no LO the cross-coupled pair settles one way
+* while VDDI ramps. With equal sides it held the symmetric state until VDDI had settled, then flipped
+* and pulsed LO_OK to VDD at ff_hot (lo_start, no LO, fast ramp).
 XN2N ZN YN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XP2N ZN YN VDDI VDDI sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=5.08 ps=5.08
+XP2N ZN YN VDDI VDDI sky130_fd_pr__pfet_01v8 w=4.7 l=0.15 ad=1.363 as=1.363 pd=5.28 ps=5.28
 
 * ---- cross-coupled pair on ZP / ZN: aligns the two sides ----
 * The unit inverter of table inv (Wn = 1, Wp = 2 um), a third of S2: strong enough to pull the
@@ -85,8 +80,8 @@ XN3N WN ZN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=6.58 ps
 XP3N WN ZN VDDI VDDI sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
 
 * ---- S4: output drivers ----
-* Each clock carries four section-driver inputs of 26 fF, 80 fF of wire and lo_detect's coupling
-* capacitor (about 14 fF), about 200 fF. At 12 / 30 um CK peaked at 1.49 V of 1.62 V with a 45 %
+* Each clock carries four section-driver inputs of 34 fF, 80 fF of wire and lo_detect's coupling
+* capacitor (about 14 fF), about 230 fF. At 12 / 30 um CK peaked at 1.49 V of 1.62 V with a 45 %
 * duty at ss_cold (lo_start, product load); at 18 / 45 um it reaches the rail with 100 / 70 ps edges
 * there. NMOS 18 um: 44 ohm (table ron_w nfet_01v8 L=0.15 tt, 784.7 ohm*um). PMOS 45 um: Wp/Wn = 2.5,
 * because the PMOS of table inv rises 1.6x slower than its NMOS falls (38.8 against 24.7 ps at

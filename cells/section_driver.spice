@@ -30,14 +30,14 @@ XCRP clock_rail run VDDI VDDI sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 a
 XCRC clock_rail VDDI clock_rail VSS sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=9.58 ps=9.58
 
 * CLOCK INVERTERS
-* CKS drives eight cell fronts (12.4 fF each at tt, table cgate_w), 30 fF of wire and its own
-* drains, about 140 fF. The input, 26 fF, costs the LO buffer 15 ps and saves a stage. The PMOS is
-* 2.6 times the NMOS so CKS still reaches the rail at ss_cold, where VDD is below Vtn + |Vtp|
-* (table vth).
-XAN CKS CK clock_rail VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=0.58 ps=7.66
-XAP CKS CK VDDI VDDI sky130_fd_pr__pfet_01v8 w=16.7 l=0.15 nf=4 ad=2.421 as=3.632 pd=1.16 ps=10.09
+* CKS drives eight cell fronts (16 fF each at tt, table cgate_w), 30 fF of wire and its own drains,
+* about 190 fF, at the fanout the fronts had before they grew by 1.3. The input, 34 fF, saves a
+* stage. The PMOS is 2.6 times the NMOS so CKS still reaches the rail at ss_cold, where VDD is below
+* Vtn + |Vtp| (table vth).
+XAN CKS CK clock_rail VSS sky130_fd_pr__nfet_01v8 w=8.45 l=0.15 nf=2 ad=1.225 as=2.45 pd=0.58 ps=9.61
+XAP CKS CK VDDI VDDI sky130_fd_pr__pfet_01v8 w=21.7 l=0.15 nf=4 ad=3.146 as=4.72 pd=1.16 ps=12.59
 XAH CKS run VDDI VDDI sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XBN CKSB CKB clock_rail VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=0.58 ps=7.66
-XBP CKSB CKB VDDI VDDI sky130_fd_pr__pfet_01v8 w=16.7 l=0.15 nf=4 ad=2.421 as=3.632 pd=1.16 ps=10.09
+XBN CKSB CKB clock_rail VSS sky130_fd_pr__nfet_01v8 w=8.45 l=0.15 nf=2 ad=1.225 as=2.45 pd=0.58 ps=9.61
+XBP CKSB CKB VDDI VDDI sky130_fd_pr__pfet_01v8 w=21.7 l=0.15 nf=4 ad=3.146 as=4.72 pd=1.16 ps=12.59
 XBH CKSB run VDDI VDDI sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 .ends section_driver

@@ -9,10 +9,10 @@ made from the kit's models by ngspice at the project's corners:
 Tables
 - ron_w:    on-resistance times width (ohm*um) at |VGS| = corner vdd, |VDS| = 50 mV, per device and L.
 - vth:      threshold (V) by constant current, 100 nA * W/L at |VDS| = 0.1 V.
-- cgate_w:  switched gate charge over swing (fF/um): gate ramped 0 to vdd, drain and source at the
+- cgate_w:  switched gate charge over swing (fF/um) at each device's shortest L: gate ramped 0 to vdd, drain and source at the
             rail that keeps the device in the state a class-D switch sees (drain at the source rail).
 - leak_w:   off current per width (nA/um) at |VDS| = vdd, VGS = 0.
-- gmid:     at L in (0.15, 0.5, 1.0), |VDS| = vdd/2: VGS, gm/ID (1/V), ID/W (uA/um), gm/gds, fT (GHz).
+- gmid:     at L in (0.15, 0.5, 1.0) (low-Vt PMOS 0.35, 0.5, 1.0), |VDS| = vdd/2: VGS, gm/ID (1/V), ID/W (uA/um), gm/gds, fT (GHz).
 - finger_w: saturation current per width (uA/um) at |VGS| = |VDS| = vdd and L = 0.15, against the width
             of one finger, for the 1.8 V devices.
 - inv:      a unit inverter (Wn = 1 um, Wp = 2 um, L = 0.15) driving F copies of itself (F = 1, 2, 4, 8):
@@ -30,7 +30,9 @@ from pathlib import Path
 from . import kit, ngspice
 
 OUT = kit.ROOT / "build" / "tables"
-DEVICES = {"nfet_01v8": "n", "pfet_01v8": "p", "pfet_01v8_hvt": "p"}
+DEVICES = {"nfet_01v8": "n", "pfet_01v8": "p", "pfet_01v8_hvt": "p", "nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p"}
+# the low-Vt PMOS has no model below L = 0.35 um
+LENGTHS = {device: (0.35, 0.5, 1.0) if device == "pfet_01v8_lvt" else (0.15, 0.5, 1.0) for device in DEVICES}
 GMID_L = (0.15, 0.5, 1.0)
 FINGERS_UM = (0.42, 0.875, 1.75, 3.5, 7.0)
 
@@ -48,7 +50,7 @@ def _static(corner):
     w = 10.0
     for device, kind in DEVICES.items():
         sign = 1 if kind == "n" else -1
-        for l in (0.15, 0.5, 1.0):
+        for l in LENGTHS[device]:
             body = "0" if kind == "n" else "vb"
             deck = [f"* static {device} L={l} at {corner.name}", *kit.model_lines(corner),
                     f"Vb vb 0 {vdd}", f"Vd d 0 0", f"Vg g 0 0",
@@ -115,7 +117,7 @@ def _dynamic(corner):
     vdd, rows = corner.vdd, {"cgate_w": [], "inv": [], "passives": []}
     w = 10.0
     for device, kind in DEVICES.items():
-        l = 0.15
+        l = LENGTHS[device][0]
         rail = "0" if kind == "n" else "vdd"
         deck = [f"* gate charge {device} at {corner.name}", *kit.model_lines(corner), f"Vdd vdd 0 {vdd}",
                 "Vg g 0 pwl(0 0 100p 0 600p {0} 2n {0})".format(vdd), f"Vs s {rail} 0",
