@@ -4,7 +4,7 @@ PY ?= python3
 VENV := build/venv
 VPY := $(VENV)/bin/python3
 
-.PHONY: setup tables drive netlist layout layout-plot extract test typical corners mismatch clean
+.PHONY: setup tables drive netlist layout layout-plot extract test typical corners crossed mismatch clean
 
 # A virtual environment with the pinned packages, beside the machine's numpy-less interpreters too.
 $(VENV)/.done: requirements.txt
@@ -55,6 +55,11 @@ typical: extract
 # Every transistor bench at every corner, into doc/corners.csv and the README's corner table.
 corners: extract
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m rcpa.corners
+
+# Each block's shortest bench once at the crossed corners, outside CI, into doc/crossed_corners.csv
+# (about 300 runs; code_point's ten hold about 2.2 GB each, three at a time).
+crossed: extract
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m rcpa.crossed
 
 # Seeded mismatch samples of the unit cell's on-resistance, into doc/mismatch_tt.csv.
 mismatch: extract
