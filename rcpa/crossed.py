@@ -156,8 +156,8 @@ def lines_of(bench, config, folder, output, corners):
             base = dict(bench=bench, corner=corner, near=NEAR.get(corner, ""), unit=row["unit"],
                         limit=worst.get("limit", ""))
             if not points:
-                found.append(dict(base, row=name, status="no value: " + said.get(
-                    corner, "signoff printed nothing for this corner")))
+                found.append(dict(base, row=name, status="no value in signoff's values; signoff printed: "
+                                   + said.get(corner, "nothing for this corner")))
             for _, _, point, value, unit, netlist in points:
                 given = worst.get("status", "not in signoff's table") if where(worst.get("where", "")) == (
                     corner, point) else ""
@@ -227,17 +227,19 @@ def main(argv=None):
                      f"-j {JOBS}` a bench, outside CI.\n"
                      "# near: the locked corner the crossing departs from. status: signoff's for the row at its "
                      "worst corner (its table's Where), or what signoff printed for a corner with no value.\n"
+                     "# netlist: signoff's word; section, ipd and code_point read 'schematic' with the core extracted "
+                     "(build/extracted/pa_core_merged.spice) and the other cells schematic.\n"
                      f"# Sweep: {wall:.0f} s wall, {cpu:.0f} CPU-s. Do not edit.\n")
         writer = csv.DictWriter(stream, fieldnames=FIELDS, restval="")
         writer.writeheader()
         writer.writerows(found)
-    print("| bench | row | limit | " + " | ".join(corners) + " | status at worst |")
+    print("| bench | row | limit | " + " | ".join(corners) + " | status (- no value) |")
     print("|---" * (len(corners) + 4) + "|")
     keyed = {}
     for line in found:
         keyed.setdefault((line["bench"], line.get("row", "")), {})[line["corner"]] = line
     for (bench, row), at in keyed.items():
-        cells = [at[c].get("value") or ("fail" if at[c]["status"] else "") if c in at else "" for c in corners]
+        cells = [at[c].get("value", "-") if c in at else "" for c in corners]
         given = "; ".join(sorted({line["status"] for line in at.values() if line["status"]}))[:100]
         limit = next((line.get("limit", "") for line in at.values()), "")
         print(f"| {bench} | {row} | {limit} | " + " | ".join(cells) + f" | {given} |")

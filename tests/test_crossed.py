@@ -61,7 +61,8 @@ def test_corner_without_value_keeps_signoffs_message(tmp_path):
     found = lines(tmp_path)
     assert "value" not in found[("loop", "fs_cold", "pm")]
     assert "no such device or model name" in found[("loop", "fs_cold", "pm")]["status"]
-    assert found[("loop", "ff_cold", "pm")]["status"] == "no value: signoff printed nothing for this corner"
+    assert found[("loop", "ff_cold", "pm")]["status"] == (
+        "no value in signoff's values; signoff printed: nothing for this corner")
 
 
 @pytest.mark.parametrize("files", [dict(values="garbled_columns.csv"), dict(values="garbled_value.csv"),
