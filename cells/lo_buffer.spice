@@ -55,11 +55,8 @@ XP1N YN AN VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=6
 * scaled with S1 to 3 / 4.5 um.
 XN2P ZP YP VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XP2P ZP YP VDDI VDDI sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=5.08 ps=5.08
-* N side's PMOS 4.7 um against the P side's 4.5: with no LO the cross-coupled pair settles one way
-* while VDDI ramps. With equal sides it held the symmetric state until VDDI had settled, then flipped
-* and pulsed LO_OK to VDD at ff_hot (lo_start, no LO, fast ramp).
 XN2N ZN YN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XP2N ZN YN VDDI VDDI sky130_fd_pr__pfet_01v8 w=4.7 l=0.15 ad=1.363 as=1.363 pd=5.28 ps=5.28
+XP2N ZN YN VDDI VDDI sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=5.08 ps=5.08
 
 * ---- cross-coupled pair on ZP / ZN: aligns the two sides ----
 * The unit inverter of table inv (Wn = 1, Wp = 2 um), a third of S2: strong enough to pull the
