@@ -57,9 +57,10 @@ corners: extract
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m rcpa.corners
 
 # Each block's shortest bench once at the crossed corners, outside CI, into doc/crossed_corners.csv
-# (about 300 runs; code_point's ten hold about 2.2 GB each, three at a time).
+# (about 300 runs); CROSSED_JOBS at a time, and code_point's ten hold about 2.2 GB each
+CROSSED_JOBS ?= 3
 crossed: extract
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m rcpa.crossed
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m rcpa.crossed --jobs $(CROSSED_JOBS)
 
 # Seeded mismatch samples of the unit cell's on-resistance, into doc/mismatch_tt.csv.
 mismatch: extract

@@ -95,9 +95,11 @@ end
 print idc_ma
 
 * TIME TO THE SAFE STATE
-* every primary end low: their sum under 0.2 V
+* every primary end low: their sum under 0.2 V from then until the LO returns. The last fall before
+* the return counts, since irregular sections can have every end low for a moment while they run.
 let ends = v(p0a) + v(p0b) + v(p1a) + v(p1b) + v(p2a) + v(p2b) + v(p3a) + v(p3b)
-meas tran safe when ends=0.2 fall=1 td=$&tstop
+let ends_stopped = ends * (time lt tback)
+meas tran safe when ends_stopped=0.2 fall=last td=$&tstop
 let t_safe_ns = 1e9 * (safe - tstop)
 print t_safe_ns
 

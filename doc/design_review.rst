@@ -23,37 +23,37 @@ sign-off run.
      - high
      - lo_detect drives LO_OK; OFFI = OFF or not LO_OK forces every section off
      - lo_loss (tt, ss_cold, ff_hot)
-     - supply 0.19-1.67 mA and safe state 1.26-1.84 ns at tt and ff_hot; unmet: safe state 3.25-3.27 ns at ss_cold, stress 2.48 V at tt and 2.35 V at ss_cold
+     - supply 0.37-1.78 mA and stress 1.76-2.07 V at tt, ss_cold and ff_hot; safe state 1.26-1.82 ns at tt and ff_hot; unmet: safe state 3.21-3.26 ns at ss_cold
    * - DR-2
      - section turn-off with every cell tri-stated and the switch open; decoder glitches
      - high
      - cell 0 follows OFF; mapper outputs registered; switch driver matched to the drive-low path
      - transitions (ff_hot, ss_cold); tests/test_mapper.py
-     - unmet: 2.21 V at ff_hot, 2.34 V at ss_cold (single-section steady state; three records, out of reach)
+     - unmet: 2.12 V at ff_hot, 2.20 V at ss_cold (single-section steady state; three records, out of reach)
    * - DR-3
      - driver power under budget; off sections' drivers toggling
      - medium
      - section clocks held when off; driver budget 50 mW
      - section (power split)
-     - tt, m = 8: section 30.7 mW, of which 5.7 mW into the primary; off 0.05 mW
+     - tt, m = 8: section 32.3 mW, of which 5.8 mW into the primary; off 0.04 mW
    * - DR-4
      - dead time at 50 % crossings hides overlap
      - high
      - gap measured at the device thresholds, 0 to 25 ps
      - section rows section_gap_min, section_gap_max, section_crowbar
-     - tt: gap 11.7 / 14.4 ps, 0.008 fC; ff_hot: 3.1 / 7.5 ps, 0.288 fC (unmet); ss_cold: 15.7 / 25.6 ps (unmet)
+     - tt: gap 11.8 / 18.5 ps, 0.009 fC; ff_hot: 3.5 / 11.1 ps, 0.191 fC; ss_cold: 20.8 / 25.3 ps (unmet)
    * - DR-5
      - output power margin at ss_hot
      - high
      - n = 0.5, header at most 0.6 ohm at ss_hot
      - codes at ss_hot (pout_peak_dbm against 14.5 dBm, vddi_drop_peak_mv)
-     - unmet: 8.11 dBm at ss_hot (the clock chain at the slow corners, LR-1)
+     - unmet: 11.24 dBm at ss_hot, VDDI 33 mV under VDD (code 31 compresses at the slow corners, LR-1)
    * - DR-6
      - LO buffer self-bias too slow at ss_cold
      - medium
      - R_f (C_c + C_in) = 5.6 ns at ss_cold
      - wakeup at ss_cold (5 ns margin to 40 ns)
-     - no figure at ss_cold: the output does not settle (LR-1)
+     - no figure at ss_cold: the output does not settle (LR-1); R_f (C_c + C_in) is 5.8 ns with the low-Vt S1
    * - DR-7
      - wakeup never loads code 31; power-down current read unsettled
      - high
@@ -107,19 +107,19 @@ sign-off run.
      - high
      - see LR-2
      - section (section_stress_m4)
-     - unmet: 2.12 V at m = 4, ff_hot, extracted (2.44 V on the schematic); out of reach
+     - unmet: 2.119 V at m = 4, ff_hot, extracted (2.44 V on the schematic); out of reach
    * - LR-1
      - the macro is dead at ss_hot and ss_cold: the clock pulse is lost in series stacks and weak stages
      - high
      - clock edges pass plain inverters only, gating on static nodes; non-overlap from the last stage's skew
      - section rows at tt, ss_cold, ff_hot; codes and wakeup at every corner
-     - open at ss_hot and ss_cold: 8.11 and 5.61 dBm at code 31; five records (doc/attempts/sscold_*)
+     - open at ss_hot and ss_cold: 11.24 and 9.02 dBm at code 31 (8.11 and 5.61 before the low-Vt S1 and the wider fronts); the sections switch there; seven records (doc/attempts/sscold_*)
    * - LR-2
      - at m = 4, ff_hot an off device sees 2.43 V and the open switch 2.58 V
      - high
      - 10 nH primaries behind 3 pF MIM blocks, n = 0.45, k = 0.8; the switch opens slowly
      - section rows section_stress_*; transitions
-     - m = 8 met (2.07 V); open at m = 4 (2.12 V at ff_hot, extracted; three records, out of reach)
+     - m = 8 met (2.077 V); open at m = 4 (2.119 V at ff_hot, extracted; three records, out of reach)
    * - LR-3
      - power-down current read through device bypass: 340 uA, and negative
      - high
@@ -137,25 +137,25 @@ sign-off run.
      - high
      - network re-chosen (doc/network_candidates.md, candidate F)
      - codes (function) at every corner
-     - 5.13 dB at tt and 5.48 dB at ff_hot, extracted: inside 5-7 dB, but 0.13 dB from the floor at tt
+     - 5.25 dB at tt and 5.45 dB at ff_hot, extracted: inside 5-7 dB, 0.25 dB from the floor at tt; 2.73 and 1.30 dB at ss_hot and ss_cold (LR-1)
    * - LR-6
      - whole-macro runs of 2.2 GB; runs killed for memory
      - medium
      - wakeup from a power-down state set by .ic; ipd apart; each bench at its rows' corners
      - CI's record of CPU time and peak memory
-     - fixed: whole-macro runs 2.1-2.2 GB and at most 280 CPU-s each
+     - open: whole-macro runs 2.1-2.2 GB; wakeup at ff_hot takes 313 CPU-s against 300, every other run at most 296 CPU-s
    * - LR-7
      - LO_OK rises 8.8 ns after the LO starts at ss_cold
      - medium
      - faster NOR pull-up in lo_detect; the LO buffer's output stage sized for its load
      - wakeup (t_lo_ok_ns) at every corner
-     - fixed: wakeup_lo_ok -0.32 ns at tt and -3.60 ns at ff_hot; 2.19 ns printed by the ss_cold run, whose other figures are lost with the unsettled output
+     - fixed: wakeup_lo_ok -3.70 ns at tt and -4.21 ns at ff_hot; -0.08 ns printed by the ss_cold run, whose other figures are lost with the unsettled output
    * - LR-8
      - LO stopped at code 31: the sections draw 264 mA until LO_OK falls
      - high
      - 3 pF MIM blocks in xfmr4 take the DC path away
      - lo_loss at ff_hot
-     - 0.19-1.67 mA with the LO stopped; see DR-1
+     - 0.37-1.78 mA with the LO stopped; see DR-1
    * - DR-12
      - a load angle within 30 degrees needs resonated primaries, which cut the drop to 2-3 dB
      - high

@@ -43,45 +43,55 @@ specification's; rows marked "project" are the design's own budgets. A figure in
 
 | figure (bench) | limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| peak output power, code 31 (codes) | >= 13 dBm | 15.24 | **8.11** | **5.61** | 16.29 |
-| system efficiency at peak (codes; VDD pin, all blocks) | >= 20 % | **19.39** | **7.71** | **5.36** | **18.66** |
-| system efficiency, code 15 (codes) | >= 12 % | 15.6 | 12.55 | **6.53** | 12.99 |
-| drop from code 31 to code 15 (codes; function_tt, function) | 5-7 dB | 5.13 | **-0.21** | **1.66** | 5.48 |
-| supply power at peak (codes) | <= 200 mW at tt | 172.2 | 83.9 | 67.9 | 228.1 |
-| code 7: output, efficiency (codes; the stretch row is on the model) | | 4.40 dBm, 7.6 % | 3.04 dBm, 7.5 % | 1.79 dBm, 6.2 % | 5.04 dBm, 6.6 % |
-| wake-up, release to within 1 dB (wakeup) | <= 40 ns | 15.1 | no figure | no figure | 13.1 |
-| LO buffer start, release to full-swing CK (wakeup) | <= 40 ns | 12.6 | (18.3) | (16.3) | 12.5 |
-| LO_OK after the first full-swing CK (wakeup; project) | <= 5 ns | -0.32 | (0.08) | (2.19) | -3.60 |
-| output after wake-up, code 31 (wakeup; project) | >= 13 dBm | 15.37 | no figure | no figure | 16.30 |
-| mapper outputs before release, worst % of VDD (wakeup; project) | <= 10 % | 0.025 | (0.25) | (0.73) | 0.027 |
+| peak output power, code 31 (codes) | >= 13 dBm | 15.38 | **11.24** | **9.02** | 16.25 |
+| system efficiency at peak (codes; VDD pin, all blocks) | >= 20 % | **19.57** | **12.22** | **9.17** | **18.06** |
+| system efficiency, code 15 (codes) | >= 12 % | 13.68 | 12.17 | 12.07 | 12.17 |
+| drop from code 31 to code 15 (codes; function_tt, function) | 5-7 dB | 5.25 | **2.73** | **1.30** | 5.45 |
+| supply power at peak (codes) | <= 200 mW at tt | 176.4 | 108.8 | 87.0 | 233.6 |
+| code 7: output, efficiency (codes; the stretch row is on the model) | | 4.44 dBm, 7.2 % | 3.14 dBm, 6.8 % | 2.89 dBm, 7.0 % | 5.03 dBm, 6.6 % |
+| wake-up, release to within 1 dB (wakeup) | <= 40 ns | 15.9 | no figure | no figure | 12.7 |
+| LO buffer start, release to full-swing CK (wakeup) | <= 40 ns | 15.4 | (18.3) | (17.1) | 12.9 |
+| LO_OK after the first full-swing CK (wakeup; project) | <= 5 ns | -3.70 | (-0.28) | (-0.08) | -4.21 |
+| output after wake-up, code 31 (wakeup; project) | >= 13 dBm | 15.41 | no figure | no figure | 16.25 |
+| mapper outputs before release, worst % of VDD (wakeup; project) | <= 10 % | 0.020 | (0.28) | (0.75) | 0.025 |
 | power-down current (ipd) | <= 20 uA at ff_hot | | | | 0.23 |
-| LO buffer self-bias loop phase margin (lobuf_loop, schematic) | >= 45 deg | 88.0 | 84.4 | 88.3 | 92.7 |
+| LO buffer self-bias loop phase margin (lobuf_loop, schematic) | >= 45 deg | 89.8 | 86.5 | 84.9 | 93.8 |
 | unit-cell on-resistance, sigma/mean of 20 seeded samples (ron_cell) | <= 5 % | 0.18 % | | | |
 | off-state resistance PA-PB (section; project) | <= 8 ohm at tt | 5.91 | | | |
-| on-time of the output devices (section; project) | >= 150 ps | 183.2 | | **143.7** | 186.5 |
-| true gap, least / greatest (section; project) | 0 to 25 ps | 11.7 / 14.4 | | 15.7 / **25.6** | 3.1 / 7.5 |
-| crowbar charge an edge (section; project) | <= 0.2 fC | 0.008 | | 0.005 | **0.288** |
-| output gates from the rails (section; project) | <= 0.1 V | 0 | | **0.20** | 0 |
-| LO source to the output gates (section; project) | <= 350 ps at tt | **414.6** | | | |
-| worst device voltage at m = 8 / 4 / 1 / off (section; project) | <= 2.08 V at ff_hot | | | | 2.07 / **2.12** / 2.05 / 1.99 |
-| LO stopped: supply current, high / low (lo_loss; project) | <= 2 mA | 0.58 / 1.00 | | 0.23 / 0.19 | 1.03 / 1.67 |
-| LO stopped: time to the safe state, high / low (lo_loss; project) | <= 3 ns | 1.83 / 1.84 | | **3.25 / 3.27** | 1.26 / 1.27 |
-| LO stopped: worst device voltage, high / low (lo_loss; project) | <= 2.08 V | **2.48** / 1.98 | | **2.35 / 2.35** | 2.06 / 2.06 |
-| code steps and power-down: worst device voltage (transitions; project) | <= 2.08 V | | | **2.28** | **2.12** |
+| on-time of the output devices (section; project) | >= 150 ps | 184.6 | | **148.0** | 179.5 |
+| true gap, least / greatest (section; project) | 0 to 25 ps | 11.8 / 18.5 | | 20.8 / **25.3** | 3.5 / 11.1 |
+| crowbar charge an edge (section; project) | <= 0.2 fC | 0.009 | | 0.001 | 0.191 |
+| output gates from the rails (section; project) | <= 0.1 V | 0 | | 0.056 | 0 |
+| LO source to the output gates (section; project) | <= 350 ps at tt | **396.6** | | | |
+| worst device voltage at m = 8 / 4 / 1 / off (section; project) | <= 2.08 V at ff_hot | | | | 2.077 / **2.119** / 2.062 / 1.986 |
+| LO stopped: supply current, high / low (lo_loss; project) | <= 2 mA | 0.85 / 0.95 | | 0.37 / 0.65 | 1.28 / 1.78 |
+| LO stopped: time to the safe state, high / low (lo_loss; project) | <= 3 ns | 1.82 / 1.82 | | **3.21 / 3.26** | 1.26 / 1.26 |
+| LO stopped: worst device voltage, high / low (lo_loss; project) | <= 2.08 V | 1.97 / 1.98 | | 1.83 / 1.76 | 2.06 / 2.07 |
+| code steps and power-down: worst device voltage (transitions; project) | <= 2.08 V | | | **2.20** | **2.12** |
 | the core alone into one section's load, code 31 (pa_core.toml) | >= 10.04 dBm | 11.34 | | **9.54** | 12.45 |
 
-"No figure": the wakeup bench's final window does not settle at the slow corners, so its post prints
-nothing and every wakeup row has no value there; figures in parentheses are what those runs printed
-before the post. The core row is from the runs of signoff/pa_core.toml (extracted; 9.93 dBm on its
-schematic at ss_cold).
+"No figure": the wakeup bench's final window does not settle at the slow corners (its periods differ
+by 0.44 dB at ss_hot and 0.85 dB at ss_cold, against 0.2 dB), so its post prints nothing and every
+wakeup row has no value there; figures in parentheses are what those runs printed before the post. The
+core row is from the runs of signoff/pa_core.toml (extracted; 9.93 dBm on its schematic at ss_cold).
 
-The macro does not amplify at ss_hot and ss_cold: no stage of the clock chain after CK reaches a rail
-plateau within the half period at 1.62 V, so the output devices follow CK's duty and the gates do not
-swing (doc/design-notes.md, clock path 16; five attempts in doc/attempts/sscold_*.md). Efficiency at
-peak misses at tt and ff_hot on the extracted core: the drawn buses and gate nets cost 2.6 points at
-tt (22.3 % with pa_core's schematic, `signoff sim ... codes --corner tt --schematic`). The stress,
-latency and transitions rows are recorded as out of reach after three attempts each. Every row not
-met stands on signoff/pending with its reason; the verdict is SIGNOFF OPEN.
+At ss_hot and ss_cold code 31 still compresses, although each section now switches there (gates within
+0.06 V of the rails at ss_cold) and code 15 meets its efficiency at every corner. Two causes have been
+found (doc/design-notes.md, clock path 17 and 18): the LO buffer's first stage, in weak
+inversion at 1.62 V, let VDDI ripple move CK's edges and made the slow corners chaotic (fixed with
+low-Vt devices), and the cell fronts' PMOS pull-ups leave the gate drivers' inputs short of the rails,
+so the drift of the buffer's self-bias after all four sections start moves the ends' duty. Seven
+attempts are recorded (doc/attempts/sscold_*.md). Efficiency at peak misses at tt and ff_hot on the
+extracted core; lighter turn-off drivers reach 20.7-22.5 % at tt but let the ends overlap at ff_hot
+(attempt 7). The latency, stress and transitions rows are recorded as out of reach after three
+attempts each. Every row not met stands on signoff/pending with its reason; the verdict is SIGNOFF
+OPEN.
+
+Crossed corners (`make crossed`, doc/crossed_corners.csv, outside CI): at ten crossings of process,
+supply, temperature and passives the landed design misses the core's row at ss_hot_lowrc,
+ss_cold_lowrc and sf_cold, the off-state resistance at ss_hot_lowrc, the stress at m = 1 and m = 4 at
+1.98 V away from ff_hot, and LO_OK pulses with no LO at the fast and skewed hot crossings; ipd gives
+no value at seven of them (design notes, crossed corners; signoff/pending).
 
 The 32 codes at tt in doc/typical_tt.csv (make typical) are of the first circuit and have not been
 rerun on this one.
@@ -91,9 +101,10 @@ rerun on this one.
 ![pa_core as drawn](doc/plots/pa_core_layout.png)
 
 Simulation cost (DR-8, LR-6; ngspice's analysis time, one thread, from the same run): every
-whole-macro run holds 2.1-2.2 GB; codes 157-178 CPU-s, wakeup 237-280 s, lo_loss 204-255 s,
-transitions 146-228 s a run; the section bench 168-171 s and 1.1 GB; 94 CPU-minutes for the 95 runs
-of the specification rows, 13 minutes on 8 cores. .ci/run prints each run's time and memory.
+whole-macro run holds 2.1-2.2 GB; codes 193-216 CPU-s, wakeup 278-313 s (over the 300 s budget at
+ff_hot), lo_loss 211-241 s, transitions 147-210 s a run; the section bench 149-154 s and 1.1 GB; about
+90 CPU-minutes for the specification rows, 14 minutes on 8 cores. .ci/run prints each run's time and
+memory.
 
 ## Pins (top subcircuit combiner_pa, cells/combiner_pa.spice)
 
@@ -125,6 +136,10 @@ KLayout, Yosys, Icarus and `signoff` come with the machine.
   doc/plots/pa_core_layout.png. Neither the GDS nor the extraction is committed.
 - `make corners`: every row at every corner it names, through `signoff run --only spec`, into
   doc/corners.csv and the table printed for this README (about 20 minutes on 8 cores).
+- `make crossed`: each block's shortest bench once at ten crossings that the locked corners leave out
+  (slow and cold at 1.98 V, fast and hot at 1.62 V, passives against transistors, the skewed processes
+  sf and fs), through `signoff sim` on a configuration generated in build/crossed, into
+  doc/crossed_corners.csv (outside CI; `make crossed CROSSED_JOBS=6` on 8 cores).
 - `make mismatch`: the unit cell's on-resistance over 40 seeded samples at tt (ron_cell), into
   doc/mismatch_tt.csv for the model.
 - `make typical`: output power and system efficiency against all 32 codes at tt (one whole-macro run
@@ -155,7 +170,8 @@ benches/pa_core.sp: output power into one section's load at code 31).
 - benches/: plain ngspice decks, each a bench of signoff/combiner_pa.toml (codes, wakeup, ipd,
   lobuf_loop, ron_cell, section, lo_loss, transitions; lo_start, supply and code_point are design
   checks with no row) and benches/pa_core.sp of signoff/pa_core.toml.
-- rcpa/: the project's Python: kit corners and tables, the extractor, the sweeps, the finger merge.
+- rcpa/: the project's Python: kit corners and tables, the extractor, the sweeps (corners, crossed
+  corners, mismatch), the finger merge.
 - layout/: the gdstk script that draws pa_core, its sizes in one table at the top, and the script of
   its picture.
 - rtl/: the enable mapper. tests/: pytest; tests/cases/ holds inputs the project writes itself, and

@@ -69,6 +69,30 @@ run), unless an entry says extracted.
     buffer directly; the last made the section switch at ss_cold but not the macro, and cost 10 mW at
     tt. A chain whose duty does not follow CK's, or a CK that is settled before the cells run, is
     still to be designed.
+17. **The slow corners were chaotic, not only slow.** In code_point at ss_cold CK's high time wandered
+    between 154 and 254 ps from period to period once the sections ran, with a clean LO, and the ends
+    switched in some periods and not in others. Cause: the LO buffer's S1 idled in weak inversion, so
+    its edges followed VDDI almost exponentially, and the sections' irregular current moved VDDI by
+    about 20 mV. With the LO buffer alone on an ideal 1.581 V source the macro gave 13.1 dBm there;
+    RC filters in its supply did not help. Fix: S1 on low-Vt devices (LO buffer 11). CK's high time
+    then settles within 1 ps (doc/attempts/sscold_6.md).
+18. **With a steady CK the macro still stalled at code 31 at the slow corners.** GN reached 0.8 to
+    1.3 V, so the NMOS-gate driver hardly switched, and the duty drift of S1's self-bias after all
+    four sections start moved the ends' duty by about 20 % over the codes bench's first window. Cause:
+    each front drove 27 to 37 fF at fanout 4 to 5 with PMOS pull-ups, which carry 83 uA/um at ss_cold
+    against the NMOS' 349 uA/um (table gmid, |VGS| = 1.6 V). Fix, partial: fronts and section drivers
+    1.3 times wider with their ratios kept; wider fronts alone left CKS too slow (7.1 dBm at ss_cold).
+    Code 31 still compresses at ss_hot and ss_cold. The margin is thin: a copy with lighter turn-off
+    drivers gave 12.0 dBm at ss_cold and 13.7 dBm with VDD at 1.66 V (code_point, extracted).
+19. **The fronts drew more than the drivers they feed** (32 mW against 41 mW for pa_core's gate
+    drivers at tt, code_point, schematic, supply split in a scratch copy). Each end's two drivers
+    present 45 um of gate for 49 um of output devices. Lighter turn-off drivers cut that load and gave
+    up to 22.5 % at tt and 12.9 dBm at ss_cold on the extracted core, but the ends overlapped at
+    ff_hot and stress_m8 rose over 2.08 V, both met rows. Not taken (doc/attempts/sscold_7.md).
+20. **A keeper on the switch gate did not lower the stress at m = 8.** The worst term there is the
+    switch gate dipping to -0.06 V against a drain at 2.02 V; a sense inverter and a 2 um keeper in
+    pa_core (drawn, DRC and LVS clean) deepened the dip to -0.08 V and raised stress_m8 to 2.109 V
+    (section, ff_hot, extracted). Not taken.
 
 ## LO buffer and LO detector
 
@@ -103,6 +127,36 @@ run), unless an entry says extracted.
 10. **With that load CK peaked at 1.49 V of 1.62 V with a 45 % duty at ss_cold** (lo_start). Cause:
     S4 was sized for 60 fF and drives about 200 fF. Fix: S3 6 / 12 um and S4 18 / 45 um; CK reaches
     the rail with 100 / 70 ps edges and a 46 % duty there.
+11. **S1 in weak inversion made CK follow VDDI at ss_cold** (clock path 17). Fix: nfet_01v8_lvt and
+    pfet_01v8_lvt at its shortest L of 0.35 um, Vtn + |Vtp| = 1.27 V at ss_cold against 1.72 V
+    (table vth); phase margin 84.9 to 93.8 deg (lobuf_loop).
+12. **lobuf_loop gave no value after that change.** Its probe of S1's current named the standard
+    NMOS model. Fix: the low-Vt model's name.
+13. **With low-Vt S1 and no LO, LO_OK pulses to VDD for about 1 ns at ff_hot** (lo_start,
+    ok_max_nolo_v 2.0 V, fast ramp; first seen in the crossed-corner sweep, also at ff_hot_lv, ff_hot_highrc, sf_hot and fs_hot).
+    Cause: with identical sides the cross-coupled pair holds its symmetric state until VDDI has
+    settled, then flips, and the detector reads the flip as an edge. Two fixes each gave 0.096 V with
+    no LO but moved met rows: an S2 PMOS of 4.7 um on one side lifted stress_m8 at ff_hot to 2.083 V,
+    and a 0.42 / 4 um NMOS from ZN to VSS dropped code 31 to 8.05 dBm at ss_cold and let the gates
+    stop 0.34 V short of the rails there (make corners, extracted core). Open: a detector that needs more
+    than one edge on each clock would ignore the flip.
+
+## Crossed corners (make crossed)
+
+Each block's shortest bench ran once at ten crossings of process, supply, temperature and passives
+that the locked corners leave out (`make crossed CROSSED_JOBS=6`, 1271 s wall, 5472 CPU-s,
+doc/crossed_corners.csv; the section, ipd and code_point benches on the extracted core).
+
+1. **LO_OK pulses with no LO at the fast and skewed hot crossings** (LO buffer 13). Listed.
+2. **The core alone misses 10.04 dBm at ss_hot_lowrc, ss_cold_lowrc and sf_cold** (9.30, 9.54,
+   9.89 dBm). signoff/pa_core.toml holds tt, ss_cold and ff_hot only; ss_hot gives 9.95 dBm. Listed.
+3. **Off-state resistance 8.55 ohm at ss_hot_lowrc** against 8 (the row holds at tt). Listed.
+4. **Stress at 1.98 V away from ff_hot**: m = 1 reaches 2.085 V at ss_cold_hv and 2.081 V at
+   ff_cold, m = 4 2.10-2.14 V at ff_cold, ff_hot_highrc and sf_hot (the rows hold at ff_hot). Listed.
+5. **ipd gives no value at seven crossings.** Its two windows read 5 to 32 nA and differ by more
+   than the bench's 10 %, a leakage still decaying. Listed; the bench is not changed.
+6. Met everywhere: lo_buffer_stability (82.3-95.0 deg), ron_mismatch, gap_min, crowbar, gate swing and
+   stress_off. The header's turn-on is slowest at ff_hot_highrc (32.2 ns to full on, no row).
 
 ## Output network (xfmr4)
 
@@ -235,5 +289,12 @@ run), unless an entry says extracted.
    capacitance. Fix: 1 um (highest SWG 2.05 V).
 9. **The worst stress of lo_loss at tt comes at the LO's return** (2.48 V, part 1). In a scratch copy
    of the run with the ends saved, it falls 3.3 ns after the LO came back: every section's B end rides
-   between 1.4 and 2.5 V for about a nanosecond while the A ends already swing rail to rail. Open: the
-   cause of that imbalance in the first nanosecond of a restart is not found yet.
+   between 1.4 and 2.5 V for about a nanosecond while the A ends already swing rail to rail. With the
+   low-Vt S1 the restart no longer does this: 1.97 V at tt, 2.07 V at ff_hot (make corners), which is
+   consistent with the B side's clock coming back late through the weak-inversion S1, though that
+   was not traced in the waveforms.
+10. **lo_loss read a safe state 0.15 ns after the stop at ss_cold.** Cause: the measure took the first
+    time the ends' sum fell under 0.2 V, and the sections, still irregular at code 31 there, had every
+    end low for a moment while they ran. Fix: the last fall before the LO returns; 3.21 and 3.26 ns.
+11. **wakeup at ff_hot took 313 CPU-s** (make corners; 280 s before the fronts and section drivers grew
+    and S1 went low-Vt). Open: the budget is 300 s.
