@@ -143,7 +143,7 @@ sign-off run.
      - medium
      - wakeup from a power-down state set by .ic; ipd apart; each bench at its rows' corners
      - CI's record of CPU time and peak memory
-     - open: whole-macro runs 2.1-2.2 GB; wakeup at ff_hot takes 313 CPU-s against 300, every other run at most 296 CPU-s
+     - whole-macro runs 2.1-2.2 GB and at most 245 CPU-s in CI's run; in make corners, with eight runs at a time, wakeup at ff_hot took 313 CPU-s against 300
    * - LR-7
      - LO_OK rises 8.8 ns after the LO starts at ss_cold
      - medium

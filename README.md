@@ -103,8 +103,9 @@ rerun on this one.
 Simulation cost (DR-8, LR-6; ngspice's analysis time, one thread, from the same run): every
 whole-macro run holds 2.1-2.2 GB; codes 193-216 CPU-s, wakeup 278-313 s (over the 300 s budget at
 ff_hot), lo_loss 211-241 s, transitions 147-210 s a run; the section bench 149-154 s and 1.1 GB; about
-90 CPU-minutes for the specification rows, 14 minutes on 8 cores. .ci/run prints each run's time and
-memory.
+90 CPU-minutes for the specification rows, 14 minutes on 8 cores. CI's run of the same commit, which
+prints each run's time and memory, took 79.5 CPU-minutes over 54 runs, at most 245 CPU-s a run, and
+18 minutes in all.
 
 ## Pins (top subcircuit combiner_pa, cells/combiner_pa.spice)
 

@@ -296,5 +296,6 @@ doc/crossed_corners.csv; the section, ipd and code_point benches on the extracte
 10. **lo_loss read a safe state 0.15 ns after the stop at ss_cold.** Cause: the measure took the first
     time the ends' sum fell under 0.2 V, and the sections, still irregular at code 31 there, had every
     end low for a moment while they ran. Fix: the last fall before the LO returns; 3.21 and 3.26 ns.
-11. **wakeup at ff_hot took 313 CPU-s** (make corners; 280 s before the fronts and section drivers grew
-    and S1 went low-Vt). Open: the budget is 300 s.
+11. **wakeup at ff_hot took 313 CPU-s in make corners** (280 s before the fronts and section drivers
+    grew and S1 went low-Vt), against a budget of 300 s; the same run took 244 CPU-s in CI's run of
+    the same commit. The figure moves with the machine's load. Open.
