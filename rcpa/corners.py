@@ -20,13 +20,19 @@ SPEC = kit.ROOT / "build" / "signoff" / "combiner_pa" / "spec"
 CSV = kit.ROOT / "doc" / "corners.csv"
 
 
-def rows_of(config):
-    """[(name, about, limit)] of the configuration's rows, its included files' first."""
+def spec_rows(config):
+    """The [[spec]] tables of a configuration, its included files' first."""
     data = tomllib.loads((kit.ROOT / config).read_text())
     found = []
     for include in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
-        found += rows_of(include)
-    for row in data.get("spec", []):
+        found += spec_rows(include)
+    return found + data.get("spec", [])
+
+
+def rows_of(config):
+    """[(name, about, limit)] of the configuration's rows, its included files' first."""
+    found = []
+    for row in spec_rows(config):
         limit = " ".join(f"{key} {row[key]}" for key in ("min", "max") if key in row)
         found.append((row["name"], row.get("about", ""), f"{limit} {row.get('unit', '')}".strip()))
     return found
@@ -42,15 +48,20 @@ def statuses(table_md):
     return found
 
 
+def where(text):
+    """(corner, point) of signoff's 'where': 'ff_hot part=1' or 'tt, sigma/mean of 20 samples'."""
+    corner, _, point = text.partition(" ")
+    return corner.rstrip(","), point.strip()
+
+
 def values(values_csv, corners):
     """{(row, point): {corner: value}}; the point is what follows the corner in signoff's 'where'."""
     found = {}
     with open(values_csv, newline="") as stream:
         for entry in csv.DictReader(stream):
-            corner, _, point = entry["where"].partition(" ")
-            corner = corner.rstrip(",")
+            corner, point = where(entry["where"])
             if corner in corners:
-                found.setdefault((entry["row"], point.strip()), {})[corner] = f"{float(entry['value']):.4g}"
+                found.setdefault((entry["row"], point), {})[corner] = f"{float(entry['value']):.4g}"
     return found
 
 

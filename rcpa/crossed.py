@@ -15,9 +15,9 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 
 from . import kit
+from .corners import spec_rows, where
 
 OUT = kit.ROOT / "build" / "crossed"
 CSV = kit.ROOT / "doc" / "crossed_corners.csv"
@@ -78,13 +78,8 @@ def config_text(include, reported=True):
 
 def rows_of(config):
     """{name: {figure, about, unit}} of a configuration's rows, its included files' first."""
-    data = tomllib.loads((kit.ROOT / config).read_text())
-    found = {}
-    for include in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
-        found.update(rows_of(include))
-    for row in data.get("spec", []):
-        found[row["name"]] = dict(figure=row["figure"], about=row.get("about", row["name"]), unit=row.get("unit", ""))
-    return found
+    return {row["name"]: dict(figure=row["figure"], about=row.get("about", row["name"]), unit=row.get("unit", ""))
+            for row in spec_rows(config)}
 
 
 def table(table_md):
@@ -99,12 +94,6 @@ def table(table_md):
     if not header:
         raise ValueError("table.md has no table of signoff's columns")
     return found
-
-
-def where(text):
-    """(corner, point) of signoff's 'where': 'ff_hot part=1' or 'tt, sigma/mean of 20 samples'."""
-    corner, _, point = text.partition(" ")
-    return corner.rstrip(","), point.strip()
 
 
 def values(values_csv):

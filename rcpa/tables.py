@@ -9,10 +9,12 @@ made from the kit's models by ngspice at the project's corners:
 Tables
 - ron_w:    on-resistance times width (ohm*um) at |VGS| = corner vdd, |VDS| = 50 mV, per device and L.
 - vth:      threshold (V) by constant current, 100 nA * W/L at |VDS| = 0.1 V.
-- cgate_w:  switched gate charge over swing (fF/um) at each device's shortest L: gate ramped 0 to vdd, drain and source at the
-            rail that keeps the device in the state a class-D switch sees (drain at the source rail).
+- cgate_w:  switched gate charge over swing (fF/um) at each device's shortest L: gate ramped 0 to vdd,
+            drain and source at the rail that keeps the device in the state a class-D switch sees (drain
+            at the source rail).
 - leak_w:   off current per width (nA/um) at |VDS| = vdd, VGS = 0.
-- gmid:     at L in (0.15, 0.5, 1.0) (low-Vt PMOS 0.35, 0.5, 1.0), |VDS| = vdd/2: VGS, gm/ID (1/V), ID/W (uA/um), gm/gds, fT (GHz).
+- gmid:     at L in (0.15, 0.5, 1.0) (low-Vt PMOS 0.35, 0.5, 1.0), |VDS| = vdd/2: VGS, gm/ID (1/V),
+            ID/W (uA/um), gm/gds, fT (GHz).
 - finger_w: saturation current per width (uA/um) at |VGS| = |VDS| = vdd and L = 0.15, against the width
             of one finger, for the 1.8 V devices.
 - inv:      a unit inverter (Wn = 1 um, Wp = 2 um, L = 0.15) driving F copies of itself (F = 1, 2, 4, 8):
