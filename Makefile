@@ -4,7 +4,7 @@ PY ?= python3
 VENV := build/venv
 VPY := $(VENV)/bin/python3
 
-.PHONY: setup tables drive netlist layout layout-plot extract test typical corners crossed mismatch clean
+.PHONY: setup tables drive netlist layout layout-plot extract test typical corners crossed mismatch logic clean
 
 # A virtual environment with the pinned packages, beside the machine's numpy-less interpreters too.
 $(VENV)/.done: requirements.txt
@@ -65,6 +65,12 @@ crossed: extract
 # Seeded mismatch samples of the unit cell's on-resistance, into doc/mismatch_tt.csv.
 mismatch: extract
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m rcpa.mismatch
+
+# The enable mapper's testbenches in Icarus and Verilator, then its run through the kit's stock
+# OpenROAD flow under build/logic/ (about 2.5 minutes).
+logic: setup
+	$(VPY) -m rcpa.logic bench
+	$(VPY) -m rcpa.logic flow
 
 clean:
 	rm -rf build
