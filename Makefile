@@ -4,7 +4,7 @@ PY ?= python3
 VENV := build/venv
 VPY := $(VENV)/bin/python3
 
-.PHONY: setup tables drive netlist layout layout-plot extract test typical corners crossed mismatch clean
+.PHONY: setup tables drive netlist layout layout-plot extract osdi test typical corners crossed mismatch model clean
 
 # A virtual environment with the pinned packages, beside the machine's numpy-less interpreters too.
 $(VENV)/.done: requirements.txt
@@ -42,8 +42,12 @@ extract: layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract signoff/pa_core.toml pa_core
 	$(VPY) -m rcpa.fingers build/extracted/pa_core.spice build/extracted/pa_core_merged.spice
 
+# The envelope model compiled by OpenVAF, build/model/combiner_envelope.osdi (never committed).
+osdi: setup
+	$(VPY) -m rcpa.model build
+
 # The test command: the project's tests, then `signoff run` whole on each configuration in signoff/.
-test: setup tables netlist extract
+test: setup tables netlist extract osdi
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m pytest -q
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || exit 1; done
@@ -65,6 +69,11 @@ crossed: extract
 # Seeded mismatch samples of the unit cell's on-resistance, into doc/mismatch_tt.csv.
 mismatch: extract
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m rcpa.mismatch
+
+# The envelope model fitted at every corner: AM-AM and AM-PM over the 32 codes into doc/model_sweeps.csv
+# and doc/plots/model_am_pm.png (bench model through `signoff sim`, four runs).
+model: osdi extract
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m rcpa.model sweep
 
 clean:
 	rm -rf build

@@ -1,0 +1,115 @@
+model_fit: two pa_sections on the transformer, S3 stepped through m = 8, 4, 2, 1 and off, for the model's fit
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/header.spice
+.include ../cells/decap.spice
+.include ../cells/lo_buffer.spice
+.include ../cells/lo_detect.spice
+.include ../cells/pa_section.spice
+.include ../cells/xfmr4.spice
+.param vdd=1.8
+.param period=408.16p
+.option klu bypass=1
+
+* SUPPLY
+Vvdd vdds 0 {vdd}
+Lbond vdds vddb 0.5n
+Rbond vddb vdd 0.2
+Vpd pd 0 0
+XHDR vdd vddi pd 0 header
+XDEC vddi vdd 0 decap
+Vsec vddi vddis 0
+
+* LO
+* Both sources start at their mean value, where a running LO leaves the buffer's self-bias, so the
+* clocks are settled from the first period. Rising zero crossings of LOP fall on whole periods.
+Vlop lop_s 0 pwl(0 0 25p 0.3 179.08p 0.3 229.08p -0.3 383.16p -0.3 433.16p 0.3 r=25p)
+Vlon lon_s 0 pwl(0 0 25p -0.3 179.08p -0.3 229.08p 0.3 383.16p 0.3 433.16p -0.3 r=25p)
+Rlop lop_s lop 50
+Rlon lon_s lon 50
+XLO lop lon ck ckb vddi 0 lo_buffer
+XDET ck ckb lo_detected vddi 0 lo_detect
+
+* CLOCK DISTRIBUTION
+CWCK ck 0 40f
+CWCKB ckb 0 40f
+RWCK0 ck ck0 20
+CWCK0 ck0 0 10f
+RWCKB0 ckb ckb0 20
+CWCKB0 ckb0 0 10f
+RWCK1 ck ck1 20
+CWCK1 ck1 0 10f
+RWCKB1 ckb ckb1 20
+CWCKB1 ckb1 0 10f
+RWCK2 ck ck2 20
+CWCK2 ck2 0 10f
+RWCKB2 ckb ckb2 20
+CWCKB2 ckb2 0 10f
+RWCK3 ck ck3 20
+CWCK3 ck3 0 10f
+RWCKB3 ckb ckb3 20
+CWCKB3 ckb3 0 10f
+
+* CONTROLS
+* VDD level through 1 kohm, as from the mapper. S3 runs eight cells until period 22, four until 31,
+* two until 40, one until 58, then it is off. S2 runs eight cells until period 13 and from 49 on, so
+* S3 meets two loads at m = 8 and at m = 1: the loads of codes 15 and 7, and of codes 8 and 0.
+Venb enb_s 0 pwl(0 {vdd} {22.25*period} {vdd} {22.25*period+100p} 0)
+Vena ena_s 0 pwl(0 {vdd} {31.25*period} {vdd} {31.25*period+100p} 0)
+Ven1 en1_s 0 pwl(0 {vdd} {40.25*period} {vdd} {40.25*period+100p} 0)
+Voff off_s 0 pwl(0 0 {58.25*period} 0 {58.25*period+100p} {vdd})
+Voff2 off2_s 0 pwl(0 0 {13.25*period} 0 {13.25*period+100p} {vdd} {49.25*period} {vdd} {49.25*period+100p} 0)
+Renb enb_s enb 1k
+Rena ena_s ena 1k
+Ren1 en1_s en1 1k
+Roff off_s off 1k
+Roff2 off2_s off2 1k
+Vok ok 0 {vdd}
+
+* SECTIONS
+* S0 and S1 stay off. An off section's cell fronts hold every GP and GN at 0 V and pass no clock, so the three off
+* sections leave them out and tie the core's inputs low. Their section drivers (the load on CK and
+* CKB, OFFI closing the switch) and output stages are the real ones.
+.subckt off_section CK CKB PA PB VDDI VSS
+XDRIVER CK CKB VDDI VDDI CKS CKSB OFFI VDDI VSS section_driver
+XCORE VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS OFFI PA PB VDDI VSS pa_core
+CWPA PA VSS 40f
+CWPB PB VSS 40f
+.ends off_section
+XS3 ck3 ckb3 en1 ena ena enb enb enb enb off ok pa pb vddis 0 pa_section
+XS0 ck0 ckb0 p0a p0b vddi 0 off_section
+XS1 ck1 ckb1 p1a p1b vddi 0 off_section
+XS2 ck2 ckb2 ok ok ok ok ok ok ok off2 ok p2a p2b vddi 0 pa_section
+Vprimary pa pa_winding 0
+Vprimary0 p0a p0a_winding 0
+Vprimary2 p2a p2a_winding 0
+XT p0a_winding p0b p1a p1b p2a_winding p2b pa_winding pb rfout 0 xfmr4
+RL rfout 0 50
+
+* TRANSFORMER CAPACITORS
+* xfmr4's two MIM sizes alone, each driven by a 2.45 GHz sine, for their value at the corner
+Vmim mim_s 0 sin(0 0.1 2.45g)
+Vcb mim_s mim_b 0
+Vct mim_s mim_t 0
+XMIMB mim_b 0 sky130_fd_pr__cap_mim_m3_1 w=38.4 l=38.4
+XMIMT mim_t 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rfout) v(vdd) i(vvdd) i(vsec) v(vddis) v(pa) v(pb) i(vprimary) v(p0a) v(p0b) i(vprimary0)
++ v(p2a) v(p2b) i(vprimary2) v(lop_s) v(mim_s) i(vcb) i(vct)
+tran 5p 26.13n
+wrdata model_fit.wave v(rfout) v(vdd) i(vvdd) i(vsec) v(vddis) v(pa) v(pb) i(vprimary) v(p0a) v(p0b)
++ i(vprimary0) v(p2a) v(p2b) i(vprimary2) v(lop_s) v(mim_s) i(vcb) i(vct)
+* windows of whole LO periods, from about four periods after each change
+echo "window c15 2.85712e-09 5" > model_fit.windows
+echo "window m8 6.93872e-09 5" >> model_fit.windows
+echo "window m4 1.06122e-08 5" >> model_fit.windows
+echo "window m2 1.42856e-08 5" >> model_fit.windows
+echo "window m1 1.7959e-08 5" >> model_fit.windows
+echo "window c8 2.16325e-08 5" >> model_fit.windows
+echo "window off 2.48978e-08 3" >> model_fit.windows
+rusage all
+.endc
+.end

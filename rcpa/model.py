@@ -1,0 +1,589 @@
+"""The envelope model: section sources fitted from block simulations, the compiled Verilog-A model over
+the 32 codes, and its comparison with the whole macro.
+
+A section with m active cells is, at the fundamental on its primary ends, a Thevenin source
+V_m VDDI behind Z_m; an off section is a passive z_off. benches/model_fit.sp runs S3 through m = 8, 4,
+2, 1 and off on the transformer, S2 at eight cells in the first and sixth windows, S0 and S1 off. From
+the fundamental phasors of the ends' voltage U and the primary current I (against the LO source):
+
+    U = V_m VDDI - Z_m I                  two loads at m = 8 (codes 15 and 7) and at m = 1 (codes 8
+                                          and 0): V and Z of both states
+    Z_m = Z_1 + (Z_8 - Z_1) (1 - 1/m) / (1 - 1/8)
+    V_m = (U_m + Z_m I_m) / VDDI_m        m = 2 and 4, each at one load; m = 3 and 5..7 linear in 1/m
+                                          between their measured neighbours
+    z_off = -U / I                        on an off section's primary
+
+The check is m = 4 with its V taken from m = 2 and 8 alone: the current that it gives into the load it
+met against the one simulated. The supply overheads are the section's draw beyond its source's
+power, P_m - Re(V_m VDDI conj(I_m)) / 2, as p_section + m p_cell from m = 8 and 1 (m = 4 and 2 the
+checks), scaled with VDDI squared; an off section's draw, the rest of VDDI's draw (LO buffer,
+detector, decap) and the header's resistance come from the same run, as do the transformer's two
+capacitors at the corner. model/combiner_envelope.va holds the network's equations;
+rcpa.network.solve is the same network in Python.
+
+    python3 -m rcpa.model build | run | check | sweep
+
+build compiles the model; run (bench model) and check (bench model_check) work in $SIGNOFF_DIR with the
+corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST; sweep (make model) runs bench model at every corner
+through `signoff sim` into doc/model_sweeps.csv and doc/plots/model_am_pm.png. A failed simulation, a
+window that has not settled or a fit outside its checks ends the run with exit code 2.
+"""
+
+import argparse
+import cmath
+import csv
+import datetime
+import math
+import os
+import re
+import statistics
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import extract, kit, network, ngspice, runs
+
+F0 = extract.F0
+W0 = 2 * math.pi * F0
+VA = kit.ROOT / "model" / "combiner_envelope.va"
+OSDI = kit.ROOT / "build" / "model" / "combiner_envelope.osdi"
+FIT_DECK = kit.ROOT / "benches" / "model_fit.sp"
+CHECK_DECK = kit.ROOT / "benches" / "model_check.sp"
+MISMATCH = kit.ROOT / "doc" / "mismatch_tt.csv"
+SWEEPS = kit.ROOT / "doc" / "model_sweeps.csv"
+PLOT = kit.ROOT / "doc" / "plots" / "model_am_pm.png"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
+
+# bench side of the supply (the decks' bond wire) and xfmr4's inductors
+R_BOND = 0.2
+TRANSFORMER = dict(lp=network.NETWORK.lp, ls=network.NETWORK.ls, k=network.NETWORK.k, q=network.NETWORK.q,
+                   rl=network.NETWORK.rl)
+# the sine across the transformer's MIM capacitors in model_fit.sp
+MIM_VOLTS = "v(mim_s)"
+
+# CHECKS ON THE FIT
+# Beyond these the fit is not trusted and the run fails.
+CHECK_DB = 1.0
+CHECK_DEG = 10.0
+G_RANGE = (0.3, 2.5)
+# an off section draws only leakage, which may read a little below zero
+OVERHEAD_FLOOR = 0.1e-3
+
+# MISMATCH DRAWS
+DRAWS = 100
+SEED = 1
+
+# CODES OF model_check.sp, in window order
+CHECK_CODES = (31, 24, 15, 8)
+
+
+class ModelError(Exception):
+    """A fit or a model run that can't be trusted."""
+
+
+# DECKS
+
+def listed_cells(config=kit.ROOT / "signoff" / "combiner_pa.toml"):
+    return set(tomllib.loads(Path(config).read_text())["library"]["cells"])
+
+
+def compose(template, header, netlist, cells=None):
+    """The deck of TEMPLATE for one corner: the kit's .lib line becomes the corner's header and the
+    configured netlist, the project's cells that are not listed blocks are written in, and listed
+    blocks, kit cells and the deck's own supply parameter are left to the header and the netlist."""
+    cells = listed_cells() if cells is None else cells
+    template = Path(template)
+
+    def body(path, top):
+        out = []
+        for line in path.read_text().splitlines():
+            words = line.split()
+            head = words[0].lower() if words else ""
+            if head == ".lib":
+                out += [f".include {header}", f".include {netlist}"]
+            elif head == ".include":
+                target = (path.parent / words[1]).resolve()
+                if target.stem in cells or kit.ROOT not in target.parents:
+                    continue
+                if not target.is_file():
+                    raise ModelError(f"{path.name} includes {words[1]}, which does not exist")
+                out += body(target, False)
+            elif top and re.match(r"\.param\s+vdd\s*=", line, re.I):
+                continue
+            else:
+                out.append(line)
+        return out
+
+    if not template.is_file():
+        raise ModelError(f"deck {template} not found")
+    return "\n".join(body(template, True)) + "\n"
+
+
+def corner_files():
+    """($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR) of the command's run."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ModelError(f"{', '.join(missing)} not set: run through `signoff sim` or `signoff run`")
+    return tuple(Path(os.environ[name]) for name in names)
+
+
+def simulate(template, stem, header, netlist, folder):
+    """Run one composed deck in FOLDER; its log's CPU time in seconds."""
+    log = ngspice.run(compose(template, header, netlist), folder, stem)
+    seconds = [float(x) for x in re.findall(r"Transient analysis time = ([0-9.eE+-]+)", log)]
+    if not seconds:
+        raise ModelError(f"{stem}: no transient analysis in its log")
+    return sum(seconds)
+
+
+# PHASORS
+
+def _grid(wave, t0, periods):
+    time_axis = wave["time"]
+    if time_axis[0] > t0 or time_axis[-1] < (t0 + periods / F0) * (1 - 1e-9):
+        raise ModelError(f"the waveform does not cover the window from {t0:.4g} s over {periods} periods")
+    return t0 + np.arange(extract.GRID * periods) / (extract.GRID * F0)
+
+
+def mean(wave, expression, t0, periods):
+    """Mean over the window of a product of vectors, e.g. ('v(vdd)', 'i(vvdd)')."""
+    grid = _grid(wave, t0, periods)
+    product = np.ones_like(grid)
+    for name in expression:
+        product *= np.interp(grid, wave["time"], extract._vector(wave, name))
+    return float(np.mean(product))
+
+
+def phasor(wave, name, t0, periods, ref="v(lop_s)"):
+    """Fundamental of a vector as a complex amplitude, its phase against REF's in the same window."""
+    amplitude, phase, _ = extract.fundamental(wave, name, t0, periods)
+    reference = extract.fundamental(wave, ref, t0, periods)[1]
+    return cmath.rect(amplitude, math.radians(phase - reference))
+
+
+def settled(wave, name, label, t0, periods):
+    each = extract.period_amplitudes(wave, name, t0, periods)
+    if min(each) <= 0:
+        raise ModelError(f"window {label}: no {name} in a period")
+    spread = 20 * math.log10(max(each) / min(each))
+    if spread > extract.FLAT_DB:
+        raise ModelError(f"window {label} has not settled: {name} differs by {spread:.2f} dB between periods")
+
+
+# FIT
+
+@dataclass
+class Fit:
+    sources: dict                # {m: (V per volt of VDDI, Z ohm)}, m = 1..8
+    z_off: complex               # an off section at its ends, ohm
+    p_cell: float                # W at vddi_fit
+    p_section: float
+    p_off: float
+    p_fixed: float
+    vddi_fit: float
+    r_header: float
+    cb: float
+    ct: float
+    checks: dict = field(default_factory=dict)
+
+    def params(self):
+        """The model's instance parameters."""
+        found = {}
+        for m, (v, z) in sorted(self.sources.items()):
+            found |= {f"v_re_{m}": v.real, f"v_im_{m}": v.imag, f"r_{m}": z.real, f"x_{m}": z.imag}
+        return found | dict(r_off=self.z_off.real, x_off=self.z_off.imag, p_cell=self.p_cell,
+                            p_section=self.p_section, p_off=self.p_off, p_fixed=self.p_fixed,
+                            vddi_fit=self.vddi_fit, r_header=self.r_header, f0=F0, cb=self.cb, ct=self.ct,
+                            **TRANSFORMER)
+
+    def network(self):
+        return network.Network(lp=TRANSFORMER["lp"], ls=TRANSFORMER["ls"], k=TRANSFORMER["k"], ct=self.ct,
+                               cb=self.cb, q=TRANSFORMER["q"], rl=TRANSFORMER["rl"])
+
+    def figures(self):
+        found = {}
+        for m in (8, 4, 2, 1):
+            v, z = self.sources[m]
+            found |= {f"fit_v_m{m}": abs(v), f"fit_v_m{m}_deg": math.degrees(cmath.phase(v)),
+                      f"fit_r_m{m}_ohm": z.real, f"fit_x_m{m}_ohm": z.imag}
+        found |= dict(fit_r_off_ohm=self.z_off.real, fit_x_off_ohm=self.z_off.imag,
+                      fit_p_cell_mw=1e3 * self.p_cell, fit_p_section_mw=1e3 * self.p_section,
+                      fit_p_off_mw=1e3 * self.p_off, fit_p_fixed_mw=1e3 * self.p_fixed,
+                      fit_vddi_v=self.vddi_fit, fit_r_header_ohm=self.r_header,
+                      fit_cb_pf=1e12 * self.cb, fit_ct_pf=1e12 * self.ct)
+        return found | self.checks
+
+
+def thevenin(first, second):
+    """(V per volt of VDDI, Z) of one state met at two loads, each (vddi, U, I): U = V vddi - Z I."""
+    (vddi1, u1, i1), (vddi2, u2, i2) = first, second
+    a = np.array([[vddi1, -i1], [vddi2, -i2]], complex)
+    if abs(u1 / i1 - u2 / i2) < 1e-3 * abs(u1 / i1):
+        raise ModelError("the two loads of a state are the same: its source and impedance can't be separated")
+    v, z = np.linalg.solve(a, np.array([u1, u2], complex))
+    return complex(v), complex(z)
+
+
+def impedance(m, z1, z8):
+    """Z_m between the two states met at two loads, linear in 1/m."""
+    return z1 + (z8 - z1) * (1 - 1 / m) / (1 - 1 / 8)
+
+
+def between(m, known):
+    """V_m linear in 1/m between the nearest measured states {m: V} on either side."""
+    if m in known:
+        return known[m]
+    low = max(k for k in known if k < m)
+    high = min(k for k in known if k > m)
+    x = (1 / low - 1 / m) / (1 / low - 1 / high)
+    return known[low] + (known[high] - known[low]) * x
+
+
+def overhead(source, vddi, current, power, vddi_fit):
+    """The section's draw beyond its source's power, scaled to vddi_fit."""
+    return (power - (source * vddi * current.conjugate()).real / 2) * (vddi_fit / vddi) ** 2
+
+
+def fit(stem):
+    """The Fit from model_fit.sp's STEM.wave and STEM.windows."""
+    try:
+        wave = extract.read_wave(f"{stem}.wave")
+        windows = {label: (t0, n) for label, t0, n in extract.read_windows(f"{stem}.windows")}
+    except extract.WaveError as error:
+        raise ModelError(str(error)) from None
+    missing = {"c15", "m8", "m4", "m2", "m1", "c8", "off"} - set(windows)
+    if missing:
+        raise ModelError(f"{stem}.windows lacks the windows {', '.join(sorted(missing))}")
+
+    try:
+        states = {}
+        for label in ("c15", "m8", "m4", "m2", "m1", "c8"):
+            t0, n = windows[label]
+            settled(wave, "i(vprimary)", label, t0, n)
+            vddi = mean(wave, ("v(vddis)",), t0, n)
+            u = phasor(wave, "v(pa)", t0, n) - phasor(wave, "v(pb)", t0, n)
+            i = phasor(wave, "i(vprimary)", t0, n)
+            power = mean(wave, ("v(vddis)", "i(vsec)"), t0, n)
+            states[label] = (vddi, u, i, power)
+
+        # off section: S0's primary with two sections running
+        t0, n = windows["c15"]
+        z_off = -(phasor(wave, "v(p0a)", t0, n) - phasor(wave, "v(p0b)", t0, n)) / phasor(wave, "i(vprimary0)", t0, n)
+
+        # supply: the header from the pin's and VDDI's means, the rest of VDDI's draw as fixed
+        t0, n = windows["m8"]
+        vddi8 = states["m8"][0]
+        t_off, n_off = windows["off"]
+        p_off = mean(wave, ("v(vddis)", "i(vsec)"), t_off, n_off) * (vddi8 / mean(wave, ("v(vddis)",), t_off, n_off)) ** 2
+        p_pin = -mean(wave, ("v(vdd)", "i(vvdd)"), t0, n)
+        v_pin = mean(wave, ("v(vdd)",), t0, n)
+        i_pin = p_pin / v_pin
+        r_header = (v_pin - vddi8) / i_pin
+        p_fixed = vddi8 * i_pin - states["m8"][3] - 3 * p_off
+
+        # the transformer's capacitors at the corner
+        volts = abs(phasor(wave, MIM_VOLTS, t0, n))
+        cb = abs(phasor(wave, "i(vcb)", t0, n)) / (W0 * volts)
+        ct = abs(phasor(wave, "i(vct)", t0, n)) / (W0 * volts)
+        rfout8 = phasor(wave, "v(rfout)", t0, n)
+    except extract.WaveError as error:
+        raise ModelError(str(error)) from None
+
+    # SOURCES
+    v8, z8 = thevenin(states["c15"][:3], states["m8"][:3])
+    v1, z1 = thevenin(states["m1"][:3], states["c8"][:3])
+    measured = {8: v8, 1: v1}
+    for m in (4, 2):
+        vddi, u, i, _ = states[f"m{m}"]
+        measured[m] = (u + impedance(m, z1, z8) * i) / vddi
+    sources = {m: (between(m, measured), impedance(m, z1, z8)) for m in range(1, 9)}
+
+    # OVERHEADS
+    over = {m: overhead(sources[m][0], *[states[f"m{m}"][k] for k in (0, 2, 3)], vddi8) for m in (8, 4, 2, 1)}
+    p_cell = (over[8] - over[1]) / 7
+    p_section = over[1] - p_cell
+    found = Fit(sources, z_off, p_cell, p_section, p_off, p_fixed, vddi8, r_header, cb, ct)
+
+    # CHECKS
+    # m = 4 from m = 2 and 8 alone, into the load it met
+    vddi4, u4, i4, _ = states["m4"]
+    v4 = between(4, {m: measured[m] for m in (8, 2, 1)})
+    predicted = v4 * vddi4 / (sources[4][1] + u4 / i4)
+    # m = 8: the output that the network's equations give from the fitted sources
+    loop, _ = network.solve([0, 0, 0, v8 * vddi8], [z_off] * 3 + [z8], found.network())
+    rfout_model = -TRANSFORMER["rl"] * loop
+    found.checks = dict(
+        fit_check_m4_db=20 * math.log10(abs(predicted) / abs(i4)),
+        fit_check_m4_deg=math.degrees(cmath.phase(predicted / i4)),
+        fit_check_m4_p_mw=1e3 * (over[4] - p_section - 4 * p_cell),
+        fit_check_m2_p_mw=1e3 * (over[2] - p_section - 2 * p_cell),
+        fit_rfout_m8_db=20 * math.log10(abs(rfout_model) / abs(rfout8)),
+        fit_rfout_m8_deg=math.degrees(cmath.phase(rfout_model / rfout8)))
+
+    problems = []
+    if not all(G_RANGE[0] <= abs(v) <= G_RANGE[1] for v, _ in sources.values()):
+        problems.append(f"a source lies outside {G_RANGE} times VDDI")
+    if min(z.real for _, z in sources.values()) <= 0 or z_off.real <= 0:
+        problems.append("a source resistance is not positive")
+    if min(p_cell, p_section, p_off, p_fixed) < -OVERHEAD_FLOOR or not 0 <= r_header < 5:
+        problems.append("a supply overhead or the header's resistance is negative or absurd")
+    for name in ("fit_check_m4_db", "fit_rfout_m8_db"):
+        if abs(found.checks[name]) > CHECK_DB:
+            problems.append(f"{name} = {found.checks[name]:.2f} dB, beyond {CHECK_DB} dB")
+    for name in ("fit_check_m4_deg", "fit_rfout_m8_deg"):
+        if abs(found.checks[name]) > CHECK_DEG:
+            problems.append(f"{name} = {found.checks[name]:.1f} deg, beyond {CHECK_DEG} deg")
+    if problems:
+        raise ModelError("the fit can't be trusted: " + "; ".join(problems))
+    return found
+
+
+# MODEL RUNS
+
+def build(source=VA, target=OSDI):
+    target.parent.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
+    if done.returncode != 0 or not target.is_file():
+        raise ModelError(f"openvaf failed on {source}: {(done.stdout + done.stderr).strip()[-400:]}")
+    return target
+
+
+def mismatch_sigma(path=MISMATCH):
+    """sigma / mean of the unit cell's on-resistance in make mismatch's table."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} not found: run `make mismatch`")
+    rows = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    try:
+        values = [float(row["ron_ohm"]) for row in csv.DictReader(rows)]
+    except (KeyError, ValueError, TypeError):
+        raise ModelError(f"{path} is not a table of ron_ohm values") from None
+    if len(values) < 2 or min(values) <= 0:
+        raise ModelError(f"{path} holds too few or non-positive on-resistances")
+    return statistics.stdev(values) / statistics.mean(values)
+
+
+def draws(count, sigma, seed=SEED):
+    """[{d_s_c: relative deviation}] of COUNT seeded draws over the 32 unit cells."""
+    rng = np.random.default_rng(seed)
+    return [{f"d_{s}_{c}": float(x) for (s, c), x in zip(((s, c) for s in range(4) for c in range(8)),
+                                                           rng.normal(0.0, sigma, 32))} for _ in range(count)]
+
+
+def model_deck(params, variants, vdd, osdi=OSDI):
+    """A DC sweep of the code over 0..31 for one instance a variant (extra parameters), each on its own
+    supply through the bond wire."""
+    lines = ["* combiner_envelope over the 32 codes", "Vcode code 0 0"]
+    shared = " ".join(f"{name}={value:.9g}" for name, value in params.items())
+    for k, extra in enumerate(variants):
+        own = " ".join(f"{name}={value:.9g}" for name, value in extra.items())
+        lines += [f"Vs{k} s{k} 0 {vdd:.9g}", f"Rb{k} s{k} pin{k} {R_BOND:g}",
+                  f"Ramp{k} amp{k} 0 1meg", f"Rph{k} ph{k} 0 1meg", f"Rpo{k} po{k} 0 1meg",
+                  f"N{k} code pin{k} 0 amp{k} ph{k} po{k} envelope {shared} {own}".rstrip()]
+    names = " ".join(f"v(amp{k}) v(ph{k}) v(po{k}) v(pin{k}) i(vs{k})" for k in range(len(variants)))
+    lines += [".model envelope combiner_envelope", ".control", f"pre_osdi {osdi}", "set wr_singlescale",
+              "set wr_vecnames", "dc vcode 0 31 1", f"wrdata sweep.txt {names}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Sweep:
+    pout_dbm: list
+    phase_deg: list
+    eff_pct: list
+    pdc_mw: list
+    vpin: list
+
+
+def run_model(params, variants, vdd, folder, osdi=OSDI):
+    """[Sweep] of each variant over codes 0..31."""
+    if not Path(osdi).is_file():
+        raise ModelError(f"{osdi} is missing: run `make model` (or python3 -m rcpa.model build)")
+    ngspice.run(model_deck(params, variants, vdd, osdi), folder, "model")
+    path = Path(folder) / "sweep.txt"
+    if not path.is_file():
+        raise ModelError(f"the model run wrote no {path}")
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    if data.shape != (32, len(names)) or not np.all(np.isfinite(data)):
+        raise ModelError(f"{path} does not hold 32 finite codes of {len(names)} vectors")
+    column = {name.lower(): data[:, k] for k, name in enumerate(names)}
+    if not np.allclose(column[names[0].lower()], np.arange(32)):
+        raise ModelError(f"{path} does not step the code from 0 to 31")
+    found = []
+    for k in range(len(variants)):
+        amp = column[f"v(amp{k})"]
+        if np.any(amp <= 0):
+            raise ModelError(f"variant {k} gives no output at some code")
+        pout = amp ** 2 / (2 * TRANSFORMER["rl"])
+        pdc = -column[f"v(pin{k})"] * column[f"i(vs{k})"]
+        eff = pout / pdc
+        if np.any(pdc <= 0) or np.any(eff >= 1) or not np.allclose(column[f"v(po{k})"], pout, rtol=1e-6):
+            raise ModelError(f"variant {k}: output power and amplitude disagree, or the efficiency lies outside (0, 100 %)")
+        found.append(Sweep(list(10 * np.log10(pout / 1e-3)), list(column[f"v(ph{k})"]), list(100 * eff),
+                           list(1e3 * pdc), list(column[f"v(pin{k})"])))
+    return found
+
+
+def am_pm(phases):
+    """Spread of the output phase over the codes, unwrapped from code 31 downwards."""
+    unwrapped = np.degrees(np.unwrap(np.radians(phases[::-1])))
+    return float(np.max(unwrapped) - np.min(unwrapped))
+
+
+def monotonic(powers):
+    return all(b > a for a, b in zip(powers, powers[1:]))
+
+
+def fit_at_corner(header, netlist, folder):
+    """Run model_fit.sp and fit; (Fit, CPU seconds)."""
+    seconds = simulate(FIT_DECK, "model_fit", header, netlist, folder / "fit")
+    return fit(folder / "fit" / "model_fit"), seconds
+
+
+def supply_volts():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise ModelError("SIGNOFF_VDD is not set to a number") from None
+
+
+def say(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+# COMMANDS
+
+def command_run():
+    header, netlist, folder = corner_files()
+    vdd = supply_volts()
+    found, seconds = fit_at_corner(header, netlist, folder)
+    sigma = mismatch_sigma()
+    variants = [{}] + draws(DRAWS, sigma)
+    sweeps = run_model(found.params(), variants, vdd, folder / "model")
+    nominal = sweeps[0]
+    figures = found.figures() | dict(fit_cpu_s=seconds, mismatch_sigma_pct=100 * sigma)
+    for code in range(31, -1, -1):
+        figures[f"model_pout_dbm_c{code}"] = nominal.pout_dbm[code]
+        figures[f"model_phase_deg_c{code}"] = nominal.phase_deg[code]
+        figures[f"model_eff_pct_c{code}"] = nominal.eff_pct[code]
+        figures[f"model_pdc_mw_c{code}"] = nominal.pdc_mw[code]
+    figures["model_monotonic_nominal"] = 1.0 if monotonic(nominal.pout_dbm) else 0.0
+    figures["eff_12db_pct"] = nominal.eff_pct[7]
+    figures["am_pm_deg"] = am_pm(nominal.phase_deg)
+    figures["monotonic_draws_pct"] = 100 * sum(monotonic(s.pout_dbm) for s in sweeps[1:]) / DRAWS
+    say(figures)
+
+
+def command_check():
+    header, netlist, folder = corner_files()
+    vdd = supply_volts()
+    found, fit_seconds = fit_at_corner(header, netlist, folder)
+    sweep = run_model(found.params(), [{}], vdd, folder / "model")[0]
+    macro_seconds = simulate(CHECK_DECK, "model_check", header, netlist, folder / "macro")
+    try:
+        macro = dict(extract.figures(folder / "macro" / "model_check", ref="v(lop_s)"))
+    except extract.WaveError as error:
+        raise ModelError(f"the whole-macro run: {error}") from None
+    figures = found.figures() | dict(fit_cpu_s=fit_seconds, macro_cpu_s=macro_seconds)
+    names = {31: "peak", 15: "6db"}
+    for code in CHECK_CODES:
+        transistors = macro[f"pout_c{code}_dbm"]
+        figures[f"macro_pout_dbm_c{code}"] = transistors
+        figures[f"model_pout_dbm_c{code}"] = sweep.pout_dbm[code]
+        figures[f"macro_eff_pct_c{code}"] = macro[f"eff_c{code}_pct"]
+        figures[f"model_eff_pct_c{code}"] = sweep.eff_pct[code]
+        figures[f"macro_pdc_mw_c{code}"] = macro[f"pdc_c{code}_mw"]
+        figures[f"model_pdc_mw_c{code}"] = sweep.pdc_mw[code]
+        figures[f"macro_phase_deg_c{code}"] = macro[f"phase_c{code}_deg"]
+        figures[f"model_phase_deg_c{code}"] = sweep.phase_deg[code]
+        figures[f"dpout_{names.get(code, f'c{code}')}_db"] = abs(sweep.pout_dbm[code] - transistors)
+    say(figures)
+
+
+def command_sweep():
+    """make model: bench model at every corner through `signoff sim`, into the CSV and the plot."""
+    ran, failed, _ = runs.sim(["model"], list(CORNERS))
+    rows = []
+    for corner in CORNERS:
+        found = ran.get(("model", corner), {})
+        names = [f"model_{what}_c{code}" for code in range(32) for what in ("pout_dbm", "phase_deg", "eff_pct")]
+        if not all(name in found for name in names):
+            why = next((text for key, text in failed.items() if key.endswith(corner)), "no table in its log")
+            rows.append(dict(corner=corner, code="", status=f"failed: {why[:200]}"))
+            continue
+        phases = [found[f"model_phase_deg_c{code}"] for code in range(32)]
+        relative = [(p - phases[31] + 180) % 360 - 180 for p in phases]
+        for code in range(32):
+            rows.append(dict(corner=corner, code=code, cells="/".join(map(str, network.code_state(code))),
+                             pout_dbm=found[f"model_pout_dbm_c{code}"], drop_db=found[f"model_pout_dbm_c{code}"] - found["model_pout_dbm_c31"],
+                             phase_deg=phases[code], rel_phase_deg=relative[code],
+                             eff_pct=found[f"model_eff_pct_c{code}"], pdc_mw=found[f"model_pdc_mw_c{code}"], status="ok"))
+    fields = ["corner", "code", "cells", "pout_dbm", "drop_db", "phase_deg", "rel_phase_deg", "eff_pct", "pdc_mw", "status"]
+    SWEEPS.parent.mkdir(parents=True, exist_ok=True)
+    with open(SWEEPS, "w", newline="") as stream:
+        stream.write(f"# GENERATED by `make model` (python3 -m rcpa.model sweep) on {datetime.date.today()}: the envelope\n"
+                     "# model (model/combiner_envelope.va) fitted at each corner from benches/model_fit.sp (pa_core\n"
+                     "# extracted, other blocks schematic), over the 32 codes; phase_deg against the LO source,\n"
+                     "# rel_phase_deg and drop_db against code 31. A corner whose bench failed has one row. Do not edit.\n")
+        writer = csv.DictWriter(stream, fieldnames=fields, extrasaction="ignore")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({k: (f"{v:.4g}" if isinstance(v, float) else v) for k, v in row.items()})
+    plot(rows)
+    bad = [row for row in rows if row["status"] != "ok"]
+    for row in bad:
+        print(f"model {row['corner']}: {row['status']}", file=sys.stderr)
+    print(f"model: {len(CORNERS) - len(bad)} of {len(CORNERS)} corners; wrote {SWEEPS.relative_to(kit.ROOT)} "
+          f"and {PLOT.relative_to(kit.ROOT)}")
+    return 1 if bad else 0
+
+
+def plot(rows):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.0), dpi=100, sharex=True)
+    for corner in CORNERS:
+        ok = [row for row in rows if row["corner"] == corner and row["status"] == "ok"]
+        if ok:
+            top.plot([r["code"] for r in ok], [r["pout_dbm"] for r in ok], "o-", ms=2.5, label=corner)
+            bottom.plot([r["code"] for r in ok], [r["rel_phase_deg"] for r in ok], "o-", ms=2.5, label=corner)
+    top.set_ylabel("output power (dBm)")
+    bottom.set_ylabel("phase against code 31 (deg)")
+    bottom.set_xlabel("code")
+    top.set_title("envelope model, fitted at each corner (make model)", fontsize=9)
+    for ax in (top, bottom):
+        ax.grid(alpha=0.3)
+    top.legend(fontsize=8)
+    fig.tight_layout()
+    PLOT.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(PLOT)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the envelope model: fit, run, check against the macro, sweep")
+    parser.add_argument("action", choices=["build", "run", "check", "sweep"])
+    args = parser.parse_args(argv)
+    try:
+        if args.action == "build":
+            print(f"model: built {build().relative_to(kit.ROOT)}")
+            return 0
+        if args.action == "sweep":
+            return command_sweep()
+        command_run() if args.action == "run" else command_check()
+        return 0
+    except (ModelError, RuntimeError, subprocess.TimeoutExpired) as error:
+        print(f"Error: model: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,138 @@
+"""The envelope model's fit arithmetic and the compiled model against the phasor solution."""
+
+import cmath
+import math
+import shutil
+
+import pytest
+
+from rcpa import model, network
+from rcpa.network import code_state
+
+SOURCE = 1.2 - 0.3j
+IMPEDANCE = 30 + 10j
+
+
+def state(vddi, load, source=SOURCE, impedance=IMPEDANCE):
+    current = source * vddi / (impedance + load)
+    return vddi, load * current, current
+
+
+@pytest.mark.parametrize("loads", [((50 + 100j, 1.80), (120 + 40j, 1.75)), ((120 + 40j, 1.75), (50 + 100j, 1.80))])
+def test_thevenin_from_two_loads(loads):
+    first, second = (state(vddi, load) for load, vddi in loads)
+    v, z = model.thevenin(first, second)
+    assert v == pytest.approx(SOURCE, abs=1e-9)
+    assert z == pytest.approx(IMPEDANCE, abs=1e-9)
+
+
+def test_thevenin_catches_a_doubled_source():
+    v, _ = model.thevenin(state(1.8, 50 + 100j, 2 * SOURCE), state(1.8, 120 + 40j, 2 * SOURCE))
+    assert abs(v - SOURCE) > 0.5
+
+
+def test_one_load_twice_fails():
+    with pytest.raises(model.ModelError):
+        model.thevenin(state(1.8, 50 + 100j), state(1.75, 50 + 100j))
+
+
+def test_impedance_and_source_laws():
+    assert model.impedance(1, 70 - 300j, 140 + 50j) == pytest.approx(70 - 300j)
+    assert model.impedance(8, 70 - 300j, 140 + 50j) == pytest.approx(140 + 50j)
+    # linear in 1/m: exact for a + b / m, from either side
+    law = {m: 1.0 + 0.5j + (0.3 - 0.8j) / m for m in (1, 2, 4, 8)}
+    for m in range(1, 9):
+        assert model.between(m, law) == pytest.approx(1.0 + 0.5j + (0.3 - 0.8j) / m)
+
+
+def test_overhead_is_what_the_source_does_not_give():
+    current = 0.01 * cmath.exp(-0.5j)
+    given = (1.1 * 1.8 * current.conjugate()).real / 2
+    assert model.overhead(1.1, 1.8, current, given + 5e-3, 1.8) == pytest.approx(5e-3)
+    # at half the supply the source gives half as much, and the rest scales up four times
+    assert model.overhead(1.1, 0.9, current, 2 * given, 1.8) == pytest.approx(4 * 1.5 * given)
+
+
+@pytest.mark.parametrize("phases,spread", [([170.0, -170.0, 175.0], 20.0), ([-170.0, 170.0, -175.0], 20.0),
+                                          ([0.0, 30.0, -10.0], 40.0)])
+def test_am_pm_unwraps(phases, spread):
+    assert model.am_pm(phases) == pytest.approx(spread)
+
+
+def test_monotonic():
+    assert model.monotonic([1.0, 2.0, 3.0])
+    assert not model.monotonic([1.0, 3.0, 2.0])
+    assert not model.monotonic([1.0, 1.0, 2.0])
+
+
+def test_draws_are_seeded():
+    first, again, other = model.draws(3, 0.01), model.draws(3, 0.01), model.draws(3, 0.01, seed=2)
+    assert first == again and first != other
+    assert len(first[0]) == 32 and "d_3_7" in first[0]
+
+
+def test_mismatch_sigma(tmp_path):
+    table = tmp_path / "mismatch.csv"
+    table.write_text("# generated\nsample,ron_ohm\na,99\nb,101\n")
+    assert model.mismatch_sigma(table) == pytest.approx(math.sqrt(2) / 100)
+    table.write_text("sample,ron_ohm\na,99\nb,abc\n")
+    with pytest.raises(model.ModelError):
+        model.mismatch_sigma(table)
+    with pytest.raises(model.ModelError):
+        model.mismatch_sigma(tmp_path / "none.csv")
+
+
+def test_fit_fails_on_missing_or_garbled_runs(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.fit(tmp_path / "model_fit")
+    (tmp_path / "model_fit.wave").write_text("time v(pa)\n0.000000e+00 1.0000e+00\n1.000000e-09 x\n")
+    (tmp_path / "model_fit.windows").write_text("window m8 1e-9 5\n")
+    with pytest.raises(model.ModelError):
+        model.fit(tmp_path / "model_fit")
+
+
+def test_compose_leaves_listed_blocks_to_the_netlist(tmp_path):
+    deck = model.compose(model.FIT_DECK, tmp_path / "header.spice", tmp_path / "cells.spice")
+    assert f".include {tmp_path / 'header.spice'}" in deck
+    assert ".subckt pa_section" in deck and ".subckt xfmr4" in deck
+    assert ".subckt cell_front" not in deck and ".lib" not in deck
+    assert "param vdd=1.8" not in deck
+
+
+# THE COMPILED MODEL AGAINST rcpa.network
+# A known source set: V and Z of each state, an off section, no header, so VDDI is the pin's voltage.
+KNOWN = {m: (1.15 - 0.05j * m, 180 / m + (15 - 3 * m) * 1j) for m in range(1, 9)}
+Z_OFF = 6 - 0.2j
+
+
+@pytest.mark.skipif(not shutil.which("openvaf") or not shutil.which("ngspice"), reason="needs openvaf and ngspice")
+def test_model_matches_the_phasor_solution(tmp_path):
+    osdi = model.build(target=tmp_path / "combiner_envelope.osdi")
+    fit = model.Fit(KNOWN, Z_OFF, 1e-3, 2e-3, 1e-4, 5e-3, 1.8, 0.0, 3e-12, 1e-12)
+    mismatch = {"d_3_0": 0.1}
+    nominal, skewed = model.run_model(fit.params(), [{}, mismatch], 1.8, tmp_path, osdi)
+    net = fit.network()
+    for code in range(32):
+        for sweep, extra in ((nominal, {}), (skewed, mismatch)):
+            vddi = sweep.vpin[code]
+            sources, impedances = [], []
+            for s, m in enumerate(code_state(code)):
+                v, z = KNOWN[m] if m else (0, Z_OFF)
+                if m and s == 3:
+                    scale = m / ((m - 1) + 1 / (1 + extra.get("d_3_0", 0.0)))
+                    z = z.real * scale + 1j * z.imag
+                sources.append(v * vddi)
+                impedances.append(z)
+            loop, _ = network.solve(sources, impedances, net)
+            pout = abs(loop) ** 2 * net.rl / 2
+            assert 10 ** (sweep.pout_dbm[code] / 10) * 1e-3 == pytest.approx(pout, rel=1e-6)
+            # rcpa.network counts the loop current the other way round
+            phase = math.degrees(cmath.phase(-loop))
+            assert (sweep.phase_deg[code] - phase + 180) % 360 - 180 == pytest.approx(0, abs=1e-4)
+    assert skewed.pout_dbm[0] < nominal.pout_dbm[0]
+
+
+def test_missing_model_fails(tmp_path):
+    fit = model.Fit(KNOWN, Z_OFF, 1e-3, 2e-3, 1e-4, 5e-3, 1.8, 0.0, 3e-12, 1e-12)
+    with pytest.raises(model.ModelError):
+        model.run_model(fit.params(), [{}], 1.8, tmp_path, tmp_path / "none.osdi")
