@@ -508,16 +508,28 @@ def command_check():
     say(figures)
 
 
+def sim_corner(corner):
+    """({name: value} that bench model printed at CORNER, or {} and why not), one corner a run since each
+    fit holds about 1 GB."""
+    command = ["signoff", "sim", runs.CONFIG, "model", "--corner", corner]
+    done = subprocess.run(command, cwd=kit.ROOT, capture_output=True, text=True, timeout=3600)
+    log = runs.folder(["model"]) / "model" / corner / "command.log"
+    failed = runs.failures(done.stdout + done.stderr, ["model"])
+    if failed:
+        return {}, next(iter(failed.values()))
+    if not log.is_file():
+        return {}, f"signoff sim left no {log}"
+    return ngspice.printed(log.read_text(errors="replace")), None
+
+
 def command_sweep():
     """make model: bench model at every corner through `signoff sim`, into the CSV and the plot."""
-    ran, failed, _ = runs.sim(["model"], list(CORNERS))
     rows = []
     for corner in CORNERS:
-        found = ran.get(("model", corner), {})
+        found, why = sim_corner(corner)
         names = [f"model_{what}_c{code}" for code in range(32) for what in ("pout_dbm", "phase_deg", "eff_pct")]
-        if not all(name in found for name in names):
-            why = next((text for key, text in failed.items() if key.endswith(corner)), "no table in its log")
-            rows.append(dict(corner=corner, code="", status=f"failed: {why[:200]}"))
+        if why or not all(name in found for name in names):
+            rows.append(dict(corner=corner, code="", status=f"failed: {(why or 'no table in its log')[:200]}"))
             continue
         phases = [found[f"model_phase_deg_c{code}"] for code in range(32)]
         relative = [(p - phases[31] + 180) % 360 - 180 for p in phases]
