@@ -4,7 +4,7 @@ PY ?= python3
 VENV := build/venv
 VPY := $(VENV)/bin/python3
 
-.PHONY: setup tables drive netlist layout layout-plot extract test typical corners crossed mismatch clean
+.PHONY: setup tables drive netlist layout layout-plot extract test typical corners crossed mismatch datasheet clean
 
 # A virtual environment with the pinned packages, beside the machine's numpy-less interpreters too.
 $(VENV)/.done: requirements.txt
@@ -42,15 +42,23 @@ extract: layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract signoff/pa_core.toml pa_core
 	$(VPY) -m rcpa.fingers build/extracted/pa_core.spice build/extracted/pa_core_merged.spice
 
-# The test command: the project's tests, then `signoff run` whole on each configuration in signoff/.
+# The test command: the project's tests, then `signoff run` whole on each configuration in signoff/, and
+# the committed datasheet compared with that run.
 test: setup tables netlist extract
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m pytest -q
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || exit 1; done
+	$(VPY) -m rcpa.datasheet --check
 
-# Output power and system efficiency against all 32 codes at tt, on transistors (long: about 32 runs).
+# doc/datasheet.md and its plots from the last sign-off run (make test), make typical and make model
+datasheet: setup
+	$(VPY) -m rcpa.datasheet
+
+# Output power and system efficiency against all 32 codes at tt, on transistors (32 runs, TYPICAL_JOBS
+# at a time, about 2.2 GB each)
+TYPICAL_JOBS ?= 3
 typical: extract
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m rcpa.typical
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m rcpa.typical --jobs $(TYPICAL_JOBS)
 
 # Every transistor bench at every corner, into doc/corners.csv and the README's corner table.
 corners: extract

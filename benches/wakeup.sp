@@ -85,9 +85,9 @@ let t_lo_start_ns = 1e9 * (ck_lo - trel)
 let t_lo_ok_ns = 1e9 * (ok_hi - ck_lo)
 print t_vddi90_ns t_lo_start_ns t_lo_ok_ns
 
-* WAVEFORM FOR THE EXTRACTOR
+* WAVEFORMS FOR THE EXTRACTOR AND THE DATASHEET
 * the final window, six LO periods from 28 ns after the release (ss_cold wakes in about 23 ns by budget)
-wrdata wakeup.wave v(rfout) v(vdd) i(vvdd)
+wrdata wakeup.wave v(rfout) v(vdd) i(vvdd) v(xdut.vddi) v(xdut.ck) v(xdut.lo_ok)
 echo "window final 35.5e-9 6" > wakeup.windows
 rusage all
 .endc

@@ -33,7 +33,7 @@ def folder(benches):
     return ROOT / "build" / "signoff" / f"combiner_pa.sim.{'+'.join(benches)}" / "spec"
 
 
-def sim(benches, corners, at=None, samples=None, minutes=240):
+def sim(benches, corners, at=None, samples=None, minutes=240, jobs=None):
     """Run `signoff sim` on BENCHES at CORNERS. Returns ({(bench, run folder): {name: value}}, {point:
     failure}, signoff's output). Raises RuntimeError when signoff can't be run or printed no point."""
     if not shutil.which("signoff"):
@@ -43,6 +43,8 @@ def sim(benches, corners, at=None, samples=None, minutes=240):
         command += ["--at", at]
     if samples:
         command += ["--samples", str(samples)]
+    if jobs:
+        command += ["-j", str(jobs)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=minutes * 60)
     output = done.stdout + done.stderr
     top = folder(benches)

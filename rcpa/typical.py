@@ -7,6 +7,7 @@ doc/plots/typical_tt.png. A code whose run fails is written as a row with its er
 then exits non-zero. The CSV carries the phasor estimate of each code (rcpa.network) beside it.
 """
 
+import argparse
 import csv
 import datetime
 import re
@@ -19,8 +20,8 @@ PNG = kit.ROOT / "doc" / "plots" / "typical_tt.png"
 FIGURES = ("pout_point_dbm", "phase_point_deg", "pdc_point_mw", "eff_point_pct", "fund_point_pct")
 
 
-def sweep(corner="tt"):
-    ran, failed, _ = runs.sim(["code_point"], [corner], at="code=" + ",".join(map(str, range(32))))
+def sweep(corner="tt", jobs=None):
+    ran, failed, _ = runs.sim(["code_point"], [corner], at="code=" + ",".join(map(str, range(32))), jobs=jobs)
     by_code = {int(float(match[1])): point for (_, point) in ran if (match := re.search(r"_code_([0-9.]+)$", point))}
     rows = []
     for code in range(32):
@@ -40,7 +41,10 @@ def sweep(corner="tt"):
 
 
 def main(argv=None):
-    rows = sweep()
+    parser = argparse.ArgumentParser(prog="python3 -m rcpa.typical")
+    parser.add_argument("--jobs", type=int, help="runs at a time (each holds about 2.2 GB)")
+    args = parser.parse_args(argv)
+    rows = sweep(jobs=args.jobs)
     ref = next((row for row in rows if row["code"] == 31 and row["status"] == "ok"), None)
     est31 = network.estimate(31)
     for row in rows:

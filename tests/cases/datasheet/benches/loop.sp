@@ -1,0 +1,3 @@
+* loop
+.include ../cells/lo_buffer.spice
+.end

@@ -1,0 +1,3 @@
+* section
+.include ../cells/pa_section.spice
+.end
