@@ -53,8 +53,7 @@ XCBR gn_rail_bottom VDDI gn_rail_bottom VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1
 * END A CLOCK INVERTERS
 * GP drives pa_core's PMOS-gate driver and its drawn net, about 33 fF at tt (table cgate_w). Both
 * inverters are sized for ss_cold, where VDD is below Vtn + |Vtp| (table vth) and the pull-ups are the
-* slowest edges. At 5.1 / 1.5 um for GP and 3.3 / 1.25 um for GN, GN reached 0.9-1.3 V there and the
-* macro did not switch at code 31 (code_point and codes, ss_cold and ss_hot, extracted core).
+* slowest edges.
 XGPPA GPA CKS gp_rail VDDI sky130_fd_pr__pfet_01v8 w=6.63 l=0.15 nf=2 ad=0.9613 as=1.923 pd=0.58 ps=7.79
 XGPNA GPA CKS VSS VSS sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=2.53 ps=2.53
 * GN drives the NMOS-gate driver and its drawn net, about 30 fF

@@ -1,14 +1,3 @@
-* combiner_pa: the top of the rescaling-combiner-pa macro (SKY130, 2.45 GHz, 5-bit digitally scaled
-* class-D PA). It wires the blocks; it is not a listed cell, and benches include it. The transformer
-* (xfmr4) is outside the macro: benches join the primary ends P0A..P3B to it.
-*   VDD -> header (PD) -> VDDI -> decap, lo_buffer (LOP, LON -> CK, CKB), lo_detect (-> LO_OK),
-*   four pa_sections S0..S3; the enable_mapper, on VDD and always on, turns CLK, RST_N and CODE0..4 into
-*   EN0..EN27 (seven a section: S0 takes EN0..EN6 as its EN1..EN7, S1 EN7..EN13, ...) and OFF0..OFF3.
-* A code takes effect on the second rising CLK edge after it is applied (CODE register, then the
-* registered decoder outputs) [second review, case 1].
-* Wire loads are estimates for a first floor plan, written as such: the CK/CKB distribution (about
-* 200 um of metal 2 to the four section drivers, 40 fF and 20 ohm a branch pair), each mapper output
-* (about 150 um, 30 fF), and the VDDI rail from the header to each section (wide top metal, 0.1 ohm).
 .include header.spice
 .include decap.spice
 .include lo_buffer.spice
@@ -16,6 +5,9 @@
 .include enable_mapper.spice
 .include pa_section.spice
 .subckt combiner_pa VDD VSS PD LOP LON CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 P0A P0B P1A P1B P2A P2B P3A P3B
+
+* BLOCKS
+* The mapper runs on VDD and is always on. S0 takes EN0..EN6 as its EN1..EN7, S1 takes EN7..EN13, and so on.
 XHDR VDD VDDI PD VSS header
 XDEC VDDI VDD VSS decap
 XLO LOP LON CK CKB VDDI VSS lo_buffer
@@ -26,8 +18,9 @@ XS0 ck0 ckb0 en0 en1 en2 en3 en4 en5 en6 off0 LO_OK P0A P0B vddi0 VSS pa_section
 XS1 ck1 ckb1 en7 en8 en9 en10 en11 en12 en13 off1 LO_OK P1A P1B vddi1 VSS pa_section
 XS2 ck2 ckb2 en14 en15 en16 en17 en18 en19 en20 off2 LO_OK P2A P2B vddi2 VSS pa_section
 XS3 ck3 ckb3 en21 en22 en23 en24 en25 en26 en27 off3 LO_OK P3A P3B vddi3 VSS pa_section
-* estimated wire loads: CK/CKB distribution, a branch to each section (20 ohm, 10 fF) after a
-* common trunk (40 fF)
+
+* ESTIMATED WIRE LOADS
+* CK and CKB: about 200 um of metal 2, a 40 fF trunk and a 20 ohm, 10 fF branch to each section
 CWCK CK VSS 40f
 CWCKB CKB VSS 40f
 RWCK0 CK ck0 20
@@ -46,7 +39,7 @@ RWCK3 CK ck3 20
 CWCK3 ck3 VSS 10f
 RWCKB3 CKB ckb3 20
 CWCKB3 ckb3 VSS 10f
-* estimated wire loads: mapper outputs to the sections, LO_OK to the four section drivers
+* mapper outputs to the sections (about 150 um each), LO_OK to the four section drivers
 CWEN0 en0 VSS 30f
 CWEN1 en1 VSS 30f
 CWEN2 en2 VSS 30f
@@ -80,7 +73,7 @@ CWOFF1 off1 VSS 30f
 CWOFF2 off2 VSS 30f
 CWOFF3 off3 VSS 30f
 CWOK LO_OK VSS 40f
-* estimated wire loads: VDDI rail from the header and decap to each section
+* VDDI from the header and decap to each section, wide top metal
 RWVDDI0 VDDI vddi0 0.1
 RWVDDI1 VDDI vddi1 0.1
 RWVDDI2 VDDI vddi2 0.1

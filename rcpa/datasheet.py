@@ -186,7 +186,7 @@ def generate(corners):
            "the section being scaled the unused cells are tri-stated, and whole sections switch off with both "
            "primary ends low and a thin-gate switch closed across the primary, so the series loop still flows. "
            "The macro powers down between bursts through a slew-controlled PMOS header.", "",
-           f"Sign-off: the macro's configuration ends {verdict} and the drawn core's {core_verdict}. "
+           f"Sign-off: the macro's configuration ends SIGNOFF {verdict} and the drawn core's SIGNOFF {core_verdict}. "
            "Rows not met are marked below and stand on the project's pending list with their reasons.", "",
            "## Pins", "", PINS, "",
            "Active cells = code + 1. Codes 31 to 24 scale S0 (8 to 1 cells) with S1 to S3 on, 23 to 16 scale S1 "

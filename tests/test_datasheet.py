@@ -25,7 +25,7 @@ def by_row(lines):
 def test_rows_spread_over_the_corners(tree):
     verdict, lines = datasheet.row_lines("signoff/demo.toml", CORNERS)
     rows = by_row(lines)
-    assert verdict == "SIGNOFF OPEN"
+    assert verdict == "OPEN"
     power = rows["power"]
     assert (power["least"], power["typical"], power["greatest"]) == (9.1, 15.2, 16.3)
     assert power["limit"] == "at least 13" and power["status"] == "missed"

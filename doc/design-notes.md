@@ -140,6 +140,12 @@ run), unless an entry says extracted.
     and a 0.42 / 4 um NMOS from ZN to VSS dropped code 31 to 8.05 dBm at ss_cold and let the gates
     stop 0.34 V short of the rails there (make corners, extracted core). Open: a detector that needs more
     than one edge on each clock would ignore the flip.
+14. **A smaller R_f brought the clocks back later after an LO interruption, not sooner** (10 and
+    11.7 kohm, scratch runs at ss_cold with S1 at 2 / 4 um). Kept: 19.9 kohm, within DR-6's 6 ns.
+15. **The cross-coupled pair's size is a trade between start-up and skew.** In the same sweeps a
+    1.5 / 3 um pair started 5.5 ns after VDDI reached 90 % at ss_cold against 3.9 ns, and a 0.5 / 1 um
+    pair left 15 ps of skew. Kept: the unit inverter, a third of S2. S2's PMOS set CK's duty at tt
+    (49.8, 51.1 and 52.2 % for 3, 3.5 and 4 um against a 2 um NMOS), hence Wp / Wn = 1.5.
 
 ## Crossed corners (make crossed)
 
