@@ -47,9 +47,19 @@ def sim(benches, corners, at=None, samples=None, minutes=240, jobs=None):
         command += ["-j", str(jobs)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=minutes * 60)
     output = done.stdout + done.stderr
-    top = folder(benches)
-    ran = {(log.parent.parent.name, log.parent.name): printed(log.read_text(errors="replace"))
-           for log in sorted(top.glob("*/*/run.log"))}
+    ran = read(benches)
     if not ran:
-        raise RuntimeError(f"signoff sim left no run under {top}:\n{output[-2000:]}")
+        raise RuntimeError(f"signoff sim left no run under {folder(benches)}:\n{output[-2000:]}")
     return ran, failures(output, benches), output
+
+
+def read(benches):
+    """{(bench, run folder): {name: value}} of the runs that the last `signoff sim` of BENCHES left: what the
+    deck printed (run.log) and what its post printed (post.log)."""
+    ran = {}
+    for log in sorted(folder(benches).glob("*/*/run.log")):
+        text = log.read_text(errors="replace")
+        if (log.parent / "post.log").is_file():
+            text += "\n" + (log.parent / "post.log").read_text(errors="replace")
+        ran[(log.parent.parent.name, log.parent.name)] = printed(text)
+    return ran
