@@ -140,25 +140,41 @@ def read_csv(path, needed):
     return list(reader)
 
 
+def reason(status):
+    """The model's own words in a failed sweep row's status, without the run folder it names."""
+    found = re.search(r"model: (.*?)(; see |$)", status)
+    return found[1] if found else status
+
+
+def cells_of(entry, phase):
+    return [f"{float(entry['pout_dbm']):.2f}", f"{float(entry[phase]):.1f}", f"{float(entry['eff_pct']):.1f}"]
+
+
 def code_table(corners):
     """Lines of the 32-code table: transistors at tt and the model at every corner."""
     typical = {int(r["code"]): r for r in read_csv(TYPICAL, ("code", "pout_dbm", "rel_phase_deg", "eff_pct", "status"))}
-    model = {}
-    for entry in read_csv(SWEEPS, ("corner", "code", "pout_dbm", "phase_deg", "eff_pct", "status")):
-        model.setdefault(int(entry["code"]), {})[entry["corner"]] = entry
+    model, failed = {}, {}
+    for entry in read_csv(SWEEPS, ("corner", "code", "pout_dbm", "rel_phase_deg", "eff_pct", "status")):
+        if entry["code"]:
+            model.setdefault(int(entry["code"]), {})[entry["corner"]] = entry
+        else:
+            failed[entry["corner"]] = entry["status"]
     lines = ["| code | cells S0/S1/S2/S3 | transistors tt: output (dBm) | phase (deg) | efficiency (%) "
              "| model tt: output (dBm) | phase (deg) | efficiency (%) | model, least to greatest over the corners (dBm) |",
              "|---|---|---|---|---|---|---|---|---|"]
     for code in range(31, -1, -1):
         cells = "/".join(map(str, network.code_state(code)))
         t = typical.get(code)
-        tcells = [t["pout_dbm"], t["rel_phase_deg"], t["eff_pct"]] if t and t["status"] == "ok" else ["failed", "", ""]
+        tcells = cells_of(t, "rel_phase_deg") if t and t["status"] == "ok" else ["failed", "", ""]
         m = model.get(code, {})
         tt = m.get("tt")
-        mcells = [tt["pout_dbm"], tt["phase_deg"], tt["eff_pct"]] if tt and tt["status"] == "ok" else ["no value", "", ""]
+        mcells = cells_of(tt, "rel_phase_deg") if tt and tt["status"] == "ok" else ["no value", "", ""]
         ok = [float(m[c]["pout_dbm"]) for c in corners if c in m and m[c]["status"] == "ok"]
         span = f"{min(ok):.2f} to {max(ok):.2f}" if ok else "no value"
         lines.append(f"| {code} | {cells} | " + " | ".join(tcells + mcells) + f" | {span} |")
+    if failed:
+        lines += ["", "The model has no values where its fit refused to run:", ""]
+        lines += [f"- {corner}: {reason(why)}" for corner, why in failed.items()]
     return lines
 
 
