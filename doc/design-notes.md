@@ -305,3 +305,15 @@ doc/crossed_corners.csv; the section, ipd and code_point benches on the extracte
 11. **wakeup at ff_hot took 313 CPU-s in make corners** (280 s before the fronts and section drivers
     grew and S1 went low-Vt), against a budget of 300 s; the same run took 244 CPU-s in CI's run of
     the same commit. The figure moves with the machine's load. Open.
+
+## Enable mapper's benches and flow (make logic)
+
+1. **Verilator reported 3,506 failures where Icarus reported none.** Cause: Verilator schedules
+   `always @(EN) t = $realtime;` as combinational logic, so the block never ran on a change and the
+   check that EN and OFF change together read a stale time. Fix: an `initial forever @(EN)` loop;
+   0 failures in both simulators.
+2. **One sample in ten raced the clock edge.** The sampler between edges ran every 0.25 ns from
+   0.25 ns, so every tenth sample fell exactly on a CLK edge and its result depended on the
+   simulator's event order. Fix: samples start at 0.125 ns and never meet an edge.
+3. **The slow corner's hold slack is the least of the four** (0.10 ns, the removal check of the
+   asynchronous reset; logic_flow). Met, noted.
