@@ -125,28 +125,24 @@ doc/typical_tt.csv for all 32 codes.
 ## Commands
 
 Each command sets up its own Python on a fresh machine of this kind (`make setup`: a virtual
-environment in build/venv with the pinned packages of requirements.txt); ngspice, Magic, netgen,
-KLayout, Yosys, Icarus and `signoff` come with the machine.
+environment in build/venv with the pinned packages of requirements.txt). ngspice, Magic, netgen,
+KLayout, OpenVAF, Yosys, Icarus, Verilator, OpenROAD's flow and `signoff` come with the machine.
 
-- `make test`: builds the device tables, the mapper's netlist check and the extracted core, runs the
-  project's tests (pytest), then `signoff run` whole on each configuration in signoff/. This is the
-  test command that CI (.ci/run) calls.
-- `make layout` draws the section's core, pa_core, with layout/pa_core.py (gdstk) into
-  build/layout/pa_core.gds; `make extract` extracts it with capacitance and merges its fingers into
-  build/extracted/pa_core_merged.spice, which the benches simulate; `make layout-plot` redraws
-  doc/plots/pa_core_layout.png. Neither the GDS nor the extraction is committed.
-- `make corners`: every row at every corner it names, through `signoff run --only spec`, into
-  doc/corners.csv and the table printed for this README (about 20 minutes on 8 cores).
-- `make crossed`: each block's shortest bench once at ten crossings that the locked corners leave out
-  (slow and cold at 1.98 V, fast and hot at 1.62 V, passives against transistors, the skewed processes
-  sf and fs), through `signoff sim` on a configuration generated in build/crossed, into
-  doc/crossed_corners.csv (outside CI; `make crossed CROSSED_JOBS=6` on 8 cores).
-- `make mismatch`: the unit cell's on-resistance over 40 seeded samples at tt (ron_cell), into
-  doc/mismatch_tt.csv for the model.
-- `make typical`: output power and system efficiency against all 32 codes at tt (one whole-macro run
-  a code). Writes doc/typical_tt.csv and doc/plots/typical_tt.png.
-- `make tables` and `make drive`: the kit's device tables and the clock path's timing table
-  (build/tables) that the sizes in cells/ cite.
+| command | what it does |
+|---|---|
+| `make test` | the test command that CI calls: tables, netlist check, extracted core and compiled model, pytest, `signoff run` on each configuration, then the datasheet compared with that run |
+| `make typical` | output power, phase and efficiency of all 32 codes at tt on transistors, into doc/typical_tt.csv |
+| `make corners` | every row at every corner (`signoff run --only spec`), into doc/corners.csv |
+| `make mismatch` | the unit cell's on-resistance over 40 seeded samples at tt, into doc/mismatch_tt.csv |
+| `make crossed` | each block's shortest bench at ten crossed corners, outside CI, into doc/crossed_corners.csv |
+| `make layout` | pa_core drawn by layout/pa_core.py into build/layout/pa_core.gds (`make layout-plot` redraws its picture) |
+| `make extract` | pa_core extracted with capacitance and its fingers merged, build/extracted/pa_core_merged.spice |
+| `make model` | the envelope model fitted at every corner, its AM-AM and AM-PM sweeps into doc/model_sweeps.csv |
+| `make logic` | the mapper's testbenches in Icarus and Verilator, then the stock OpenROAD flow |
+| `make datasheet` | doc/datasheet.md and its plots from the last sign-off run, make typical and make model |
+| `make tables`, `make drive` | the device tables and the clock path's timing table that the sizes in cells/ cite |
+
+Neither GDS nor extraction output is committed.
 
 While designing, one bench at one corner: `signoff sim signoff/combiner_pa.toml BENCH --corner tt`
 (add `--schematic` to simulate pa_core's schematic; the section bench reads the extracted core's net
@@ -175,7 +171,9 @@ benches/pa_core.sp: output power into one section's load at code 31).
   corners, mismatch), the finger merge.
 - layout/: the gdstk script that draws pa_core, its sizes in one table at the top, and the script of
   its picture.
-- rtl/: the enable mapper. tests/: pytest; tests/cases/ holds inputs the project writes itself, and
-  tests/faults/ the planted faults that sign-off applies to a copy.
+- model/: the Verilog-A envelope model; rcpa/model.py fits it and runs its two benches.
+- rtl/: the enable mapper; benches/logic/ its testbenches and reference model. tests/: pytest;
+  tests/cases/ holds inputs the project writes itself, and tests/faults/ the planted faults that
+  sign-off applies to a copy.
 - doc/: design notes (failures, causes, fixes), the review table (design_review.rst), the network
   candidates, the attempt records of unmet rows, the corner, mismatch and 32-code tables, and plots.
