@@ -2,9 +2,10 @@
 * C_p and R_h differentiate the clock, so each rising edge lifts P well above MNS' threshold for about
 * 0.1 ns and MNS empties N, which an always-on PMOS refills. A clock at any DC level (0, VDDI, mid-rail,
 * or both clocks high) leaves P at VB, where MNS carries only a quarter of the bias current, far below
-* the refill: N then rises within 1-2 ns of the last edge. Sensing the clock's level instead, with
+* the refill: N then rises within about 1 ns of the last edge. Sensing the clock's level instead, with
 * MNS gated by CK directly, would read a clock stuck at mid-rail or high as OK.
-.subckt lo_det_edge X N VB VDDI VSS
+* EN, in series with MNS, lets an edge count only while EN is high.
+.subckt lo_det_edge X N EN VB VDDI VSS wcn=1.5
 * C_p: 3 x 3 um MIM, 18.3 fF (table passives, 2.03 fF/um^2). Against about 6 fF on P (MNS' gate, table
 * cgate_w, and R_h's ends) a full-swing edge lifts P by up to 0.75 VDDI, less what R_h bleeds during
 * the edge. Loads the clock with about 14 fF.
@@ -15,14 +16,19 @@ XCP X P sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XRH P VB VSS sky130_fd_pr__res_high_po w=0.35 l=5
 * MNS: a quarter of the bias diode MND, so at P = VB it carries about 1 uA (0.4 uA at ss_cold). On a pulse
 * VGS reaches about 1.3 V (table gmid nfet_01v8 L = 0.15: 221 uA/um) and N empties in one pulse.
-XNS N P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-* refill: 0.42 / 0.6 um, gate at VSS, about 14 uA (table gmid pfet_01v8 L = 0.5: 40.9 uA/um at
-* |VGS| = 1.8 V), over ten times MNS' standing current. With L = 1 and a 9.8 fF node, LO_OK fell 4.0 ns
-* after the LO stopped at ss_cold, over the 3 ns allowed.
-XPK N VSS VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1 ps=1
-* 1.5 x 1.5 um MIM (4.6 fF) to VDDI: N follows a VDDI ramp while the refill is still below threshold, so
-* the NOR's NMOS hold F low (a fault) until VDDI is up.
-XCN N VDDI sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XNS N P D VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=4.58 ps=0.29
+* MNG: as wide as MNS, gate at EN, so that with EN at the rail the pair empties N almost as MNS alone
+* (about 200 ohm, table ron_w). Below MNS and sharing its diffusion: a pulse with EN low charges only D.
+XNG D EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=0.29 ps=4.58
+* refill: low-Vt 0.42 / 1 um, gate at VSS: 15 uA at ss_cold, 27 uA at ff_hot (table gmid pfet_01v8_lvt
+* L = 1.0), a spread of 1.8 against 2.8 for the standard PMOS (table gmid pfet_01v8 L = 0.5). N must not
+* climb to the NOR's trip (about 1.0 V) within one LO period at ff_hot, and LO_OK's fall after a stop is
+* this refill at ss_cold: the standard 0.42 / 0.6 um refill let N rise 0.72 V between edges at ff_hot
+* and LO_OK fell 2.06 ns after the stop at ss_cold (lo_start); this one 0.79 V and 1.6 ns.
+XPK N VSS VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1 ps=1
+* MIM to VDDI, 1.5 x 1.5 um (4.6 fF) by default: N follows a VDDI ramp while the refill is still below
+* threshold, so the NOR's NMOS hold F low (a fault) until VDDI is up.
+XCN N VDDI sky130_fd_pr__cap_mim_m3_1 w={wcn} l={wcn}
 .ends lo_det_edge
 
 .subckt lo_detect CK CKB LO_OK VDDI VSS
@@ -44,8 +50,26 @@ XND VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.
 XCBU VB VDDI sky130_fd_pr__cap_mim_m3_1 w=12.16 l=12.16
 XCBD VB VSS sky130_fd_pr__cap_mim_m3_1 w=17.76 l=17.76
 
-XA CK NA VB VDDI VSS lo_det_edge
-XB CKB NB VB VDDI VSS lo_det_edge
+* EDGES OF CK, THEN OF CKB ONCE CK RUNS
+* With no LO the LO buffer's cross-coupled pair holds both clocks low until VDDI settles, then both
+* rise together and one falls back: one rising edge on each clock at the same instant. CKB's edges
+* therefore count only once CK's detector has held NA low for about 0.3 ns (ff_hot), longer than a
+* pulse on P lasts; a running LO gives the next CKB edge half a period later.
+XA CK NA VDDI VB VDDI VSS lo_det_edge
+* NB's MIM 1.75 x 1.75 um (6.2 fF): the 1.5 fF that the enable's inverter adds to NA, so that both N
+* rise alike between edges
+XB CKB NB EA VB VDDI VSS lo_det_edge wcn=1.75
+
+* ENABLE EA, DELAYED
+* Inverter at minimum size (1.5 fF on NA, table cgate_w), then R_e into C_e and MNG's gate.
+XEN EAR NA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1 ps=1
+XEP EAR NA VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1 ps=1
+* R_e: res_high_po 0.35 x 40 um, 114 squares at 357.9 ohm/sq = 40.9 kohm (table passives). C_e: 3 x 3 um
+* MIM, 18.3 fF, with MNG's 5.1 fF of gate (table cgate_w): 0.96 ns at tt. EA crosses 0.5 V 0.28 ns after
+* the clocks' common rise at ff_hot, and NB stays above 1.7 V (lo_start, fast ramp with no LO). An RC,
+* rather than a weak PMOS, so that NA's ripple between edges does not pull EA down.
+XRE EAR EA VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XCE EA VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * F = NOR(NA, NB), QUICK RISE, FAST FALL
 * Pull-up: two series PMOS 0.84 / 0.15 um, about 35 uA at ss_cold (table gmid pfet_01v8 L = 0.15:
@@ -64,11 +88,14 @@ XN2 F NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.
 XCF F VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
 * OUTPUT
+* G trips high, so LO_OK falls as soon as F leaves VDDI: low-Vt PMOS 2 / 0.35 um (|Vth| 0.61 V at
+* ss_cold against 1.0 V, table vth) over an NMOS 0.42 / 0.5 um (2057 ohm um, table ron_w). With a
+* 0.84 um standard PMOS G rose only once F was below 0.6 V, 0.4 ns after F began to fall at ss_cold.
+XNO1 G F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1 ps=1
+XPO1 G F VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=2.58 ps=2.58
 * LO_OK carries four section drivers' gates (4 x 1.9 fF, table cgate_w) and about 40 fF of wire. Last
-* inverter 1 / 4 um: 785 / 834 ohm at tt (table ron_w), the PMOS 1065 ohm at ss_cold, about 50 ps into
-* 50 fF. With a 2 um PMOS LO_OK rose 0.08 ns later at ss_cold (lo_start).
-XNO1 G F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1 ps=1
-XPO1 G F VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
-XNO2 LO_OK G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+* inverter 4 / 4 um: 196 / 834 ohm at tt (table ron_w), about 10 / 40 ps into 50 fF; the NMOS at 4 um,
+* not 1, for the fall after a stop.
+XNO2 LO_OK G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XPO2 LO_OK G VDDI VDDI sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 .ends lo_detect
