@@ -23,8 +23,9 @@ XNG D EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=0.29 ps=4
 * refill: low-Vt 0.42 / 1 um, gate at VSS: 15 uA at ss_cold, 27 uA at ff_hot (table gmid pfet_01v8_lvt
 * L = 1.0), a spread of 1.8 against 2.8 for the standard PMOS (table gmid pfet_01v8 L = 0.5). N must not
 * climb to the NOR's trip (about 1.0 V) within one LO period at ff_hot, and LO_OK's fall after a stop is
-* this refill at ss_cold: the standard 0.42 / 0.6 um refill let N rise 0.72 V between edges at ff_hot
-* and LO_OK fell 2.06 ns after the stop at ss_cold (lo_start); this one 0.79 V and 1.6 ns.
+* this refill at ss_cold. The standard 0.42 / 0.6 um refill let N rise 0.72 V between edges at ff_hot
+* and LO_OK fell 2.06 ns after the stop at ss_cold; this one 0.79 V and 1.61 ns (lo_start for the falls,
+* detector runs on lo_start's recorded clocks for the ripple).
 XPK N VSS VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1 ps=1
 * MIM to VDDI, 1.5 x 1.5 um (4.6 fF) by default: N follows a VDDI ramp while the refill is still below
 * threshold, so the NOR's NMOS hold F low (a fault) until VDDI is up.
@@ -66,7 +67,8 @@ XEN EAR NA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XEP EAR NA VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1 ps=1
 * R_e: res_high_po 0.35 x 40 um, 114 squares at 357.9 ohm/sq = 40.9 kohm (table passives). C_e: 3 x 3 um
 * MIM, 18.3 fF, with MNG's 5.1 fF of gate (table cgate_w): 0.96 ns at tt. EA crosses 0.5 V 0.28 ns after
-* the clocks' common rise at ff_hot, and NB stays above 1.7 V (lo_start, fast ramp with no LO). An RC,
+* the clocks' common rise at ff_hot, and NB stays above 1.7 V (detector run on the clocks of lo_start's
+* fast ramp with no LO). An RC,
 * rather than a weak PMOS, so that NA's ripple between edges does not pull EA down.
 XRE EAR EA VSS sky130_fd_pr__res_high_po w=0.35 l=40
 XCE EA VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -90,7 +92,8 @@ XCF F VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 * OUTPUT
 * G trips high, so LO_OK falls as soon as F leaves VDDI: low-Vt PMOS 2 / 0.35 um (|Vth| 0.61 V at
 * ss_cold against 1.0 V, table vth) over an NMOS 0.42 / 0.5 um (2057 ohm um, table ron_w). With a
-* 0.84 um standard PMOS G rose only once F was below 0.6 V, 0.4 ns after F began to fall at ss_cold.
+* 0.84 um standard PMOS G rose only once F was below 0.6 V, 0.4 ns after F began to fall at ss_cold
+* (detector run on lo_start's recorded clocks).
 XNO1 G F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1 ps=1
 XPO1 G F VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=2.58 ps=2.58
 * LO_OK carries four section drivers' gates (4 x 1.9 fF, table cgate_w) and about 40 fF of wire. Last
