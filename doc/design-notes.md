@@ -138,14 +138,28 @@ run), unless an entry says extracted.
     settled, then flips, and the detector reads the flip as an edge. Two fixes each gave 0.096 V with
     no LO but moved met rows: an S2 PMOS of 4.7 um on one side lifted stress_m8 at ff_hot to 2.083 V,
     and a 0.42 / 4 um NMOS from ZN to VSS dropped code 31 to 8.05 dBm at ss_cold and let the gates
-    stop 0.34 V short of the rails there (make corners, extracted core). Open: a detector that needs more
-    than one edge on each clock would ignore the flip.
+    stop 0.34 V short of the rails there (make corners, extracted core). Fixed in the detector (16).
 14. **A smaller R_f brought the clocks back later after an LO interruption, not sooner** (10 and
     11.7 kohm, scratch runs at ss_cold with S1 at 2 / 4 um). Kept: 19.9 kohm, within DR-6's 6 ns.
 15. **The cross-coupled pair's size is a trade between start-up and skew.** In the same sweeps a
     1.5 / 3 um pair started 5.5 ns after VDDI reached 90 % at ss_cold against 3.9 ns, and a 0.5 / 1 um
     pair left 15 ps of skew. Kept: the unit inverter, a third of S2. S2's PMOS set CK's duty at tt
     (49.8, 51.1 and 52.2 % for 3, 3.5 and 4 um against a 2 um NMOS), hence Wp / Wn = 1.5.
+16. **The detector read the buffer's single flip with no LO as an LO.** Cause: with no LO the
+    cross-coupled pair holds both clocks low until VDDI settles, then both rise at the same instant and
+    one falls back, so each edge detector saw one rising edge. Fix: CKB's edges count only through a
+    series NMOS gated by EA, an inverter of NA behind a 40.9 kohm, 23 fF delay; EA crosses 0.5 V about
+    0.28 ns after the common rise at ff_hot. With no LO LO_OK now stays at 0.06 to 0.08 V at tt,
+    ss_hot, ss_cold, ff_hot and the four crossings (lo_start), and rises 2.25 ns (ss_cold) and 2.66 ns
+    (ss_hot) after the LO starts, 0.85 ns after CK's first full swing in the wake-up at tt.
+17. **LO_OK fell 2.06 ns after the LO stopped at ss_cold, so the safe state took 3.21 / 3.26 ns**
+    (lo_loss, limit 3 ns). Cause: the standard-Vt refill's current varies 2.8 times over the corners,
+    and sized so that N stays under the NOR's trip for a period at ff_hot, it refilled N at only
+    0.8 V/ns at ss_cold. G's standard PMOS also switched only once F was under 0.6 V. Fix: a low-Vt
+    0.42 / 1 um refill (1.8 times over the corners), G on a low-Vt 2 / 0.35 um PMOS over a 0.42 / 0.5
+    um NMOS, and a 4 um LO_OK NMOS: LO_OK falls in 1.61 / 1.59 ns at ss_cold (lo_start), the safe
+    state comes in 2.73 / 2.74 ns there and 1.15 / 1.17 ns at ff_hot, where the stress reads 2.068 V
+    (lo_loss, extracted core).
 
 ## Crossed corners (make crossed)
 
@@ -153,7 +167,9 @@ Each block's shortest bench ran once at ten crossings of process, supply, temper
 that the locked corners leave out (`make crossed CROSSED_JOBS=6`, 1271 s wall, 5472 CPU-s,
 doc/crossed_corners.csv; the section, ipd and code_point benches on the extracted core).
 
-1. **LO_OK pulses with no LO at the fast and skewed hot crossings** (LO buffer 13). Listed.
+1. **LO_OK pulses with no LO at the fast and skewed hot crossings** (LO buffer 13). Fixed in the
+   detector (LO buffer 16): lo_start at ff_hot_lv, ff_hot_highrc, sf_hot and fs_hot gives 0.06 to 0.08 V
+   (single runs on the generated configuration, not a new sweep).
 2. **The core alone misses 10.04 dBm at ss_hot_lowrc, ss_cold_lowrc and sf_cold** (9.30, 9.54,
    9.89 dBm). signoff/pa_core.toml holds tt, ss_cold and ff_hot only; ss_hot gives 9.95 dBm. Listed.
 3. **Off-state resistance 8.55 ohm at ss_hot_lowrc** against 8 (the row holds at tt). Listed.
