@@ -10,9 +10,9 @@ XCP X P sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * R_h 5.1 kohm (table passives), returned to VB: R_h (C_p + 6 fF) = 0.12 ns, P back at VB before the next edge
 XRH P VB VSS sky130_fd_pr__res_high_po w=0.35 l=5
 * MNS, a quarter of MND: about 1 uA at P = VB; on a pulse VGS nears 1.3 V (table gmid) and N empties
-XNS N P D VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=4.58 ps=0.29
-* MNG as wide as MNS, below it and sharing its diffusion, so a pulse with EN low charges only D
-XNG D EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=0.29 ps=4.58
+XNS N P D VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* MNG as wide as MNS and below it, so a pulse with EN low charges only D
+XNG D EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 * Refill, low-Vt: 15 uA at ss_cold and 27 uA at ff_hot (table gmid), a spread of 1.8 against 2.8 for
 * the standard PMOS. N must stay under the NOR's trip, about 1.0 V, for an LO period at ff_hot, and
 * this refill sets LO_OK's fall after a stop at ss_cold.
