@@ -1,4 +1,4 @@
-model_fit: two pa_sections on the transformer, S3 stepped through m = 8, 4, 2, 1 and off, for the model's fit
+model_fit: three pa_sections on the transformer, S3 stepped through m = 8, 4, 2, 1 and off, for the model's fit
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/header.spice
 .include ../cells/decap.spice
@@ -50,24 +50,27 @@ RWCKB3 ckb ckb3 20
 CWCKB3 ckb3 0 10f
 
 * CONTROLS
-* VDD level through 1 kohm, as from the mapper. S3 runs eight cells until period 22, four until 31,
-* two until 40, one until 58, then it is off. S2 runs eight cells until period 13 and from 49 on, so
-* S3 meets two loads at m = 8 and at m = 1: the loads of codes 15 and 7, and of codes 8 and 0.
-Venb enb_s 0 pwl(0 {vdd} {22.25*period} {vdd} {22.25*period+100p} 0)
-Vena ena_s 0 pwl(0 {vdd} {31.25*period} {vdd} {31.25*period+100p} 0)
-Ven1 en1_s 0 pwl(0 {vdd} {40.25*period} {vdd} {40.25*period+100p} 0)
-Voff off_s 0 pwl(0 0 {58.25*period} 0 {58.25*period+100p} {vdd})
-Voff2 off2_s 0 pwl(0 0 {13.25*period} 0 {13.25*period+100p} {vdd} {49.25*period} {vdd} {49.25*period+100p} 0)
+* VDD level through 1 kohm, as from the mapper. S3 runs eight cells until period 30, one until 48,
+* two until 57, four until 66, then it is off. S2 runs eight cells until period 21 and from 39 on, S1
+* until period 12. So m = 8 meets the loads of codes 23, 15, 8 and 7, m = 1 those of codes 8 and 0, and
+* m = 2 and 4 run beside a full section, as at the codes where they mostly run (codes 9 and 11).
+Venb enb_s 0 pwl(0 {vdd} {30.25*period} {vdd} {30.25*period+100p} 0)
+Vena ena_s 0 pwl(0 {vdd} {30.25*period} {vdd} {30.25*period+100p} 0 {57.25*period} 0 {57.25*period+100p} {vdd})
+Ven1 en1_s 0 pwl(0 {vdd} {30.25*period} {vdd} {30.25*period+100p} 0 {48.25*period} 0 {48.25*period+100p} {vdd})
+Voff off_s 0 pwl(0 0 {66.25*period} 0 {66.25*period+100p} {vdd})
+Voff2 off2_s 0 pwl(0 0 {21.25*period} 0 {21.25*period+100p} {vdd} {39.25*period} {vdd} {39.25*period+100p} 0)
+Voff1 off1_s 0 pwl(0 0 {12.25*period} 0 {12.25*period+100p} {vdd})
 Renb enb_s enb 1k
 Rena ena_s ena 1k
 Ren1 en1_s en1 1k
 Roff off_s off 1k
 Roff2 off2_s off2 1k
+Roff1 off1_s off1 1k
 Vok ok 0 {vdd}
 
 * SECTIONS
-* S0 and S1 stay off. An off section's cell fronts hold every GP and GN at 0 V and pass no clock, so the three off
-* sections leave them out and tie the core's inputs low. Their section drivers (the load on CK and
+* S0 stays off. An off section's cell fronts hold every GP and GN at 0 V and pass no clock, so S0
+* leaves them out and ties the core's inputs low. Their section drivers (the load on CK and
 * CKB, OFFI closing the switch) and output stages are the real ones.
 .subckt off_section CK CKB PA PB VDDI VSS
 XDRIVER CK CKB VDDI VDDI CKS CKSB OFFI VDDI VSS section_driver
@@ -78,7 +81,7 @@ CWPB PB VSS 40f
 .ends off_section
 XS3 ck3 ckb3 en1 ena ena enb enb enb enb off ok pa pb vddis 0 pa_section
 XS0 ck0 ckb0 p0a p0b vddi 0 off_section
-XS1 ck1 ckb1 p1a p1b vddi 0 off_section
+XS1 ck1 ckb1 ok ok ok ok ok ok ok off1 ok p1a p1b vddi 0 pa_section
 XS2 ck2 ckb2 ok ok ok ok ok ok ok off2 ok p2a p2b vddi 0 pa_section
 Vprimary pa pa_winding 0
 Vprimary0 p0a p0a_winding 0
@@ -99,17 +102,18 @@ set wr_singlescale
 set wr_vecnames
 save v(rfout) v(vdd) i(vvdd) i(vsec) v(vddis) v(pa) v(pb) i(vprimary) v(p0a) v(p0b) i(vprimary0)
 + v(p2a) v(p2b) i(vprimary2) v(lop_s) v(mim_s) i(vcb) i(vct)
-tran 5p 26.13n
+tran 5p 29.8n
 wrdata model_fit.wave v(rfout) v(vdd) i(vvdd) i(vsec) v(vddis) v(pa) v(pb) i(vprimary) v(p0a) v(p0b)
 + i(vprimary0) v(p2a) v(p2b) i(vprimary2) v(lop_s) v(mim_s) i(vcb) i(vct)
 * windows of whole LO periods, from about four periods after each change
-echo "window c15 2.85712e-09 5" > model_fit.windows
-echo "window m8 6.93872e-09 5" >> model_fit.windows
-echo "window m4 1.06122e-08 5" >> model_fit.windows
-echo "window m2 1.42856e-08 5" >> model_fit.windows
-echo "window m1 1.7959e-08 5" >> model_fit.windows
-echo "window c8 2.16325e-08 5" >> model_fit.windows
-echo "window off 2.48978e-08 3" >> model_fit.windows
+echo "window c23 2.85712e-09 5" > model_fit.windows
+echo "window c15 6.53056e-09 5" >> model_fit.windows
+echo "window m8 1.020400e-08 5" >> model_fit.windows
+echo "window m1 1.387744e-08 5" >> model_fit.windows
+echo "window c8 1.755088e-08 5" >> model_fit.windows
+echo "window m2 2.122432e-08 5" >> model_fit.windows
+echo "window m4 2.489776e-08 5" >> model_fit.windows
+echo "window off 2.857120e-08 3" >> model_fit.windows
 rusage all
 .endc
 .end

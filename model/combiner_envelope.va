@@ -10,16 +10,17 @@ inout vdd, vss;
 output amp, phase, pout;
 electrical code, vdd, vss, amp, phase, pout;
 
-// SECTION STATES (fitted per corner): Thevenin source per volt of VDDI and impedance (ohm) at the
-// fundamental, on the primary ends, with m cells active
-(* type="instance" *) parameter real v_re_1 = 1.2, v_im_1 = 0.0, r_1 = 200, x_1 = 0.0;
-(* type="instance" *) parameter real v_re_2 = 1.2, v_im_2 = 0.0, r_2 = 100, x_2 = 0.0;
-(* type="instance" *) parameter real v_re_3 = 1.2, v_im_3 = 0.0, r_3 = 66.6667, x_3 = 0.0;
-(* type="instance" *) parameter real v_re_4 = 1.2, v_im_4 = 0.0, r_4 = 50, x_4 = 0.0;
-(* type="instance" *) parameter real v_re_5 = 1.2, v_im_5 = 0.0, r_5 = 40, x_5 = 0.0;
-(* type="instance" *) parameter real v_re_6 = 1.2, v_im_6 = 0.0, r_6 = 33.3333, x_6 = 0.0;
-(* type="instance" *) parameter real v_re_7 = 1.2, v_im_7 = 0.0, r_7 = 28.5714, x_7 = 0.0;
-(* type="instance" *) parameter real v_re_8 = 1.2, v_im_8 = 0.0, r_8 = 25, x_8 = 0.0;
+// SECTION STATES (fitted per corner): at the fundamental on the primary ends, U = V VDDI - Z I - W conj(I)
+// with m cells active; V per volt of VDDI, Z and W in ohm. The primary current at the switching
+// edges moves them, and that current is a real projection of I, so the law holds a term in conj(I).
+(* type="instance" *) parameter real v_re_1 = 1.2, v_im_1 = 0.0, r_1 = 200, x_1 = 0.0, w_re_1 = 0.0, w_im_1 = 0.0;
+(* type="instance" *) parameter real v_re_2 = 1.2, v_im_2 = 0.0, r_2 = 100, x_2 = 0.0, w_re_2 = 0.0, w_im_2 = 0.0;
+(* type="instance" *) parameter real v_re_3 = 1.2, v_im_3 = 0.0, r_3 = 66.6667, x_3 = 0.0, w_re_3 = 0.0, w_im_3 = 0.0;
+(* type="instance" *) parameter real v_re_4 = 1.2, v_im_4 = 0.0, r_4 = 50, x_4 = 0.0, w_re_4 = 0.0, w_im_4 = 0.0;
+(* type="instance" *) parameter real v_re_5 = 1.2, v_im_5 = 0.0, r_5 = 40, x_5 = 0.0, w_re_5 = 0.0, w_im_5 = 0.0;
+(* type="instance" *) parameter real v_re_6 = 1.2, v_im_6 = 0.0, r_6 = 33.3333, x_6 = 0.0, w_re_6 = 0.0, w_im_6 = 0.0;
+(* type="instance" *) parameter real v_re_7 = 1.2, v_im_7 = 0.0, r_7 = 28.5714, x_7 = 0.0, w_re_7 = 0.0, w_im_7 = 0.0;
+(* type="instance" *) parameter real v_re_8 = 1.2, v_im_8 = 0.0, r_8 = 25, x_8 = 0.0, w_re_8 = 0.0, w_im_8 = 0.0;
 (* type="instance" *) parameter real r_off = 6.0, x_off = 0.0;   // an off section, ohm
 
 // OVERHEADS (fitted at VDDI = vddi_fit, scaled with VDDI squared)
@@ -47,10 +48,11 @@ electrical code, vdd, vss, amp, phase, pout;
 (* type="instance" *) parameter real d_3_0 = 0.0, d_3_1 = 0.0, d_3_2 = 0.0, d_3_3 = 0.0, d_3_4 = 0.0, d_3_5 = 0.0, d_3_6 = 0.0, d_3_7 = 0.0;
 
 real m[0:3], conductance[0:3];
-real vt_re[0:3], vt_im[0:3], zs_re[0:3], zs_im[0:3], zt_re[0:3], zt_im[0:3];
+real vt_re[0:3], vt_im[0:3], zs_re[0:3], zs_im[0:3], zt_re[0:3], zt_im[0:3], ws_re[0:3], ws_im[0:3], det[0:3];
 integer s, n, code_n, sections_on, scaled;
 real cells_on, mag2, w, mutual, zp_re, zp_im, zloop_re, zloop_im;
-real sv_re, sv_im, sy_re, sy_im, num_re, num_im, d_re, d_im, il_re, il_im;
+real sv_re, sv_im, sy_re, sy_im, sw_re, sw_im, num_re, num_im, il_re, il_im;
+real alpha_re, alpha_im, beta_re, beta_im, gamma_re, gamma_im, e_re, e_im;
 real is_re, is_im, p_stage, p_over, c_supply, vddi;
 
 analog begin
@@ -115,14 +117,14 @@ analog begin
     if (m[s] > 0.5) begin
       n = floor(m[s] + 0.5);
       case (n)
-        1: begin vt_re[s] = v_re_1; vt_im[s] = v_im_1; zs_re[s] = r_1; zs_im[s] = x_1; end
-        2: begin vt_re[s] = v_re_2; vt_im[s] = v_im_2; zs_re[s] = r_2; zs_im[s] = x_2; end
-        3: begin vt_re[s] = v_re_3; vt_im[s] = v_im_3; zs_re[s] = r_3; zs_im[s] = x_3; end
-        4: begin vt_re[s] = v_re_4; vt_im[s] = v_im_4; zs_re[s] = r_4; zs_im[s] = x_4; end
-        5: begin vt_re[s] = v_re_5; vt_im[s] = v_im_5; zs_re[s] = r_5; zs_im[s] = x_5; end
-        6: begin vt_re[s] = v_re_6; vt_im[s] = v_im_6; zs_re[s] = r_6; zs_im[s] = x_6; end
-        7: begin vt_re[s] = v_re_7; vt_im[s] = v_im_7; zs_re[s] = r_7; zs_im[s] = x_7; end
-        8: begin vt_re[s] = v_re_8; vt_im[s] = v_im_8; zs_re[s] = r_8; zs_im[s] = x_8; end
+        1: begin vt_re[s] = v_re_1; vt_im[s] = v_im_1; zs_re[s] = r_1; zs_im[s] = x_1; ws_re[s] = w_re_1; ws_im[s] = w_im_1; end
+        2: begin vt_re[s] = v_re_2; vt_im[s] = v_im_2; zs_re[s] = r_2; zs_im[s] = x_2; ws_re[s] = w_re_2; ws_im[s] = w_im_2; end
+        3: begin vt_re[s] = v_re_3; vt_im[s] = v_im_3; zs_re[s] = r_3; zs_im[s] = x_3; ws_re[s] = w_re_3; ws_im[s] = w_im_3; end
+        4: begin vt_re[s] = v_re_4; vt_im[s] = v_im_4; zs_re[s] = r_4; zs_im[s] = x_4; ws_re[s] = w_re_4; ws_im[s] = w_im_4; end
+        5: begin vt_re[s] = v_re_5; vt_im[s] = v_im_5; zs_re[s] = r_5; zs_im[s] = x_5; ws_re[s] = w_re_5; ws_im[s] = w_im_5; end
+        6: begin vt_re[s] = v_re_6; vt_im[s] = v_im_6; zs_re[s] = r_6; zs_im[s] = x_6; ws_re[s] = w_re_6; ws_im[s] = w_im_6; end
+        7: begin vt_re[s] = v_re_7; vt_im[s] = v_im_7; zs_re[s] = r_7; zs_im[s] = x_7; ws_re[s] = w_re_7; ws_im[s] = w_im_7; end
+        8: begin vt_re[s] = v_re_8; vt_im[s] = v_im_8; zs_re[s] = r_8; zs_im[s] = x_8; ws_re[s] = w_re_8; ws_im[s] = w_im_8; end
       endcase
       zs_re[s] = zs_re[s] * m[s] / conductance[s];
     end else begin
@@ -130,6 +132,8 @@ analog begin
       vt_im[s] = 0.0;
       zs_re[s] = r_off;
       zs_im[s] = x_off;
+      ws_re[s] = 0.0;
+      ws_im[s] = 0.0;
     end
   end
 
@@ -141,35 +145,45 @@ analog begin
   zloop_re = 4 * w * ls / q + rl;
   zloop_im = 4 * w * ls - 1 / (w * ct);
 
-  // Zt_s = Z_s + Z_primary; sums of V_s / Zt_s and 1 / Zt_s
-  sv_re = 0; sv_im = 0; sy_re = 0; sy_im = 0;
+  // Per section, Zt I + W conj(I) = E with Zt = Z + Z_primary and the EMF E = V - j w M I_L, so
+  // I = (conj(Zt) E - W conj(E)) / det with det = |Zt|^2 - |W|^2. Sums over the sections:
+  // A = sum((conj(Zt) V - W conj(V)) / det), P = sum(conj(Zt) / det), Q = sum(W / det)
+  sv_re = 0; sv_im = 0; sy_re = 0; sy_im = 0; sw_re = 0; sw_im = 0;
   for (s = 0; s < 4; s = s + 1) begin
     zt_re[s] = zs_re[s] + zp_re;
     zt_im[s] = zs_im[s] + zp_im;
-    mag2 = zt_re[s] * zt_re[s] + zt_im[s] * zt_im[s];
-    sy_re = sy_re + zt_re[s] / mag2;
-    sy_im = sy_im - zt_im[s] / mag2;
-    sv_re = sv_re + (vt_re[s] * zt_re[s] + vt_im[s] * zt_im[s]) / mag2;
-    sv_im = sv_im + (vt_im[s] * zt_re[s] - vt_re[s] * zt_im[s]) / mag2;
+    det[s] = zt_re[s] * zt_re[s] + zt_im[s] * zt_im[s] - ws_re[s] * ws_re[s] - ws_im[s] * ws_im[s];
+    sv_re = sv_re + (zt_re[s] * vt_re[s] + zt_im[s] * vt_im[s] - ws_re[s] * vt_re[s] - ws_im[s] * vt_im[s]) / det[s];
+    sv_im = sv_im + (zt_re[s] * vt_im[s] - zt_im[s] * vt_re[s] + ws_re[s] * vt_im[s] - ws_im[s] * vt_re[s]) / det[s];
+    sy_re = sy_re + zt_re[s] / det[s];
+    sy_im = sy_im - zt_im[s] / det[s];
+    sw_re = sw_re + ws_re[s] / det[s];
+    sw_im = sw_im + ws_im[s] / det[s];
   end
 
-  // loop current per volt of VDDI: I_L = -j w M sum(V_s / Zt_s) / (Z_loop + (w M)^2 sum(1 / Zt_s))
-  num_re = w * mutual * sv_im;
-  num_im = -w * mutual * sv_re;
-  d_re = zloop_re + w * w * mutual * mutual * sy_re;
-  d_im = zloop_im + w * w * mutual * mutual * sy_im;
-  mag2 = d_re * d_re + d_im * d_im;
-  il_re = (num_re * d_re + num_im * d_im) / mag2;
-  il_im = (num_im * d_re - num_re * d_im) / mag2;
+  // loop: Z_loop I_L + j w M sum(I_s) = 0, so alpha I_L + beta conj(I_L) = gamma with
+  // alpha = Z_loop + (w M)^2 P, beta = (w M)^2 Q, gamma = -j w M A (per volt of VDDI)
+  alpha_re = zloop_re + w * w * mutual * mutual * sy_re;
+  alpha_im = zloop_im + w * w * mutual * mutual * sy_im;
+  beta_re = w * w * mutual * mutual * sw_re;
+  beta_im = w * w * mutual * mutual * sw_im;
+  gamma_re = w * mutual * sv_im;
+  gamma_im = -w * mutual * sv_re;
 
-  // power the sources give per VDDI^2: I_s = (V_s - j w M I_L) / Zt_s, P = Re(V_s conj(I_s)) / 2
+  // I_L = (conj(alpha) gamma - beta conj(gamma)) / (|alpha|^2 - |beta|^2)
+  num_re = alpha_re * gamma_re + alpha_im * gamma_im - beta_re * gamma_re - beta_im * gamma_im;
+  num_im = alpha_re * gamma_im - alpha_im * gamma_re + beta_re * gamma_im - beta_im * gamma_re;
+  mag2 = alpha_re * alpha_re + alpha_im * alpha_im - beta_re * beta_re - beta_im * beta_im;
+  il_re = num_re / mag2;
+  il_im = num_im / mag2;
+
+  // power the sources give per VDDI^2: P = Re(V_s conj(I_s)) / 2
   p_stage = 0;
   for (s = 0; s < 4; s = s + 1) begin
-    num_re = vt_re[s] + w * mutual * il_im;
-    num_im = vt_im[s] - w * mutual * il_re;
-    mag2 = zt_re[s] * zt_re[s] + zt_im[s] * zt_im[s];
-    is_re = (num_re * zt_re[s] + num_im * zt_im[s]) / mag2;
-    is_im = (num_im * zt_re[s] - num_re * zt_im[s]) / mag2;
+    e_re = vt_re[s] + w * mutual * il_im;
+    e_im = vt_im[s] - w * mutual * il_re;
+    is_re = (zt_re[s] * e_re + zt_im[s] * e_im - ws_re[s] * e_re - ws_im[s] * e_im) / det[s];
+    is_im = (zt_re[s] * e_im - zt_im[s] * e_re + ws_re[s] * e_im - ws_im[s] * e_re) / det[s];
     p_stage = p_stage + (vt_re[s] * is_re + vt_im[s] * is_im) / 2;
   end
 

@@ -1,25 +1,36 @@
 """The envelope model: section sources fitted from block simulations, the compiled Verilog-A model over
 the 32 codes, and its comparison with the whole macro.
 
-A section with m active cells is, at the fundamental on its primary ends, a Thevenin source
-V_m VDDI behind Z_m; an off section is a passive z_off. benches/model_fit.sp runs S3 through m = 8, 4,
-2, 1 and off on the transformer, S2 at eight cells in the first and sixth windows, S0 and S1 off. From
-the fundamental phasors of the ends' voltage U and the primary current I (against the LO source):
+A section with m active cells gives, at the fundamental on its primary ends, a voltage U that depends on
+its primary current I. The current at the switching instants moves the edges (it commutates the ends
+in the dead time and pushes them past the rails), and that current is a real projection of I, so the
+law is linear in I and in conj(I), not a Thevenin source:
 
-    U = V_m VDDI - Z_m I                  two loads at m = 8 (codes 15 and 7) and at m = 1 (codes 8
-                                          and 0): V and Z of both states
-    Z_m = Z_1 + (Z_8 - Z_1) (1 - 1/m) / (1 - 1/8)
-    V_m = (U_m + Z_m I_m) / VDDI_m        m = 2 and 4, each at one load; m = 3 and 5..7 linear in 1/m
-                                          between their measured neighbours
+    U = V_m VDDI - Z_m I - W_m conj(I)
+
+An off section is a passive z_off. benches/model_fit.sp runs S1, S2 and S3 on the transformer with S0
+off: first all three at eight cells, then S1 off, then S2 off, while S3 steps through m = 8, 1, 2, 4 and
+off with S2 back at eight cells from its m = 1 window on. From the fundamental phasors of U and I
+(against the LO source):
+
+    m = 8                                 three loads, the law solved exactly: the loads of codes 23,
+                                          15 and 7 (31, 49 and 68 deg at tt)
+    m = 1                                 two loads (codes 0 and 8): V and Z with W_1 = 0
+    Z_m = Z_1 + (Z_8 - Z_1) (1 - 1/m) / (1 - 1/8), and W_m the same way from 0 to W_8
+    V_m = (U_m + Z_m I_m + W_m conj(I_m)) / VDDI_m
+                                          m = 2 and 4, each at one load beside a full section (codes
+                                          9 and 11); m = 3 and 5..7 linear in 1/m between their
+                                          measured neighbours
     z_off = -U / I                        on an off section's primary
 
-The check is m = 4 with its V taken from m = 2 and 8 alone: the current that it gives into the load it
-met against the one simulated. The supply overheads are the section's draw beyond its source's
-power, P_m - Re(V_m VDDI conj(I_m)) / 2, as p_section + m p_cell from m = 8 and 1 (m = 4 and 2 the
-checks), scaled with VDDI squared; an off section's draw, the rest of VDDI's draw (LO buffer,
-detector, decap) and the header's resistance come from the same run, as do the transformer's two
-capacitors at the corner. model/combiner_envelope.va holds the network's equations;
-rcpa.network.solve is the same network in Python.
+The checks are m = 8 at the fourth load, S2's at code 8 (62 deg), and m = 4 with its V taken from m = 2,
+8 and 1 alone: the current that each gives into the load it met against the one simulated. A state whose
+W is not below its loop impedance |Z_m + Z_p| has no unique current and fails the fit. The supply
+overheads are the section's draw beyond its source's power, P_m - Re(V_m VDDI conj(I_m)) / 2, as
+p_section + m p_cell from m = 8 and 1 (m = 4 and 2 the checks), scaled with VDDI squared; an off
+section's draw, the rest of VDDI's draw (LO buffer, detector, decap) and the header's resistance come
+from the same run, as do the transformer's two capacitors at the corner. model/combiner_envelope.va
+holds the network's equations; rcpa.model.solve is the same network in Python.
 
     python3 -m rcpa.model build | run | check | sweep
 
@@ -179,7 +190,7 @@ def settled(wave, name, label, t0, periods):
 
 @dataclass
 class Fit:
-    sources: dict                # {m: (V per volt of VDDI, Z ohm)}, m = 1..8
+    sources: dict                # {m: (V per volt of VDDI, Z ohm, W ohm)}, m = 1..8
     z_off: complex               # an off section at its ends, ohm
     p_cell: float                # W at vddi_fit
     p_section: float
@@ -194,8 +205,9 @@ class Fit:
     def params(self):
         """The model's instance parameters."""
         found = {}
-        for m, (v, z) in sorted(self.sources.items()):
-            found |= {f"v_re_{m}": v.real, f"v_im_{m}": v.imag, f"r_{m}": z.real, f"x_{m}": z.imag}
+        for m, (v, z, w) in sorted(self.sources.items()):
+            found |= {f"v_re_{m}": v.real, f"v_im_{m}": v.imag, f"r_{m}": z.real, f"x_{m}": z.imag,
+                      f"w_re_{m}": w.real, f"w_im_{m}": w.imag}
         return found | dict(r_off=self.z_off.real, x_off=self.z_off.imag, p_cell=self.p_cell,
                             p_section=self.p_section, p_off=self.p_off, p_fixed=self.p_fixed,
                             vddi_fit=self.vddi_fit, r_header=self.r_header, f0=F0, cb=self.cb, ct=self.ct,
@@ -208,9 +220,10 @@ class Fit:
     def figures(self):
         found = {}
         for m in (8, 4, 2, 1):
-            v, z = self.sources[m]
+            v, z, w = self.sources[m]
             found |= {f"fit_v_m{m}": abs(v), f"fit_v_m{m}_deg": math.degrees(cmath.phase(v)),
-                      f"fit_r_m{m}_ohm": z.real, f"fit_x_m{m}_ohm": z.imag}
+                      f"fit_r_m{m}_ohm": z.real, f"fit_x_m{m}_ohm": z.imag,
+                      f"fit_w_re_m{m}_ohm": w.real, f"fit_w_im_m{m}_ohm": w.imag}
         found |= dict(fit_r_off_ohm=self.z_off.real, fit_x_off_ohm=self.z_off.imag,
                       fit_p_cell_mw=1e3 * self.p_cell, fit_p_section_mw=1e3 * self.p_section,
                       fit_p_off_mw=1e3 * self.p_off, fit_p_fixed_mw=1e3 * self.p_fixed,
@@ -229,6 +242,47 @@ def thevenin(first, second):
     return complex(v), complex(z)
 
 
+def widely_linear(points):
+    """(V per volt of VDDI, Z, W) of one state met at three loads, each (vddi, U, I):
+    U = V vddi - Z I - W conj(I)."""
+    a = np.array([[vddi, -i, -i.conjugate()] for vddi, _, i in points], complex)
+    if abs(np.linalg.det(a)) < 1e-9 * np.prod([np.linalg.norm(row) for row in a]):
+        raise ModelError("the three loads of a state do not separate its source, Z and W")
+    v, z, w = np.linalg.solve(a, np.array([u for _, u, _ in points], complex))
+    return complex(v), complex(z), complex(w)
+
+
+def current(emf, zt, w):
+    """I from Zt I + W conj(I) = EMF."""
+    return (zt.conjugate() * emf - w * emf.conjugate()) / (abs(zt) ** 2 - abs(w) ** 2)
+
+
+def primary(net):
+    """Z_p of one primary winding with its blocking capacitor at f0, ohm."""
+    return W0 * net.lp / net.q + 1j * (W0 * net.lp - 1 / (W0 * net.cb))
+
+
+def solve(sources, impedances, conjugates, net):
+    """(I_L, [I_s]) of the network for section laws U_s = V_s - Z_s I_s - W_s conj(I_s), V_s in volts:
+    per section Zt I + W conj(I) = V - j w M I_L with Zt = Z + Z_p, and Z_loop I_L + j w M sum(I_s) = 0,
+    which leaves alpha I_L + beta conj(I_L) = gamma. The loop current flows as in
+    model/combiner_envelope.va, against rcpa.network's."""
+    mutual = W0 * net.k * math.sqrt(net.lp * net.ls)
+    zp = primary(net)
+    zloop = 4 * (W0 * net.ls / net.q + 1j * W0 * net.ls) + 1 / (1j * W0 * net.ct) + net.rl
+    totals = [0j, 0j, 0j]
+    for v, z, w in zip(sources, impedances, conjugates):
+        det = abs(z + zp) ** 2 - abs(w) ** 2
+        totals[0] += ((z + zp).conjugate() * v - w * v.conjugate()) / det
+        totals[1] += (z + zp).conjugate() / det
+        totals[2] += w / det
+    alpha = zloop + mutual ** 2 * totals[1]
+    beta = mutual ** 2 * totals[2]
+    gamma = -1j * mutual * totals[0]
+    loop = (alpha.conjugate() * gamma - beta * gamma.conjugate()) / (abs(alpha) ** 2 - abs(beta) ** 2)
+    return loop, [current(v - 1j * mutual * loop, z + zp, w) for v, z, w in zip(sources, impedances, conjugates)]
+
+
 def impedance(m, z1, z8):
     """Z_m between the two states met at two loads, linear in 1/m."""
     return z1 + (z8 - z1) * (1 - 1 / m) / (1 - 1 / 8)
@@ -244,9 +298,9 @@ def between(m, known):
     return known[low] + (known[high] - known[low]) * x
 
 
-def overhead(source, vddi, current, power, vddi_fit):
+def overhead(source, vddi, primary_current, power, vddi_fit):
     """The section's draw beyond its source's power, scaled to vddi_fit."""
-    return (power - (source * vddi * current.conjugate()).real / 2) * (vddi_fit / vddi) ** 2
+    return (power - (source * vddi * primary_current.conjugate()).real / 2) * (vddi_fit / vddi) ** 2
 
 
 def fit(stem):
@@ -256,13 +310,13 @@ def fit(stem):
         windows = {label: (t0, n) for label, t0, n in extract.read_windows(f"{stem}.windows")}
     except extract.WaveError as error:
         raise ModelError(str(error)) from None
-    missing = {"c15", "m8", "m4", "m2", "m1", "c8", "off"} - set(windows)
+    missing = {"c23", "c15", "m8", "m4", "m2", "m1", "c8", "off"} - set(windows)
     if missing:
         raise ModelError(f"{stem}.windows lacks the windows {', '.join(sorted(missing))}")
 
     try:
         states = {}
-        for label in ("c15", "m8", "m4", "m2", "m1", "c8"):
+        for label in ("c23", "c15", "m8", "m4", "m2", "m1", "c8"):
             t0, n = windows[label]
             settled(wave, "i(vprimary)", label, t0, n)
             vddi = mean(wave, ("v(vddis)",), t0, n)
@@ -270,6 +324,12 @@ def fit(stem):
             i = phasor(wave, "i(vprimary)", t0, n)
             power = mean(wave, ("v(vddis)", "i(vsec)"), t0, n)
             states[label] = (vddi, u, i, power)
+
+        # S2 at eight cells beside S3 at one: the check of m = 8
+        t0, n = windows["c8"]
+        settled(wave, "i(vprimary2)", "c8", t0, n)
+        u = phasor(wave, "v(p2a)", t0, n) - phasor(wave, "v(p2b)", t0, n)
+        neighbour8 = (states["c8"][0], u, phasor(wave, "i(vprimary2)", t0, n))
 
         # off section: S0's primary with two sections running
         t0, n = windows["c15"]
@@ -295,13 +355,13 @@ def fit(stem):
         raise ModelError(str(error)) from None
 
     # SOURCES
-    v8, z8 = thevenin(states["c15"][:3], states["m8"][:3])
+    v8, z8, w8 = widely_linear([states[label][:3] for label in ("c23", "c15", "m8")])
     v1, z1 = thevenin(states["m1"][:3], states["c8"][:3])
     measured = {8: v8, 1: v1}
     for m in (4, 2):
         vddi, u, i, _ = states[f"m{m}"]
-        measured[m] = (u + impedance(m, z1, z8) * i) / vddi
-    sources = {m: (between(m, measured), impedance(m, z1, z8)) for m in range(1, 9)}
+        measured[m] = (u + impedance(m, z1, z8) * i + impedance(m, 0, w8) * i.conjugate()) / vddi
+    sources = {m: (between(m, measured), impedance(m, z1, z8), impedance(m, 0, w8)) for m in range(1, 9)}
 
     # OVERHEADS
     over = {m: overhead(sources[m][0], *[states[f"m{m}"][k] for k in (0, 2, 3)], vddi8) for m in (8, 4, 2, 1)}
@@ -310,14 +370,19 @@ def fit(stem):
     found = Fit(sources, z_off, p_cell, p_section, p_off, p_fixed, vddi8, r_header, cb, ct)
 
     # CHECKS
+    # m = 8 into the load that S2 met at code 8
+    vddi_c8, u_c8, i_c8 = neighbour8
+    predicted8 = current(v8 * vddi_c8, z8 + u_c8 / i_c8, w8)
     # m = 4 from m = 2 and 8 alone, into the load it met
     vddi4, u4, i4, _ = states["m4"]
     v4 = between(4, {m: measured[m] for m in (8, 2, 1)})
-    predicted = v4 * vddi4 / (sources[4][1] + u4 / i4)
+    predicted = current(v4 * vddi4, sources[4][1] + u4 / i4, sources[4][2])
     # m = 8: the output that the network's equations give from the fitted sources
-    loop, _ = network.solve([0, 0, 0, v8 * vddi8], [z_off] * 3 + [z8], found.network())
-    rfout_model = -TRANSFORMER["rl"] * loop
+    loop, _ = solve([0j, 0j, 0j, v8 * vddi8], [z_off] * 3 + [z8], [0j] * 3 + [w8], found.network())
+    rfout_model = TRANSFORMER["rl"] * loop
     found.checks = dict(
+        fit_check_m8_db=20 * math.log10(abs(predicted8) / abs(i_c8)),
+        fit_check_m8_deg=math.degrees(cmath.phase(predicted8 / i_c8)),
         fit_check_m4_db=20 * math.log10(abs(predicted) / abs(i4)),
         fit_check_m4_deg=math.degrees(cmath.phase(predicted / i4)),
         fit_check_m4_p_mw=1e3 * (over[4] - p_section - 4 * p_cell),
@@ -326,16 +391,19 @@ def fit(stem):
         fit_rfout_m8_deg=math.degrees(cmath.phase(rfout_model / rfout8)))
 
     problems = []
-    if not all(G_RANGE[0] <= abs(v) <= G_RANGE[1] for v, _ in sources.values()):
+    if not all(G_RANGE[0] <= abs(v) <= G_RANGE[1] for v, _, _ in sources.values()):
         problems.append(f"a source lies outside {G_RANGE} times VDDI")
-    if min(z.real for _, z in sources.values()) <= 0 or z_off.real <= 0:
+    if min(z.real for _, z, _ in sources.values()) <= 0 or z_off.real <= 0:
         problems.append("a source resistance is not positive")
+    zp = primary(found.network())
+    if any(abs(w) >= abs(z + zp) for _, z, w in sources.values()):
+        problems.append("a state's W reaches its loop impedance |Z + Z_p|: its current is not unique")
     if min(p_cell, p_section, p_off, p_fixed) < -OVERHEAD_FLOOR or not 0 <= r_header < 5:
         problems.append("a supply overhead or the header's resistance is negative or absurd")
-    for name in ("fit_check_m4_db", "fit_rfout_m8_db"):
+    for name in ("fit_check_m8_db", "fit_check_m4_db", "fit_rfout_m8_db"):
         if abs(found.checks[name]) > CHECK_DB:
             problems.append(f"{name} = {found.checks[name]:.2f} dB, beyond {CHECK_DB} dB")
-    for name in ("fit_check_m4_deg", "fit_rfout_m8_deg"):
+    for name in ("fit_check_m8_deg", "fit_check_m4_deg", "fit_rfout_m8_deg"):
         if abs(found.checks[name]) > CHECK_DEG:
             problems.append(f"{name} = {found.checks[name]:.1f} deg, beyond {CHECK_DEG} deg")
     if problems:

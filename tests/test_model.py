@@ -11,10 +11,11 @@ from rcpa.network import code_state
 
 SOURCE = 1.2 - 0.3j
 IMPEDANCE = 30 + 10j
+CONJUGATE = -20 + 60j
 
 
-def state(vddi, load, source=SOURCE, impedance=IMPEDANCE):
-    current = source * vddi / (impedance + load)
+def state(vddi, load, source=SOURCE, impedance=IMPEDANCE, conjugate=0j):
+    current = model.current(source * vddi, impedance + load, conjugate)
     return vddi, load * current, current
 
 
@@ -34,6 +35,58 @@ def test_thevenin_catches_a_doubled_source():
 def test_one_load_twice_fails():
     with pytest.raises(model.ModelError):
         model.thevenin(state(1.8, 50 + 100j), state(1.75, 50 + 100j))
+
+
+LOADS = ((120 + 75j, 1.76), (100 + 115j, 1.78), (55 + 135j, 1.79))
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_widely_linear_from_three_loads(order):
+    points = [state(LOADS[k][1], LOADS[k][0], conjugate=CONJUGATE) for k in order]
+    v, z, w = model.widely_linear(points)
+    assert v == pytest.approx(SOURCE, abs=1e-9)
+    assert z == pytest.approx(IMPEDANCE, abs=1e-9)
+    assert w == pytest.approx(CONJUGATE, abs=1e-9)
+    # each point obeys U = V vddi - Z I - W conj(I)
+    for vddi, u, i in points:
+        assert u == pytest.approx(v * vddi - z * i - w * i.conjugate(), abs=1e-12)
+
+
+def test_widely_linear_catches_a_swapped_conjugate():
+    points = [state(vddi, load, conjugate=CONJUGATE.conjugate()) for load, vddi in LOADS]
+    _, _, w = model.widely_linear(points)
+    assert abs(w - CONJUGATE) > 50
+
+
+def test_widely_linear_needs_three_loads():
+    with pytest.raises(model.ModelError):
+        model.widely_linear([state(1.8, 50 + 100j), state(1.75, 50 + 100j), state(1.7, 50 + 100j)])
+
+
+def test_current_solves_its_law():
+    emf, zt, w = 1.5 - 0.4j, 140 + 90j, 30 - 70j
+    i = model.current(emf, zt, w)
+    assert zt * i + w * i.conjugate() == pytest.approx(emf, abs=1e-12)
+    assert model.current(emf, zt, 0j) == pytest.approx(emf / zt)
+
+
+def test_solve_matches_the_real_system_and_rcpa_network():
+    net = network.NETWORK
+    sources = [0j, 1.9 + 0.3j, 2.0 - 0.1j, 2.1 + 0.2j]
+    impedances = [6 - 0.1j, 60 + 100j, 55 + 90j, 70 + 110j]
+    conjugates = [0j, -25 + 80j, -20 + 70j, 10 - 30j]
+    loop, currents = model.solve(sources, impedances, conjugates, net)
+    # every section's law and the loop, each equation checked on its own
+    mutual = model.W0 * net.k * math.sqrt(net.lp * net.ls)
+    zp = model.primary(net)
+    for v, z, w, i in zip(sources, impedances, conjugates, currents):
+        assert (z + zp) * i + w * i.conjugate() + 1j * mutual * loop == pytest.approx(v, abs=1e-12)
+    zloop = 4 * (model.W0 * net.ls / net.q + 1j * model.W0 * net.ls) + 1 / (1j * model.W0 * net.ct) + net.rl
+    assert zloop * loop + 1j * mutual * sum(currents) == pytest.approx(0, abs=1e-12)
+    # without W, rcpa.network's loop current with its sign the other way round
+    loop0, _ = model.solve(sources, impedances, [0j] * 4, net)
+    reference, _ = network.solve(sources, impedances, net)
+    assert loop0 == pytest.approx(-reference, rel=1e-9)
 
 
 def test_impedance_and_source_laws():
@@ -99,9 +152,9 @@ def test_compose_leaves_listed_blocks_to_the_netlist(tmp_path):
     assert "param vdd=1.8" not in deck
 
 
-# THE COMPILED MODEL AGAINST rcpa.network
-# A known source set: V and Z of each state, an off section, no header, so VDDI is the pin's voltage.
-KNOWN = {m: (1.15 - 0.05j * m, 180 / m + (15 - 3 * m) * 1j) for m in range(1, 9)}
+# THE COMPILED MODEL AGAINST rcpa.model.solve
+# A known law set: V, Z and W of each state, an off section, no header, so VDDI is the pin's voltage.
+KNOWN = {m: (1.15 - 0.05j * m, 180 / m + (15 - 3 * m) * 1j, (-3 + 9j) * (1 - 1 / m)) for m in range(1, 9)}
 Z_OFF = 6 - 0.2j
 
 
@@ -115,19 +168,19 @@ def test_model_matches_the_phasor_solution(tmp_path):
     for code in range(32):
         for sweep, extra in ((nominal, {}), (skewed, mismatch)):
             vddi = sweep.vpin[code]
-            sources, impedances = [], []
+            sources, impedances, conjugates = [], [], []
             for s, m in enumerate(code_state(code)):
-                v, z = KNOWN[m] if m else (0, Z_OFF)
+                v, z, w = KNOWN[m] if m else (0j, Z_OFF, 0j)
                 if m and s == 3:
                     scale = m / ((m - 1) + 1 / (1 + extra.get("d_3_0", 0.0)))
                     z = z.real * scale + 1j * z.imag
                 sources.append(v * vddi)
                 impedances.append(z)
-            loop, _ = network.solve(sources, impedances, net)
+                conjugates.append(w)
+            loop, _ = model.solve(sources, impedances, conjugates, net)
             pout = abs(loop) ** 2 * net.rl / 2
             assert 10 ** (sweep.pout_dbm[code] / 10) * 1e-3 == pytest.approx(pout, rel=1e-6)
-            # rcpa.network counts the loop current the other way round
-            phase = math.degrees(cmath.phase(-loop))
+            phase = math.degrees(cmath.phase(loop))
             assert (sweep.phase_deg[code] - phase + 180) % 360 - 180 == pytest.approx(0, abs=1e-4)
     assert skewed.pout_dbm[0] < nominal.pout_dbm[0]
 
