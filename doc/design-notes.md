@@ -322,6 +322,32 @@ doc/crossed_corners.csv; the section, ipd and code_point benches on the extracte
     grew and S1 went low-Vt), against a budget of 300 s; the same run took 244 CPU-s in CI's run of
     the same commit. The figure moves with the machine's load. Open.
 
+## Envelope model (make model, benches model and model_check)
+
+1. **One load could not separate a section's source from its impedance.** The first fit ran one
+   section with three off sections, so every state saw the same load (56 + 137j ohm at tt), and Z = z/m
+   gave cell impedances from 199 - 79j to 198 - 24j ohm depending on the pair of states used. Fix: a
+   second section runs in two windows of benches/model_fit.sp, so m = 8 and m = 1 meet two loads each.
+2. **The model was 0.38 dB low at code 31 and 0.82 dB at code 24** (model_check, tt). Cause: a
+   section is not a linear source at the fundamental. The primary current at the switching instants
+   moves the edges, so a Thevenin taken at the code 15 and code 7 loads (49 and 68 deg) does not hold
+   at code 31's 16 deg. Fix: the section law U = V VDDI - Z I - W conj(I), since that current is a
+   real projection of the phasor I, solved in closed form in the Verilog-A; m = 8 is fitted at the
+   loads of codes 23, 15 and 7 (a third section runs in the first window), and m = 2 and 4 are measured
+   beside a full section. model_check at tt: 0.10, 0.03, 0.37 and 0.12 dB at codes 31, 15, 24 and 8.
+3. **The first fit with that law was not trusted**: with m = 8 taken at the loads of codes 15, 8 and 7
+   only (49 to 68 deg), V_8 came out at 2.9 VDDI and the overheads went negative, an ill-conditioned
+   solve. Fix: the code 23 window (31 deg); V_8 is 1.90 VDDI and a fourth load, held back, checks it
+   to 0.02 dB.
+4. **The fit refuses the slow corners.** At ss_hot a window drifts by 1.37 dB between periods, and at
+   ss_cold S3's primary current at m = 1 falls from 4.6 to 1.2 mA once a second section starts. This is
+   the clock path's failure at those corners (clock path 16-18), and the fit stops rather than fit an
+   unsettled window, so both model benches give no figure there.
+5. **OpenVAF (23.5.0) compiled three constructs wrongly or not at all.** Parameter ranges with integer
+   bounds crashed the compiler (written as reals); per-state sources kept in a real array read by
+   index compiled but gave zero (a case statement instead); an efficiency output dividing by V(vdd)
+   gave nan (the model outputs power; efficiency is computed outside it).
+
 ## Enable mapper's benches and flow (make logic)
 
 1. **Verilator reported 3,506 failures where Icarus reported none.** Cause: Verilator schedules
