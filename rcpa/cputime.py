@@ -2,8 +2,10 @@
 
     python3 -m rcpa.cputime build/signoff
 
-Reads every run.log under the folder: the transient and AC analysis times and the largest program size
-that ngspice's `rusage all` writes there. A log without them is listed as such, not as zero.
+Reads each run's folder under the folder: the transient and AC analysis times and the largest program
+size that ngspice's `rusage all` writes in its logs (a deck's run.log, and the logs of the simulations that a
+command bench makes in its folder), and the CPU time that the mapper's flow prints. A run without them is
+listed as such, not as zero.
 """
 
 import re
@@ -27,26 +29,44 @@ def peak_megabytes(text):
     return max(sizes) if sizes else None
 
 
+def flow_seconds(text):
+    """The CPU time (s) of the flow's `# flow: N s wall, M CPU-s` line; None if none."""
+    found = re.findall(r"^# flow: [0-9.]+ s wall, ([0-9.]+) CPU-s$", text, re.M)
+    return sum(map(float, found)) if found else None
+
+
+def run_figures(folder):
+    """(CPU seconds, peak MB) of one run's folder: its deck's or command's logs and those below it."""
+    seconds, megabytes = [], []
+    for log in sorted(folder.glob("**/*.log")):
+        text = log.read_text(errors="replace")
+        for value in (analysis_seconds(text), flow_seconds(text) if log.name == "command.log" else None):
+            if value is not None:
+                seconds.append(value)
+        if (size := peak_megabytes(text)) is not None:
+            megabytes.append(size)
+    return (sum(seconds) if seconds else None), (max(megabytes) if megabytes else None)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     top = Path(argv[0] if argv else "build/signoff")
-    logs = sorted(top.glob("**/spec/*/*/run.log"))
-    if not logs:
-        print(f"cputime: no run.log under {top}", file=sys.stderr)
+    folders = sorted({log.parent for name in ("run.log", "command.log") for log in top.glob(f"**/spec/*/*/{name}")})
+    if not folders:
+        print(f"cputime: no run.log or command.log under {top}", file=sys.stderr)
         return 1
     print(f"{'configuration':22s} {'bench':14s} {'point':32s} {'cpu_s':>8s} {'peak_mb':>8s}")
     total, over = 0.0, []
-    for log in logs:
-        text = log.read_text(errors="replace")
-        seconds, megabytes = analysis_seconds(text), peak_megabytes(text)
+    for folder in folders:
+        seconds, megabytes = run_figures(folder)
         total += seconds or 0.0
         if (seconds or 0) > BUDGET_S or (megabytes or 0) > BUDGET_MB:
-            over.append(f"{log.parent.parent.name} {log.parent.name}")
+            over.append(f"{folder.parent.name} {folder.name}")
         shown_s = f"{seconds:8.1f}" if seconds is not None else "  (none)"
         shown_mb = f"{megabytes:8.0f}" if megabytes is not None else "  (none)"
-        configuration = log.parents[3].name
-        print(f"{configuration:22s} {log.parent.parent.name:14s} {log.parent.name:32s} {shown_s} {shown_mb}")
-    print(f"total analysis time {total / 60:.1f} CPU-minutes over {len(logs)} runs")
+        configuration = folder.parents[2].name
+        print(f"{configuration:22s} {folder.parent.name:14s} {folder.name:32s} {shown_s} {shown_mb}")
+    print(f"total analysis time {total / 60:.1f} CPU-minutes over {len(folders)} runs")
     if over:
         print(f"over {BUDGET_S} CPU-s or {BUDGET_MB} MB a run: {', '.join(over)}")
     return 0
