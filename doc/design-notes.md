@@ -93,6 +93,18 @@ run), unless an entry says extracted.
     switch gate dipping to -0.06 V against a drain at 2.02 V; a sense inverter and a 2 um keeper in
     pa_core (drawn, DRC and LVS clean) deepened the dip to -0.08 V and raised stress_m8 to 2.109 V
     (section, ff_hot, extracted). Not taken.
+21. **Low-Vt pull-ups in the fronts and section drivers did not rescue the slow corners**
+    (doc/attempts/sscold_8.md; code_point at code 31 and the section bench, extracted core). The
+    fronts on low-Vt devices at the landed tt trip points gave 7.7 to 8.8 dBm at ss_cold, and low-Vt
+    pull-ups anywhere on the fronts killed the macro. Cause: pfet_01v8_lvt at L = 0.35 carries 0.6
+    times the current per fF of its input when driven rail to rail (tables gmid, cgate_w), and its
+    higher trip point makes GN fall later and less far, so pa_core's NMOS-gate driver stops lifting NG.
+    A low-Vt section-driver NMOS with a stronger GN pull-down gave 13.35 dBm at ss_cold but 12.04 at
+    ss_hot, an overlap of 14.3 ps at ff_hot and stress_m8 2.148 V. Not taken.
+22. **CK at 50 % duty made the slow corners worse** (doc/attempts/sscold_9.md). The LO buffer's S2
+    as a copy of the low-Vt S1 brings CK from 44.7 to 50.9 % high at ss_cold (lo_start), but code 31
+    fell from 9.13 to -7.21 dBm there. Cause: CK's short high time had been compensating the slow
+    CKS rise after it; with CK at 50 % GN stays high for two thirds of the period. Not taken.
 
 ## LO buffer and LO detector
 
