@@ -1,4 +1,4 @@
-model_fit: three pa_sections on the transformer, S3 stepped through m = 8, 4, 2, 1 and off, for the model's fit
+model_fit: three pa_sections on the transformer, S3 stepped through m = 8, 4, 2, 1 and off beside none, one or two running sections, for the model's fit
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/header.spice
 .include ../cells/decap.spice
@@ -50,16 +50,24 @@ RWCKB3 ckb ckb3 20
 CWCKB3 ckb3 0 10f
 
 * CONTROLS
-* VDD level through 1 kohm, as from the mapper. S3 runs eight cells until period 30, one until 48,
-* two until 57, four until 66, then it is off. S2 runs eight cells until period 21 and from 39 on, S1
-* until period 12. So m = 8 meets the loads of codes 23, 15, 8 and 7, m = 1 those of codes 8 and 0, and
-* m = 2 and 4 run beside a full section, as at the codes where they mostly run (codes 9 and 11).
-Venb enb_s 0 pwl(0 {vdd} {30.25*period} {vdd} {30.25*period+100p} 0)
-Vena ena_s 0 pwl(0 {vdd} {30.25*period} {vdd} {30.25*period+100p} 0 {57.25*period} 0 {57.25*period+100p} {vdd})
-Ven1 en1_s 0 pwl(0 {vdd} {30.25*period} {vdd} {30.25*period+100p} 0 {48.25*period} 0 {48.25*period+100p} {vdd})
-Voff off_s 0 pwl(0 0 {66.25*period} 0 {66.25*period+100p} {vdd})
-Voff2 off2_s 0 pwl(0 0 {21.25*period} 0 {21.25*period+100p} {vdd} {39.25*period} {vdd} {39.25*period+100p} 0)
-Voff1 off1_s 0 pwl(0 0 {12.25*period} 0 {12.25*period+100p} {vdd})
+* VDD level through 1 kohm, as from the mapper, each change a quarter period after a rising LO crossing.
+* S1 and S2 start off and only turn on, since a section's turn-on or turn-off takes the longest to
+* settle. S3 meets the loads of codes 7, 0, 1, 3 alone, 11 and 8 beside S2, 15 beside S2 at eight
+* cells, and 23, 19 and 17 beside both; then it is off.
+*   periods  0-10 10-16 16-22 22-28 28-36 36-42 42-48 48-56 56-62 62-68 68-74
+*   S3 m        8     1     2     4     4     1     8     8     4     2   off
+*   S2        off   off   off   off     8     8     8     8     8     8     8
+*   S1        off   off   off   off   off   off   off     8     8     8     8
+Venb enb_s 0 pwl(0 {vdd} {10.25*period} {vdd} {10.25*period+100p} 0 {42.25*period} 0 {42.25*period+100p} {vdd}
++ {56.25*period} {vdd} {56.25*period+100p} 0)
+Vena ena_s 0 pwl(0 {vdd} {10.25*period} {vdd} {10.25*period+100p} 0 {22.25*period} 0 {22.25*period+100p} {vdd}
++ {36.25*period} {vdd} {36.25*period+100p} 0 {42.25*period} 0 {42.25*period+100p} {vdd}
++ {62.25*period} {vdd} {62.25*period+100p} 0)
+Ven1 en1_s 0 pwl(0 {vdd} {10.25*period} {vdd} {10.25*period+100p} 0 {16.25*period} 0 {16.25*period+100p} {vdd}
++ {36.25*period} {vdd} {36.25*period+100p} 0 {42.25*period} 0 {42.25*period+100p} {vdd})
+Voff off_s 0 pwl(0 0 {68.25*period} 0 {68.25*period+100p} {vdd})
+Voff2 off2_s 0 pwl(0 {vdd} {28.25*period} {vdd} {28.25*period+100p} 0)
+Voff1 off1_s 0 pwl(0 {vdd} {48.25*period} {vdd} {48.25*period+100p} 0)
 Renb enb_s enb 1k
 Rena ena_s ena 1k
 Ren1 en1_s en1 1k
@@ -102,18 +110,22 @@ set wr_singlescale
 set wr_vecnames
 save v(rfout) v(vdd) i(vvdd) i(vsec) v(vddis) v(pa) v(pb) i(vprimary) v(p0a) v(p0b) i(vprimary0)
 + v(p2a) v(p2b) i(vprimary2) v(lop_s) v(mim_s) i(vcb) i(vct)
-tran 5p 29.8n
+tran 10p 30.204n
 wrdata model_fit.wave v(rfout) v(vdd) i(vvdd) i(vsec) v(vddis) v(pa) v(pb) i(vprimary) v(p0a) v(p0b)
 + i(vprimary0) v(p2a) v(p2b) i(vprimary2) v(lop_s) v(mim_s) i(vcb) i(vct)
-* windows of whole LO periods, from about four periods after each change
-echo "window c23 2.85712e-09 5" > model_fit.windows
-echo "window c15 6.53056e-09 5" >> model_fit.windows
-echo "window m8 1.020400e-08 5" >> model_fit.windows
-echo "window m1 1.387744e-08 5" >> model_fit.windows
-echo "window c8 1.755088e-08 5" >> model_fit.windows
-echo "window m2 2.122432e-08 5" >> model_fit.windows
-echo "window m4 2.489776e-08 5" >> model_fit.windows
-echo "window off 2.857120e-08 3" >> model_fit.windows
+* windows of whole LO periods, named by the code whose load S3 meets: from 3.75 periods after an
+* enable change and 5.75 after a section turns on
+echo "window c7 2.857120e-09 3" > model_fit.windows
+echo "window c0 5.714240e-09 3" >> model_fit.windows
+echo "window c1 8.163200e-09 3" >> model_fit.windows
+echo "window c3 1.061216e-08 3" >> model_fit.windows
+echo "window c11 1.387744e-08 3" >> model_fit.windows
+echo "window c8 1.632640e-08 3" >> model_fit.windows
+echo "window c15 1.877536e-08 3" >> model_fit.windows
+echo "window c23 2.204064e-08 3" >> model_fit.windows
+echo "window c19 2.448960e-08 3" >> model_fit.windows
+echo "window c17 2.693856e-08 3" >> model_fit.windows
+echo "window off 2.897936e-08 3" >> model_fit.windows
 rusage all
 .endc
 .end

@@ -9,27 +9,31 @@ law is linear in I and in conj(I), not a Thevenin source:
     U = V_m VDDI - Z_m I - W_m conj(I)
 
 An off section is a passive z_off. benches/model_fit.sp runs S1, S2 and S3 on the transformer with S0
-off: first all three at eight cells, then S1 off, then S2 off, while S3 steps through m = 8, 1, 2, 4 and
-off with S2 back at eight cells from its m = 1 window on. From the fundamental phasors of U and I
-(against the LO source):
+off. S3 steps through m = 8, 1, 2, 4 alone, then 4 and 1 beside S2 at eight cells, then 8 beside S2 and
+beside S1 and S2, then 4 and 2 beside both, then off. S1 and S2 only turn on, late, since a section's
+turn-on or turn-off settles slowest. From the fundamental phasors of U and I (against the LO source):
 
     m = 8                                 three loads, the law solved exactly: the loads of codes 23,
                                           15 and 7 (31, 49 and 68 deg at tt)
-    m = 1                                 two loads (codes 0 and 8): V and Z with W_1 = 0
-    Z_m = Z_1 + (Z_8 - Z_1) (1 - 1/m) / (1 - 1/8), and W_m the same way from 0 to W_8
-    V_m = (U_m + Z_m I_m + W_m conj(I_m)) / VDDI_m
-                                          m = 2 and 4, each at one load beside a full section (codes
-                                          9 and 11); m = 3 and 5..7 linear in 1/m between their
-                                          measured neighbours
+    Z_m = Z_8 + dZ (1/m - 1/8)            m = 1, 2 and 4, each at two loads, alone (codes 0, 1 and 3)
+    W_m = W_8 + dW (1/m - 1/8)            and beside running sections (codes 8, 17 and 19): dZ, dW and
+                                          each V_m by least squares over the six points
+    V_m linear in 1/m                     m = 3 and 5..7 between their measured neighbours
     z_off = -U / I                        on an off section's primary
 
-The checks are m = 8 at the fourth load, S2's at code 8 (62 deg), and m = 4 with its V taken from m = 2,
-8 and 1 alone: the current that each gives into the load it met against the one simulated. A state whose
+Z and W each hold a part that does not depend on m (the winding, and the edges that the primary current
+moves across the fixed capacitance of all eight cells in the dead time) and a part through the active
+channels, which are m in parallel. At tt a W the same for every m leaves up to 0.7 dB between the law
+and its points, and a W that falls to 0 at m = 1 put code 1 2.2 dB above the transistors.
+
+The checks are m = 8 at the fourth load, S2's at code 8, m = 4 at the load of code 11,
+which the fit leaves out, and m = 4 there again with its V taken from m = 2 and 8 alone, as the states
+between are: the current that each gives into the load it met against the one simulated. A state whose
 W is not below its loop impedance |Z_m + Z_p| has no unique current and fails the fit. The supply
 overheads are the section's draw beyond its source's power, P_m - Re(V_m VDDI conj(I_m)) / 2, as
-p_section + m p_cell from m = 8 and 1 (m = 4 and 2 the checks), scaled with VDDI squared; an off
-section's draw, the rest of VDDI's draw (LO buffer, detector, decap) and the header's resistance come
-from the same run, as do the transformer's two capacitors at the corner. model/combiner_envelope.va
+p_section + m p_cell from m = 8 and 1 running alone (m = 4 and 2 the checks), scaled with VDDI squared;
+an off section's draw, the rest of VDDI's draw (LO buffer, detector, decap) and the header's resistance
+come from the same run, as do the transformer's two capacitors at the corner. model/combiner_envelope.va
 holds the network's equations; rcpa.model.solve is the same network in Python.
 
     python3 -m rcpa.model build | run | check | sweep
@@ -87,6 +91,14 @@ OVERHEAD_FLOOR = 0.1e-3
 # MISMATCH DRAWS
 DRAWS = 100
 SEED = 1
+
+# WINDOWS OF model_fit.sp
+# S3's cells in each window, named by the code whose load it meets
+CELLS_MET = dict(c7=8, c0=1, c1=2, c3=4, c11=4, c8=1, c15=8, c23=8, c19=4, c17=2)
+# loads of each measured state in the fit: m = 8 three, the scaled states two (alone and beside
+# running sections); code 11's load is left for the check of m = 4
+FIT_LOADS = {8: ("c23", "c15", "c7"), 4: ("c3", "c19"), 2: ("c1", "c17"), 1: ("c0", "c8")}
+ALONE = {8: "c7", 4: "c3", 2: "c1", 1: "c0"}
 
 # CODES OF model_check.sp, in window order
 CHECK_CODES = (31, 24, 15, 8)
@@ -232,16 +244,6 @@ class Fit:
         return found | self.checks
 
 
-def thevenin(first, second):
-    """(V per volt of VDDI, Z) of one state met at two loads, each (vddi, U, I): U = V vddi - Z I."""
-    (vddi1, u1, i1), (vddi2, u2, i2) = first, second
-    a = np.array([[vddi1, -i1], [vddi2, -i2]], complex)
-    if abs(u1 / i1 - u2 / i2) < 1e-3 * abs(u1 / i1):
-        raise ModelError("the two loads of a state are the same: its source and impedance can't be separated")
-    v, z = np.linalg.solve(a, np.array([u1, u2], complex))
-    return complex(v), complex(z)
-
-
 def widely_linear(points):
     """(V per volt of VDDI, Z, W) of one state met at three loads, each (vddi, U, I):
     U = V vddi - Z I - W conj(I)."""
@@ -283,9 +285,27 @@ def solve(sources, impedances, conjugates, net):
     return loop, [current(v - 1j * mutual * loop, z + zp, w) for v, z, w in zip(sources, impedances, conjugates)]
 
 
-def impedance(m, z1, z8):
-    """Z_m between the two states met at two loads, linear in 1/m."""
-    return z1 + (z8 - z1) * (1 - 1 / m) / (1 - 1 / 8)
+def scaled(m, at8, change):
+    """Z_m or W_m of the law X_m = X_8 + change (1/m - 1/8)."""
+    return at8 + change * (1 / m - 1 / 8)
+
+
+def scaled_states(points, v8, z8, w8):
+    """({m: V per volt of VDDI}, change of Z, change of W) of the states m < 8, each met at one or more
+    loads (vddi, U, I), with Z_m and W_m linear in 1/m from m = 8's. Least squares in V_m and the two
+    changes: U + Z_8 I + W_8 conj(I) = V_m vddi - dZ s I - dW s conj(I) with s = 1/m - 1/8."""
+    states = sorted(points)
+    rows, sides = [], []
+    for m in states:
+        s = 1 / m - 1 / 8
+        for vddi, u, i in points[m]:
+            rows.append([-s * i, -s * i.conjugate()] + [vddi if k == m else 0 for k in states])
+            sides.append(u + z8 * i + w8 * i.conjugate())
+    a = np.array(rows, complex)
+    if len(rows) <= a.shape[1] or np.linalg.matrix_rank(a) < a.shape[1]:
+        raise ModelError("the scaled states' loads do not separate their sources from the changes of Z and W")
+    x = np.linalg.lstsq(a, np.array(sides, complex), rcond=None)[0]
+    return {m: complex(x[2 + k]) for k, m in enumerate(states)} | {8: v8}, complex(x[0]), complex(x[1])
 
 
 def between(m, known):
@@ -310,13 +330,13 @@ def fit(stem):
         windows = {label: (t0, n) for label, t0, n in extract.read_windows(f"{stem}.windows")}
     except extract.WaveError as error:
         raise ModelError(str(error)) from None
-    missing = {"c23", "c15", "m8", "m4", "m2", "m1", "c8", "off"} - set(windows)
+    missing = (set(CELLS_MET) | {"off"}) - set(windows)
     if missing:
         raise ModelError(f"{stem}.windows lacks the windows {', '.join(sorted(missing))}")
 
     try:
         states = {}
-        for label in ("c23", "c15", "m8", "m4", "m2", "m1", "c8"):
+        for label in CELLS_MET:
             t0, n = windows[label]
             settled(wave, "i(vprimary)", label, t0, n)
             vddi = mean(wave, ("v(vddis)",), t0, n)
@@ -335,16 +355,16 @@ def fit(stem):
         t0, n = windows["c15"]
         z_off = -(phasor(wave, "v(p0a)", t0, n) - phasor(wave, "v(p0b)", t0, n)) / phasor(wave, "i(vprimary0)", t0, n)
 
-        # supply: the header from the pin's and VDDI's means, the rest of VDDI's draw as fixed
-        t0, n = windows["m8"]
-        vddi8 = states["m8"][0]
+        # supply: the header from the pin's and VDDI's means while S3 runs alone, the rest of VDDI's draw as fixed
+        t0, n = windows["c7"]
+        vddi8 = states["c7"][0]
         t_off, n_off = windows["off"]
         p_off = mean(wave, ("v(vddis)", "i(vsec)"), t_off, n_off) * (vddi8 / mean(wave, ("v(vddis)",), t_off, n_off)) ** 2
         p_pin = -mean(wave, ("v(vdd)", "i(vvdd)"), t0, n)
         v_pin = mean(wave, ("v(vdd)",), t0, n)
         i_pin = p_pin / v_pin
         r_header = (v_pin - vddi8) / i_pin
-        p_fixed = vddi8 * i_pin - states["m8"][3] - 3 * p_off
+        p_fixed = vddi8 * i_pin - states["c7"][3] - 3 * p_off
 
         # the transformer's capacitors at the corner
         volts = abs(phasor(wave, MIM_VOLTS, t0, n))
@@ -355,16 +375,14 @@ def fit(stem):
         raise ModelError(str(error)) from None
 
     # SOURCES
-    v8, z8, w8 = widely_linear([states[label][:3] for label in ("c23", "c15", "m8")])
-    v1, z1 = thevenin(states["m1"][:3], states["c8"][:3])
-    measured = {8: v8, 1: v1}
-    for m in (4, 2):
-        vddi, u, i, _ = states[f"m{m}"]
-        measured[m] = (u + impedance(m, z1, z8) * i + impedance(m, 0, w8) * i.conjugate()) / vddi
-    sources = {m: (between(m, measured), impedance(m, z1, z8), impedance(m, 0, w8)) for m in range(1, 9)}
+    v8, z8, w8 = widely_linear([states[label][:3] for label in FIT_LOADS[8]])
+    points = {m: [states[label][:3] for label in labels] for m, labels in FIT_LOADS.items() if m != 8}
+    measured, dz, dw = scaled_states(points, v8, z8, w8)
+    sources = {m: (between(m, measured), scaled(m, z8, dz), scaled(m, w8, dw)) for m in range(1, 9)}
 
     # OVERHEADS
-    over = {m: overhead(sources[m][0], *[states[f"m{m}"][k] for k in (0, 2, 3)], vddi8) for m in (8, 4, 2, 1)}
+    # each state running alone, S3's own draw
+    over = {m: overhead(sources[m][0], *[states[ALONE[m]][k] for k in (0, 2, 3)], vddi8) for m in (8, 4, 2, 1)}
     p_cell = (over[8] - over[1]) / 7
     p_section = over[1] - p_cell
     found = Fit(sources, z_off, p_cell, p_section, p_off, p_fixed, vddi8, r_header, cb, ct)
@@ -373,10 +391,13 @@ def fit(stem):
     # m = 8 into the load that S2 met at code 8
     vddi_c8, u_c8, i_c8 = neighbour8
     predicted8 = current(v8 * vddi_c8, z8 + u_c8 / i_c8, w8)
-    # m = 4 from m = 2 and 8 alone, into the load it met
-    vddi4, u4, i4, _ = states["m4"]
-    v4 = between(4, {m: measured[m] for m in (8, 2, 1)})
-    predicted = current(v4 * vddi4, sources[4][1] + u4 / i4, sources[4][2])
+    # m = 4 into the load of code 11, which the fit leaves out
+    vddi4, u4, i4, _ = states["c11"]
+    v4, z4, w4 = sources[4]
+    predicted = current(v4 * vddi4, z4 + u4 / i4, w4)
+    # m = 4 with its V taken from m = 2 and 8 alone, as states 3 and 5 to 7 are
+    v4_between = between(4, {m: v for m, v in measured.items() if m != 4})
+    between4 = current(v4_between * vddi4, z4 + u4 / i4, w4)
     # m = 8: the output that the network's equations give from the fitted sources
     loop, _ = solve([0j, 0j, 0j, v8 * vddi8], [z_off] * 3 + [z8], [0j] * 3 + [w8], found.network())
     rfout_model = TRANSFORMER["rl"] * loop
@@ -385,6 +406,8 @@ def fit(stem):
         fit_check_m8_deg=math.degrees(cmath.phase(predicted8 / i_c8)),
         fit_check_m4_db=20 * math.log10(abs(predicted) / abs(i4)),
         fit_check_m4_deg=math.degrees(cmath.phase(predicted / i4)),
+        fit_check_m4_between_db=20 * math.log10(abs(between4) / abs(i4)),
+        fit_check_m4_between_deg=math.degrees(cmath.phase(between4 / i4)),
         fit_check_m4_p_mw=1e3 * (over[4] - p_section - 4 * p_cell),
         fit_check_m2_p_mw=1e3 * (over[2] - p_section - 2 * p_cell),
         fit_rfout_m8_db=20 * math.log10(abs(rfout_model) / abs(rfout8)),
@@ -400,10 +423,10 @@ def fit(stem):
         problems.append("a state's W reaches its loop impedance |Z + Z_p|: its current is not unique")
     if min(p_cell, p_section, p_off, p_fixed) < -OVERHEAD_FLOOR or not 0 <= r_header < 5:
         problems.append("a supply overhead or the header's resistance is negative or absurd")
-    for name in ("fit_check_m8_db", "fit_check_m4_db", "fit_rfout_m8_db"):
+    for name in ("fit_check_m8_db", "fit_check_m4_db", "fit_check_m4_between_db", "fit_rfout_m8_db"):
         if abs(found.checks[name]) > CHECK_DB:
             problems.append(f"{name} = {found.checks[name]:.2f} dB, beyond {CHECK_DB} dB")
-    for name in ("fit_check_m8_deg", "fit_check_m4_deg", "fit_rfout_m8_deg"):
+    for name in ("fit_check_m8_deg", "fit_check_m4_deg", "fit_check_m4_between_deg", "fit_rfout_m8_deg"):
         if abs(found.checks[name]) > CHECK_DEG:
             problems.append(f"{name} = {found.checks[name]:.1f} deg, beyond {CHECK_DEG} deg")
     if problems:

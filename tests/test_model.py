@@ -19,24 +19,6 @@ def state(vddi, load, source=SOURCE, impedance=IMPEDANCE, conjugate=0j):
     return vddi, load * current, current
 
 
-@pytest.mark.parametrize("loads", [((50 + 100j, 1.80), (120 + 40j, 1.75)), ((120 + 40j, 1.75), (50 + 100j, 1.80))])
-def test_thevenin_from_two_loads(loads):
-    first, second = (state(vddi, load) for load, vddi in loads)
-    v, z = model.thevenin(first, second)
-    assert v == pytest.approx(SOURCE, abs=1e-9)
-    assert z == pytest.approx(IMPEDANCE, abs=1e-9)
-
-
-def test_thevenin_catches_a_doubled_source():
-    v, _ = model.thevenin(state(1.8, 50 + 100j, 2 * SOURCE), state(1.8, 120 + 40j, 2 * SOURCE))
-    assert abs(v - SOURCE) > 0.5
-
-
-def test_one_load_twice_fails():
-    with pytest.raises(model.ModelError):
-        model.thevenin(state(1.8, 50 + 100j), state(1.75, 50 + 100j))
-
-
 LOADS = ((120 + 75j, 1.76), (100 + 115j, 1.78), (55 + 135j, 1.79))
 
 
@@ -89,13 +71,53 @@ def test_solve_matches_the_real_system_and_rcpa_network():
     assert loop0 == pytest.approx(-reference, rel=1e-9)
 
 
-def test_impedance_and_source_laws():
-    assert model.impedance(1, 70 - 300j, 140 + 50j) == pytest.approx(70 - 300j)
-    assert model.impedance(8, 70 - 300j, 140 + 50j) == pytest.approx(140 + 50j)
+def test_scaled_and_between_laws():
+    assert model.scaled(8, 140 + 50j, 70 - 300j) == pytest.approx(140 + 50j)
+    assert model.scaled(1, 140 + 50j, 70 - 300j) == pytest.approx(140 + 50j + (70 - 300j) * 7 / 8)
     # linear in 1/m: exact for a + b / m, from either side
     law = {m: 1.0 + 0.5j + (0.3 - 0.8j) / m for m in (1, 2, 4, 8)}
     for m in range(1, 9):
         assert model.between(m, law) == pytest.approx(1.0 + 0.5j + (0.3 - 0.8j) / m)
+
+
+# A known set of scaled states: Z and W linear in 1/m from m = 8's, each state's own V
+V8, Z8, W8 = 1.5 + 0.13j, 90 + 38j, -40 + 7j
+DZ, DW = 310 - 315j, -265 - 165j
+SCALED_V = {1: 0.65 - 0.84j, 2: 0.90 - 0.48j, 4: 1.23 - 0.02j}
+SCALED_LOADS = {1: ((57 + 140j, 1.795), (122 + 37j, 1.784)), 2: ((56 + 137j, 1.793), (117 + 7j, 1.767)),
+                4: ((56 + 137j, 1.791), (109 + 57j, 1.765))}
+
+
+def scaled_points(dw=DW, order=(0, 1)):
+    points = {}
+    for m, loads in SCALED_LOADS.items():
+        z, w = model.scaled(m, Z8, DZ), model.scaled(m, W8, dw)
+        points[m] = [state(loads[k][1], loads[k][0], SCALED_V[m], z, w) for k in order]
+    return points
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_scaled_states_from_two_loads_each(order):
+    sources, dz, dw = model.scaled_states(scaled_points(order=order), V8, Z8, W8)
+    assert dz == pytest.approx(DZ, abs=1e-7)
+    assert dw == pytest.approx(DW, abs=1e-7)
+    assert sources[8] == V8
+    for m, v in SCALED_V.items():
+        assert sources[m] == pytest.approx(v, abs=1e-9)
+
+
+def test_scaled_states_catch_a_doubled_change_of_w():
+    _, _, dw = model.scaled_states(scaled_points(dw=2 * DW), V8, Z8, W8)
+    assert abs(dw - DW) > 100
+
+
+def test_scaled_states_need_more_points_than_unknowns():
+    one_load = {m: points[:1] for m, points in scaled_points().items()}
+    with pytest.raises(model.ModelError):
+        model.scaled_states(one_load, V8, Z8, W8)
+    same_load = {m: [state(1.8, 56 + 137j, SCALED_V[m], Z8, W8)] * 2 for m in SCALED_V}
+    with pytest.raises(model.ModelError):
+        model.scaled_states(same_load, V8, Z8, W8)
 
 
 def test_overhead_is_what_the_source_does_not_give():
