@@ -52,8 +52,8 @@ CWCKB3 ckb3 0 10f
 * CONTROLS
 * VDD level through 1 kohm, as from the mapper, each change a quarter period after a rising LO crossing.
 * S1 and S2 start off and only turn on, since a section's turn-on or turn-off takes the longest to
-* settle. S3 meets the loads of codes 7, 0, 1, 3 alone, 11 and 8 beside S2, 15 beside S2 at eight
-* cells, and 23, 19 and 17 beside both; then it is off.
+* settle. S3 meets the loads of codes 7, 0, 1 and 3 alone, 11, 8 and 15 beside S2, and 23, 19 and 17
+* beside S1 and S2; then it is off.
 *   periods  0-10 10-16 16-22 22-28 28-36 36-42 42-48 48-56 56-62 62-68 68-74
 *   S3 m        8     1     2     4     4     1     8     8     4     2   off
 *   S2        off   off   off   off     8     8     8     8     8     8     8
