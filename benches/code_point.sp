@@ -42,9 +42,10 @@ RL rfout 0 50
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(vdd) i(vvdd) v(lop_s)
-tran 10p 13.1n
+tran 10p 17.6n
 wrdata code_point.wave v(rfout) v(vdd) i(vvdd) v(lop_s)
-echo "window point 9.0e-9 10" > code_point.windows
+* ten LO periods from 7.5 ns after the code reaches the sections, once the supply network has recovered
+echo "window point 13.5e-9 10" > code_point.windows
 rusage all
 .endc
 .end

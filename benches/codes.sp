@@ -1,4 +1,4 @@
-* codes: the whole macro stepped from code 31 to 15 to 7 through CLK and the mapper's transistors
+* codes: the whole macro stepped from code 31 to 15 through CLK and the mapper's transistors
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/combiner_pa.spice
@@ -19,14 +19,14 @@ Vpd pd_s 0 0
 Rpd pd_s pd 100
 Vrst rst_s 0 pwl(0 0 0.2n 0 0.3n {vdd})
 Rrst rst_s rst_n 100
-* CLK rises every 5.5 ns from 0.5 ns; a code reaches the sections on the second edge after it is
-* applied, so 31 holds from 6.0 ns, 15 from 11.5 ns and 7 from 17.0 ns
-Vclk clk_s 0 pulse(0 {vdd} 0.45n 100p 100p 2.65n 5.5n)
+* CLK rises at 0.5, 6.0 and 16.0 ns; a code reaches the sections on the second edge after it is
+* applied, so 31 holds from 6.0 ns and 15 from 16.0 ns
+Vclk clk_s 0 pwl(0 0 0.45n 0 0.55n {vdd} 3.1n {vdd} 3.2n 0 5.95n 0 6.05n {vdd} 8.6n {vdd} 8.7n 0 15.95n 0 16.05n {vdd} 18.6n {vdd} 18.7n 0)
 Rclk clk_s clk 100
 Vc0 c0_s 0 {vdd}
 Vc1 c1_s 0 {vdd}
 Vc2 c2_s 0 {vdd}
-Vc3 c3_s 0 pwl(0 {vdd} 8.5n {vdd} 8.6n 0)
+Vc3 c3_s 0 {vdd}
 Vc4 c4_s 0 pwl(0 {vdd} 3.0n {vdd} 3.1n 0)
 Rc0 c0_s code0 100
 Rc1 c1_s code1 100
@@ -40,16 +40,16 @@ RL rfout 0 50
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(vdd) i(vvdd) v(lop_s) i(vlop) v(lon_s) i(vlon) v(xdut.vddi)
-tran 10p 22.3n
+tran 10p 25.5n
 let vdrop = v(vdd) - v(xdut.vddi)
-meas tran vddi_drop_peak avg vdrop from=8.0n to=11.2653n
+meas tran vddi_drop_peak avg vdrop from=13.5n to=15.949n
 let vddi_drop_peak_mv = 1e3 * vddi_drop_peak
 print vddi_drop_peak_mv
 wrdata codes.wave v(rfout) v(vdd) i(vvdd) v(lop_s) i(vlop) v(lon_s) i(vlon)
-* windows of eight LO periods from 2 ns after each code reaches the sections
-echo "window peak 8.0e-9 8" > codes.windows
-echo "window 6db 13.5e-9 8" >> codes.windows
-echo "window 12db 19.0e-9 8" >> codes.windows
+* windows of six LO periods, 7.5 and 7 ns after each code reaches the sections: the supply network
+* still recovers from a code step for about 6 ns, and the extractor refuses a window that moves
+echo "window peak 13.5e-9 6" > codes.windows
+echo "window 6db 23.0e-9 6" >> codes.windows
 rusage all
 .endc
 .end

@@ -42,7 +42,8 @@ set wr_vecnames
 save v(rfout) v(vdd) i(vvdd) v(lop_s)
 tran 10p 27.8n
 wrdata model_check.wave v(rfout) v(vdd) i(vvdd) v(lop_s)
-* windows of eight LO periods from 2 ns after each code reaches the sections
+* windows of eight LO periods from 2 ns after each code reaches the sections: the output is flat by
+* then, the supply network still recovers, so only output power and phase are compared
 echo "window c31 8.0e-9 8" > model_check.windows
 echo "window c24 13.5e-9 8" >> model_check.windows
 echo "window c15 19.0e-9 8" >> model_check.windows

@@ -19,11 +19,14 @@ For each window, of NPERIODS whole periods of the carrier f0 from T0:
 
     python3 -m rcpa.extract FOLDER/NAME [--out 'v(rfout)'] [--load 50] [--supply 'v(vdd)' 'i(vvdd)']
                             [--ref 'v(lop_s)'] [--aux lo 'v(lop_s)' 'i(vlop)'] [--f0 2.45e9]
-                            [--wake LABEL T_RELEASE MIN_DBM]
+                            [--steady] [--wake LABEL T_RELEASE MIN_DBM]
 
 prints, for each window LABEL: pout_LABEL_dbm, fund_LABEL_pct, pdc_LABEL_mw, eff_LABEL_pct (and
 pLABEL_AUX_mw), phase_LABEL_deg with --ref, and drop_LABEL_db from the first window to each later one.
-With --wake it also prints t_wake_ns: from T_RELEASE to the end of the first LO period after which the
+With --steady every window must be steady state: its periods' output amplitudes within FLAT_DB of each
+other and their supply powers within FLAT_PCT of their mean, or no figure is given (a window a few ns
+after a code step still carries the supply network's recovery, which moves the efficiency by a point or
+more while the output is already flat). With --wake it also prints t_wake_ns: from T_RELEASE to the end of the first LO period after which the
 output's fundamental (taken period by period) stays within 1 dB of window LABEL's, the settled final
 state (whose power is printed as pout_LABEL_dbm with the other windows). That window must be flat
 (every period within FLAT_DB of each other) and carry at least MIN_DBM, or no wake-up time is given.
@@ -44,6 +47,7 @@ F0 = 2.45e9
 GRID = 1024
 # a settled window's periods may differ by this much at most (peak to peak)
 FLAT_DB = 0.2
+FLAT_PCT = 2.0
 NUMBER = re.compile(r"[-+]?\d\.(\d+)e[-+]\d{2,3}$")
 
 
@@ -159,6 +163,28 @@ def period_amplitudes(wave, out, t0, periods, f0=F0):
     return [fundamental(wave, out, t0 + k / f0, 1, f0)[0] for k in range(periods)]
 
 
+def period_powers(wave, volts, amps, t0, periods, f0=F0):
+    """The supply power taken over each single period from t0."""
+    return [mean_power(wave, volts, amps, t0 + k / f0, 1, f0) for k in range(periods)]
+
+
+def check_steady(wave, out, supply, window, f0=F0):
+    """Fail unless the window's periods agree in output amplitude and in supply power."""
+    label, t0, periods = window
+    each = period_amplitudes(wave, out, t0, periods, f0)
+    if min(each) <= 0:
+        raise WaveError(f"window {label} has a period with no output")
+    spread = 20 * math.log10(max(each) / min(each))
+    if spread > FLAT_DB:
+        raise WaveError(f"window {label} is not settled: its periods' output differs by {spread:.2f} dB (at most {FLAT_DB})")
+    powers = period_powers(wave, *supply, t0, periods, f0)
+    mean = sum(powers) / len(powers)
+    drift = 100 * (max(powers) - min(powers)) / mean if mean > 0 else float("inf")
+    if drift > FLAT_PCT:
+        raise WaveError(f"window {label} is not settled: its periods' supply power differs by {drift:.1f} % "
+                        f"(at most {FLAT_PCT:g} %)")
+
+
 def settled_level(wave, out, final, min_dbm, load, f0=F0):
     """The final window's amplitude, once shown flat and alive."""
     label, t0, periods = final
@@ -194,12 +220,17 @@ def wake_time(wave, out, t_release, final, min_dbm, load=50.0, f0=F0, tolerance_
     return (settled_from + 1) / f0
 
 
-def figures(stem, out="v(rfout)", load=50.0, supply=("v(vdd)", "i(vvdd)"), aux=(), f0=F0, wake=None, ref=None):
+def figures(stem, out="v(rfout)", load=50.0, supply=("v(vdd)", "i(vvdd)"), aux=(), f0=F0, wake=None, ref=None,
+            steady=False):
     """[(name, value)] for every window of STEM.wave / STEM.windows. With ref, each window's output phase
     against that vector's in the same window. With wake = (LABEL, T_RELEASE, MIN_DBM), also t_wake_ns,
-    the wake-up time to window LABEL (whose pout_LABEL_dbm is among the window figures)."""
+    the wake-up time to window LABEL (whose pout_LABEL_dbm is among the window figures). With steady,
+    every window must be steady state first."""
     wave = read_wave(f"{stem}.wave")
     windows = read_windows(f"{stem}.windows")
+    if steady:
+        for window in windows:
+            check_steady(wave, out, supply, window, f0)
     found, first = [], None
     for label, t0, periods in windows:
         amplitude, phase, share = fundamental(wave, out, t0, periods, f0)
@@ -241,12 +272,15 @@ def main(argv=None):
     parser.add_argument("--ref", help="the phase reference (the LO source's voltage)")
     parser.add_argument("--aux", nargs=3, action="append", default=[], metavar=("NAME", "V", "I"))
     parser.add_argument("--f0", type=float, default=F0)
+    parser.add_argument("--steady", action="store_true",
+                        help="every window must be steady state in output and supply power")
     parser.add_argument("--wake", nargs=3, metavar=("LABEL", "T_RELEASE", "MIN_DBM"),
                         help="wake-up time to window LABEL, which must settle at MIN_DBM or more")
     args = parser.parse_args(argv)
     try:
         wake = (args.wake[0], float(args.wake[1]), float(args.wake[2])) if args.wake else None
-        found = figures(args.stem, args.out, args.load, tuple(args.supply), args.aux, args.f0, wake, args.ref)
+        found = figures(args.stem, args.out, args.load, tuple(args.supply), args.aux, args.f0, wake, args.ref,
+                        args.steady)
     except (WaveError, ValueError) as error:
         print(f"extract: error: {error}", file=sys.stderr)
         return 2

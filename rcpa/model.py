@@ -589,9 +589,7 @@ def command_check():
         transistors = macro[f"pout_c{code}_dbm"]
         figures[f"macro_pout_dbm_c{code}"] = transistors
         figures[f"model_pout_dbm_c{code}"] = sweep.pout_dbm[code]
-        figures[f"macro_eff_pct_c{code}"] = macro[f"eff_c{code}_pct"]
         figures[f"model_eff_pct_c{code}"] = sweep.eff_pct[code]
-        figures[f"macro_pdc_mw_c{code}"] = macro[f"pdc_c{code}_mw"]
         figures[f"model_pdc_mw_c{code}"] = sweep.pdc_mw[code]
         figures[f"macro_phase_deg_c{code}"] = macro[f"phase_c{code}_deg"]
         figures[f"model_phase_deg_c{code}"] = sweep.phase_deg[code]

@@ -234,3 +234,43 @@ def test_phase_is_taken_against_the_lo_in_the_same_window(tmp_path):
 
 def test_no_phase_without_a_reference(tmp_path):
     assert not any(name.startswith("phase_") for name, _ in extract.figures(square(tmp_path)))
+
+
+def supply_step_wave(tmp_path, step_w, at_ns, name="s"):
+    """A steady carrier of 10 mW into 50 ohm with a supply of 100 mW that steps by step_w at at_ns."""
+    times = np.arange(0, 12e-9, 1 / (F0 * 64))
+    v = 1.0 * np.cos(2 * math.pi * F0 * times)
+    power = np.where(times < at_ns * 1e-9, 0.1, 0.1 + step_w)
+    write_wave(tmp_path / f"{name}.wave", {"time": times, "v(rfout)": v, "v(vdd)": np.full_like(times, 1.8),
+                                           "i(vvdd)": -power / 1.8})
+    (tmp_path / f"{name}.windows").write_text(f"window a {4 / F0:.10e} 10\n")
+    return tmp_path / name
+
+
+def test_steady_window_passes(tmp_path):
+    """A supply step long before the window does not matter: 10 mW out of 110 mW, 9.09 %."""
+    found = dict(extract.figures(supply_step_wave(tmp_path, 0.01, 0.5), steady=True))
+    assert found["eff_a_pct"] == pytest.approx(100 / 11, rel=5e-3)
+
+
+@pytest.mark.parametrize("step_w", [0.003, -0.003])
+def test_supply_still_moving_fails_when_steady_is_asked(tmp_path, step_w):
+    """The window runs from 1.63 to 5.71 ns; a 3 % supply step inside it, up or down, is caught, and the
+    same wave gives figures when steady state is not asked for."""
+    stem = supply_step_wave(tmp_path, step_w, 3.5)
+    with pytest.raises(extract.WaveError, match="supply power differs by 3.0 %"):
+        extract.figures(stem, steady=True)
+    assert dict(extract.figures(stem))["pout_a_dbm"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_output_still_moving_fails_when_steady_is_asked(tmp_path):
+    """The output rises 1.3 dB across the final window, as in the wake-up case."""
+    def ramp(times):
+        return rising(times) * 10 ** (1.3 / 20 * (times - 15e-9) / (10 / F0))
+    with pytest.raises(extract.WaveError, match="output differs"):
+        extract.figures(envelope_wave(tmp_path, ramp), steady=True)
+
+
+def test_cli_takes_steady(tmp_path):
+    done = run_cli(supply_step_wave(tmp_path, 0.003, 3.5), "--steady")
+    assert_fails_cleanly(done, "not settled")

@@ -271,6 +271,17 @@ doc/crossed_corners.csv; the section, ipd and code_point benches on the extracte
 4. **A period count of 2.7 was taken as 2.** Fix: a window's period count must be a whole number.
 5. **Phase was taken against each window's own start**, so the codes bench's windows differed by 180,
    234 and 288 degrees. Fix: phase against the LO source in the same window.
+6. **The codes and code_point windows read the supply network's recovery, not the steady state.**
+   Their windows started 2 and 3 ns after a code reached the sections, where the output is already
+   flat but the supply power still moves by 10 % as the decoupling recharges: at code 31, tt, it fell
+   from 188 to 171 mW across the codes bench's first window and settles at 169.5 mW about 7 ns after
+   the sections start (a 28 ns scratch run of code_point). Code 31 read 19.17 to 19.57 % at tt against
+   20.56 % settled, and code 15 read high (13.84 against 13.39 %). The figures also moved with any
+   change that shifted the start, such as the detector's timing. Fix: --steady, which refuses a window
+   whose periods differ by more than 0.2 dB in output or 2 % in supply power, on both benches, and
+   windows 7.5 and 7 ns after each code arrives. The codes bench steps 31 to 15 only, since code 7 needs
+   longer still to settle and no row reads it there (the model holds the 12 dB row, make typical code 7).
+   model_check keeps its early windows and compares output power and phase only.
 
 ## Benches on the drawn core
 
