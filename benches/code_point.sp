@@ -42,10 +42,11 @@ RL rfout 0 50
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(vdd) i(vvdd) v(lop_s)
-tran 10p 17.6n
+tran 10p 19.7n
 wrdata code_point.wave v(rfout) v(vdd) i(vvdd) v(lop_s)
-* ten LO periods from 7.5 ns after the code reaches the sections, once the supply network has recovered
-echo "window point 13.5e-9 10" > code_point.windows
+* ten LO periods from 9.5 ns after the code reaches the sections: at the low codes the supply network
+* recovers more slowly than the output settles
+echo "window point 15.5e-9 10" > code_point.windows
 rusage all
 .endc
 .end
