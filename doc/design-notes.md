@@ -278,10 +278,13 @@ doc/crossed_corners.csv; the section, ipd and code_point benches on the extracte
    the sections start (a 28 ns scratch run of code_point). Code 31 read 19.17 to 19.57 % at tt against
    20.56 % settled, and code 15 read high (13.84 against 13.39 %). The figures also moved with any
    change that shifted the start, such as the detector's timing. Fix: --steady, which refuses a window
-   whose periods differ by more than 0.2 dB in output or 2 % in supply power, on both benches, and
-   windows 7.5 and 7 ns after each code arrives. The codes bench steps 31 to 15 only, since code 7 needs
-   longer still to settle and no row reads it there (the model holds the 12 dB row, make typical code 7).
-   model_check keeps its early windows and compares output power and phase only.
+   whose periods differ by more than 0.2 dB in output or 2 % in supply power, on both benches, with
+   the codes bench's windows 7.5 and 7 ns after each code arrives and code_point's 9.5 ns after (at
+   7.5 ns codes 1, 5 and 7 still moved by 2.3 to 3.6 %). The codes bench steps 31 to 15 only, since
+   code 7 needs longer still to settle and no row reads it there (the model holds the 12 dB row, make
+   typical code 7). model_check keeps its early windows and compares output power and phase only.
+   Settled, code 31 gives 20.49 % at tt and code 15 11.53 % at ff_hot and 11.98 % at ss_cold, so
+   eff_6db, met before on the early windows, is unmet there.
 
 ## Benches on the drawn core
 
