@@ -172,6 +172,10 @@ def code_table(corners):
         ok = [float(m[c]["pout_dbm"]) for c in corners if c in m and m[c]["status"] == "ok"]
         span = f"{min(ok):.2f} to {max(ok):.2f}" if ok else "no value"
         lines.append(f"| {code} | {cells} | " + " | ".join(tcells + mcells) + f" | {span} |")
+    missing = {code: row["status"] for code, row in typical.items() if row["status"] != "ok"}
+    if missing:
+        lines += ["", "The transistors have no values where make typical refused a run:", ""]
+        lines += [f"- code {code}: {why.split('error: ')[-1]}" for code, why in sorted(missing.items())]
     if failed:
         lines += ["", "The model has no values where its fit refused to run:", ""]
         lines += [f"- {corner}: {reason(why)}" for corner, why in failed.items()]

@@ -31,8 +31,11 @@ def sweep(corner="tt", jobs=None, again=False):
         point = by_code.get(code)
         found = ran.get(("code_point", point), {})
         if not all(name in found for name in FIGURES):
+            post = runs.folder(["code_point"]) / "code_point" / str(point) / "post.log"
+            said = [line for line in post.read_text(errors="replace").splitlines() if "error:" in line] \
+                if point and post.is_file() else []
             why = next((text for key, text in failed.items() if re.search(rf"code={code}(\.0)?$", key)),
-                       "no figures in its log")
+                       said[-1].strip() if said else "no figures in its log")
             rows.append(dict(code=code, status=f"failed: {why[:160]}"))
             continue
         log = runs.folder(["code_point"]) / "code_point" / point / "run.log"
@@ -84,13 +87,16 @@ def plot(rows):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    ok = [row for row in rows if row["status"] == "ok"]
+    # a code whose run failed is a gap in the curves
+    codes = [row["code"] for row in rows]
+    pout = [row["pout_dbm"] if row["status"] == "ok" else float("nan") for row in rows]
+    eff = [row["eff_pct"] if row["status"] == "ok" else float("nan") for row in rows]
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    ax.plot([r["code"] for r in ok], [r["pout_dbm"] for r in ok], "o-", color="tab:blue", ms=3, label="output power")
+    ax.plot(codes, pout, "o-", color="tab:blue", ms=3, label="output power")
     ax.set_xlabel("code")
     ax.set_ylabel("output power (dBm)", color="tab:blue")
     ax2 = ax.twinx()
-    ax2.plot([r["code"] for r in ok], [r["eff_pct"] for r in ok], "s-", color="tab:red", ms=3, label="system efficiency")
+    ax2.plot(codes, eff, "s-", color="tab:red", ms=3, label="system efficiency")
     ax2.set_ylabel("system efficiency (%)", color="tab:red")
     ax.set_title("tt, whole macro, pa_core extracted (make typical)", fontsize=9)
     ax.grid(alpha=0.3)
