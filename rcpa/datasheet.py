@@ -143,7 +143,7 @@ def read_csv(path, needed):
 def reason(status):
     """The model's own words in a failed sweep row's status, without the run folder it names."""
     found = re.search(r"model: (.*?)(; see |$)", status)
-    return found[1] if found else status
+    return (found[1] if found else status).rstrip("; ")
 
 
 def cells_of(entry, phase):
