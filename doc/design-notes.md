@@ -285,6 +285,11 @@ doc/crossed_corners.csv; the section, ipd and code_point benches on the extracte
    typical code 7). model_check keeps its early windows and compares output power and phase only.
    Settled, code 31 gives 20.49 % at tt and code 15 11.53 % at ff_hot and 11.98 % at ss_cold, so
    eff_6db, met before on the early windows, is unmet there.
+7. **Codes 5, 6 and 7 do not settle in make typical** (code_point at tt, 9.5 ns after the code
+   arrives): one section with six to eight cells draws a supply power that still swings by 2.5 to
+   3.6 % across ten periods, a slow oscillation of the supply network about a 40 mW mean, while the
+   output is flat within 0.01 dB. Open: recorded as refused codes in doc/typical_tt.csv; the 12 dB
+   row is on the model.
 
 ## Benches on the drawn core
 
@@ -373,6 +378,22 @@ doc/crossed_corners.csv; the section, ipd and code_point benches on the extracte
    bounds crashed the compiler (written as reals); per-state sources kept in a real array read by
    index compiled but gave zero (a case statement instead); an efficiency output dividing by V(vdd)
    gave nan (the model outputs power; efficiency is computed outside it).
+6. **The model was not monotonic where the transistors are.** At tt code 25 read 13.02 dBm under code
+   24's 13.47, and codes 1 to 3 fell, so monotonic_draws_pct read 0. Cause: m = 2 to 7 were each
+   measured at one load and carried to other neighbour counts by a law not shown to hold. Fix: the fit
+   bench meets m = 1, 2 and 4 alone and beside running sections; Z and W are each a fixed part plus a
+   part through the m active channels (linear in 1/m from m = 8's), fitted by least squares with one V
+   a state. Monotonic at tt and ff_hot; model_check at tt 0.113, 0.028, 0.001 and 0.004 dB at codes 31,
+   24, 15 and 8; the 32 codes within 0.28 dB of make typical's at tt.
+7. **The fit ran near its 150 CPU-s budget.** Cause: a 5 ps print step also capped ngspice's step, and
+   the windows were five periods long. Fix: 10 ps steps and three-period windows 3.75 periods after an
+   enable change (5.75 after a turn-on), the settling check unchanged: 102 to 124 CPU-s, 1.2 GB.
+8. **The model's supply power is low with three and four sections running** (156.5 against the
+   macro's settled 169 mW at code 31, tt). Cause: the overheads are fitted with each state running
+   alone, and a section's draw rises with its running neighbours (32.3, 35.1 and 37.4 mW for m = 8 at
+   the loads of codes 7, 15 and 23). A draw law in the primary current cut the residuals to 0.9 mW but
+   put 15 to 28 mW into the per-section overhead, which is not physical. Open; no row reads the
+   model's efficiency above code 7.
 
 ## Enable mapper's benches and flow (make logic)
 
