@@ -16,6 +16,7 @@ import sys
 import tomllib
 
 from . import kit, network
+from .ngspice import printed
 from .corners import spec_rows, statuses, where
 
 CONFIGS = ("signoff/combiner_pa.toml", "signoff/pa_core.toml")
@@ -120,14 +121,38 @@ def row_lines(path, corners):
         points = sorted(point for name, point in measured if name == row["name"]) or [""]
         for point in points:
             values = measured.get((row["name"], point), {})
+            shown = dict(values)
+            if not values:
+                shown = {f"({corner})": value for corner, value in as_printed(config, row["figure"], corners).items()}
             least, typical, greatest = spread(values, corners)
             lines.append(dict(row=f"{row['name']} {point}".strip(), about=row.get("about", ""),
                               limit=limit or "reported", least=least, typical=typical, greatest=greatest,
                               unit=row.get("unit", ""), bench=f"{bench} ({config})" if config != "combiner_pa" else bench,
                               view=views.get(bench, "not built"), stretch=row.get("stretch", False),
                               status=short_status(status.get(row.get("about", ""), "no status in signoff's table")),
-                              where=", ".join(c for c in corners if c in values)))
+                              where=", ".join(c for c in corners if c in values),
+                              printed=printed_cell(shown, row.get("unit", ""))))
     return verdict, lines
+
+
+def as_printed(config, figure, corners):
+    """{corner: value} that each corner's run of a row's bench printed, for a row that signoff left
+    without values (a run at another corner gave none)."""
+    bench, name = figure.split(".")
+    found = {}
+    for corner in corners:
+        folder = SIGNOFF / config / "spec" / bench / corner
+        text = "".join(log.read_text(errors="replace") + "\n" for log in sorted(folder.glob("*.log"))
+                       if folder.is_dir())
+        if name.lower() in (values := printed(text)):
+            found[corner] = values[name.lower()]
+    return found
+
+
+def printed_cell(shown, unit):
+    """The runs' printed values of a row without sign-off values, corner by corner."""
+    runs = {corner.strip("()"): value for corner, value in shown.items() if corner.startswith("(")}
+    return ", ".join(f"{corner} {number(value)}" for corner, value in runs.items())
 
 
 def read_csv(path, needed):
@@ -220,23 +245,26 @@ def generate(corners):
             "Every figure is from the sign-off run (`signoff run` of each configuration, as `make test` and CI "
             "run it). Typical is tt; least and greatest are over the corners that the row names. The view says "
             "what was simulated: the model, the schematic, or the drawn core extracted with capacitance inside the "
-            "other blocks' schematics.", "",
+            "other blocks' schematics. Where a run at one corner gave no value, sign-off judges the row at none, "
+            "and the values that the other corners' runs printed are given beside its status.", "",
             "| row | parameter | limit | least | typical | greatest | unit | corners | bench | view | status |",
             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for line in lines + core_lines:
         if line["stretch"]:
             continue
+        status = line["status"] + (f" (the runs printed {line['printed']})" if line["printed"] else "")
         out.append(f"| {line['row']} | {line['about']} | {line['limit']} | {number(line['least'])} | "
                    f"{number(line['typical'])} | {number(line['greatest'])} | {line['unit']} | {line['where']} | "
-                   f"{line['bench']} | {line['view']} | {line['status']} |")
+                   f"{line['bench']} | {line['view']} | {status} |")
     out += ["", "Stretch rows are printed and gate nothing:", "",
             "| row | parameter | limit | least | typical | greatest | unit | view | status |",
             "|---|---|---|---|---|---|---|---|---|"]
     for line in lines:
         if line["stretch"]:
+            status = line["status"] + (f" (the runs printed {line['printed']})" if line["printed"] else "")
             out.append(f"| {line['row']} | {line['about']} | {line['limit']} | {number(line['least'])} | "
                        f"{number(line['typical'])} | {number(line['greatest'])} | {line['unit']} | {line['view']} | "
-                       f"{line['status']} |")
+                       f"{status} |")
     out += ["", "## Code table", "",
             "Output power, phase and system efficiency of all 32 codes. Transistors: `make typical`, the whole "
             "macro at tt with the extracted core, phase against code 31. Model: `make model`, fitted at each corner "

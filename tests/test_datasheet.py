@@ -82,3 +82,11 @@ def test_check_fails_on_a_changed_figure(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "generate", lambda corners: "| power | 15.2 |")
     assert datasheet.main(["--check"]) == 0
     assert committed.read_text() == "| power | 15.2 |"
+
+
+def test_a_row_without_values_shows_what_its_runs_printed(tmp_path, monkeypatch, tree):
+    rows = by_row(datasheet.row_lines("signoff/demo.toml", CORNERS)[1])
+    wake = rows["wake"]
+    assert (wake["least"], wake["typical"], wake["greatest"]) == (None, None, None)
+    assert wake["status"] == "not measured" and wake["printed"] == "tt 12.5"
+    assert rows["power"]["printed"] == ""

@@ -15,3 +15,10 @@ figure = "loop.swing_v"
 max = 0.1
 unit = "V"
 about = "Gate distance from the rails"
+
+[[spec]]
+name = "wake"
+figure = "section.wake_ns"
+max = 40
+unit = "ns"
+about = "Wake-up time"
