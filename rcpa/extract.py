@@ -168,8 +168,8 @@ def period_powers(wave, volts, amps, t0, periods, f0=F0):
     return [mean_power(wave, volts, amps, t0 + k / f0, 1, f0) for k in range(periods)]
 
 
-def check_steady(wave, out, supply, window, f0=F0):
-    """Fail unless the window's periods agree in output amplitude and in supply power."""
+def check_flat(wave, out, window, f0=F0):
+    """Fail unless every period of the window carries output, all within FLAT_DB of each other."""
     label, t0, periods = window
     each = period_amplitudes(wave, out, t0, periods, f0)
     if min(each) <= 0:
@@ -177,6 +177,12 @@ def check_steady(wave, out, supply, window, f0=F0):
     spread = 20 * math.log10(max(each) / min(each))
     if spread > FLAT_DB:
         raise WaveError(f"window {label} is not settled: its periods' output differs by {spread:.2f} dB (at most {FLAT_DB})")
+
+
+def check_steady(wave, out, supply, window, f0=F0):
+    """Fail unless the window's periods agree in output amplitude and in supply power."""
+    label, t0, periods = window
+    check_flat(wave, out, window, f0)
     powers = period_powers(wave, *supply, t0, periods, f0)
     mean = sum(powers) / len(powers)
     drift = 100 * (max(powers) - min(powers)) / mean if mean > 0 else float("inf")
@@ -188,12 +194,7 @@ def check_steady(wave, out, supply, window, f0=F0):
 def settled_level(wave, out, final, min_dbm, load, f0=F0):
     """The final window's amplitude, once shown flat and alive."""
     label, t0, periods = final
-    each = period_amplitudes(wave, out, t0, periods, f0)
-    if min(each) <= 0:
-        raise WaveError(f"window {label} has a period with no output")
-    spread = 20 * math.log10(max(each) / min(each))
-    if spread > FLAT_DB:
-        raise WaveError(f"window {label} is not settled: its periods differ by {spread:.2f} dB (at most {FLAT_DB})")
+    check_flat(wave, out, final, f0)
     target = fundamental(wave, out, t0, periods, f0)[0]
     dbm = 10 * math.log10(target ** 2 / (2 * load) / 1e-3)
     if dbm < min_dbm:

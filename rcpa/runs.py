@@ -6,6 +6,7 @@ leaves each run's folder, with its run.log, under build/signoff/combiner_pa.sim.
 prints one line a point: `BENCH POINT: name=value, ...`, or the point's failure.
 """
 
+import csv
 import re
 import shutil
 import subprocess
@@ -63,3 +64,14 @@ def read(benches):
             text += "\n" + (log.parent / "post.log").read_text(errors="replace")
         ran[(log.parent.parent.name, log.parent.name)] = printed(text)
     return ran
+
+
+def write_table(path, comment, fields, rows):
+    """A generated CSV: COMMENT's lines as '# ' lines, then FIELDS and ROWS, floats to four digits."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        stream.write("".join(f"# {line}\n" for line in comment.splitlines()))
+        writer = csv.DictWriter(stream, fieldnames=fields, extrasaction="ignore")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({k: (f"{v:.4g}" if isinstance(v, float) else v) for k, v in row.items()})
