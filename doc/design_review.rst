@@ -23,13 +23,13 @@ sign-off run.
      - high
      - lo_detect drives LO_OK; OFFI = OFF or not LO_OK forces every section off
      - lo_loss (tt, ss_cold, ff_hot)
-     - supply 0.37-1.78 mA and stress 1.76-2.07 V at tt, ss_cold and ff_hot; safe state 1.26-1.82 ns at tt and ff_hot; unmet: safe state 3.21-3.26 ns at ss_cold
+     - supply 0.39-1.68 mA, safe state 1.15-2.74 ns and stress 1.75-2.07 V at tt, ss_cold and ff_hot: met
    * - DR-2
      - section turn-off with every cell tri-stated and the switch open; decoder glitches
      - high
      - cell 0 follows OFF; mapper outputs registered; switch driver matched to the drive-low path
-     - transitions (ff_hot, ss_cold); tests/test_mapper.py
-     - unmet: 2.12 V at ff_hot, 2.20 V at ss_cold (single-section steady state; three records, out of reach)
+     - transitions (ff_hot, ss_cold); logic_bench
+     - transitions unmet: 2.12 V at ff_hot, 2.20 V at ss_cold (single-section steady state; three records, out of reach); logic_bench asserts over all 32 x 32 code pairs that no running section is left with no cell driven: 0 failures in Icarus and Verilator
    * - DR-3
      - driver power under budget; off sections' drivers toggling
      - medium
@@ -41,31 +41,31 @@ sign-off run.
      - high
      - gap measured at the device thresholds, 0 to 25 ps
      - section rows section_gap_min, section_gap_max, section_crowbar
-     - tt: gap 11.8 / 18.5 ps, 0.009 fC; ff_hot: 3.5 / 11.1 ps, 0.191 fC; ss_cold: 20.8 / 25.3 ps (unmet)
+     - tt: gap 11.8 / 18.5 ps, 0.009 fC; ff_hot: 3.6 / 11.1 ps, 0.192 fC; ss_cold: 20.7 / 25.3 ps (unmet)
    * - DR-5
      - output power margin at ss_hot
      - high
      - n = 0.5, header at most 0.6 ohm at ss_hot
      - codes at ss_hot (pout_peak_dbm against 14.5 dBm, vddi_drop_peak_mv)
-     - unmet: 11.24 dBm at ss_hot, VDDI 33 mV under VDD (code 31 compresses at the slow corners, LR-1)
+     - unmet: 12.95 dBm at ss_hot, VDDI 36 mV under VDD (code 31 compresses at the slow corners, LR-1)
    * - DR-6
      - LO buffer self-bias too slow at ss_cold
      - medium
      - R_f (C_c + C_in) = 5.6 ns at ss_cold
      - wakeup at ss_cold (5 ns margin to 40 ns)
-     - no figure at ss_cold: the output does not settle (LR-1); R_f (C_c + C_in) is 5.8 ns with the low-Vt S1
+     - no figure at ss_cold: the output does not settle (LR-1); the LO buffer starts 17.1 ns after the release there (printed); R_f (C_c + C_in) is 5.8 ns
    * - DR-7
      - wakeup never loads code 31; power-down current read unsettled
      - high
      - two CLK edges load code 31 before the release; power-down current in its own bench
      - wakeup (wakeup_state); ipd
-     - wakeup_state 0.025 % at tt, 0.027 % at ff_hot, no figure at the slow corners; ipd 0.23 uA at ff_hot
+     - wakeup_state printed 0.018 % at tt and 0.010 % at ff_hot, 0.26 and 0.75 % at the slow corners, where the row has no figure (LR-1); ipd 0.23 uA at ff_hot
    * - DR-8
      - simulation cost of whole-macro runs
      - medium
      - lengths fixed in LO periods; saved nodes only; KLU
      - CI's record of each run's CPU time and memory
-     - whole-macro runs 146-280 CPU-s and 2.1-2.2 GB; every run's record printed by CI
+     - whole-macro runs 118-233 CPU-s and 2.1-2.2 GB, model_check's fit and macro together up to 342 s; every run's record printed by CI
    * - DR-9
      - supply ringing at code steps and at the header's turn-off
      - high
@@ -76,20 +76,20 @@ sign-off run.
      - tri-stating gives non-uniform steps
      - low
      - the 32-code table is published; nothing claims uniform steps
-     - make typical (doc/typical_tt.csv)
-     - doc/typical_tt.csv is of the first circuit, not rerun since
+     - make typical (doc/typical_tt.csv); make model; model_check at codes 24 and 8
+     - doc/typical_tt.csv on the landed circuit (29 of 32 codes; codes 5 to 7 refused as not settled) and the model's 32-code table at every corner in the datasheet
    * - DR-11
      - a model fitted to a static on-resistance misses real effects
      - medium
      - fit from the section bench with real edges and the header
-     - model_check (not built)
-     - not built
+     - model_check
+     - model_check within 0.12 dB at codes 31, 24, 15 and 8 at tt and ff_hot (printed); no figure at the slow corners, where the fit refuses (LR-1)
    * - C-1
      - a code needs two CLK edges, so a one-edge wake-up passes at code 0
      - high
      - wakeup gives two edges and holds the output after wake-up to 13 dBm
      - wakeup (wakeup_state, wakeup_final)
-     - wakeup_final 15.37 dBm at tt, 16.30 at ff_hot; no figure at the slow corners (LR-1)
+     - wakeup_final printed 15.41 dBm at tt and 16.25 dBm at ff_hot; no figure at the slow corners (LR-1)
    * - C-2
      - a primary switch that never closes passes every row
      - high
@@ -113,13 +113,13 @@ sign-off run.
      - high
      - clock edges pass plain inverters only, gating on static nodes; non-overlap from the last stage's skew
      - section rows at tt, ss_cold, ff_hot; codes and wakeup at every corner
-     - open at ss_hot and ss_cold: 11.24 and 9.02 dBm at code 31 (8.11 and 5.61 before the low-Vt S1 and the wider fronts); the sections switch there; seven records (doc/attempts/sscold_*)
+     - open at ss_hot and ss_cold: 12.95 and 8.72 dBm at code 31 on settled windows; nine records (doc/attempts/sscold_*)
    * - LR-2
      - at m = 4, ff_hot an off device sees 2.43 V and the open switch 2.58 V
      - high
      - 10 nH primaries behind 3 pF MIM blocks, n = 0.45, k = 0.8; the switch opens slowly
      - section rows section_stress_*; transitions
-     - m = 8 met (2.077 V); open at m = 4 (2.119 V at ff_hot, extracted; three records, out of reach)
+     - m = 8 met (2.077 V); open at m = 4 (2.118 V at ff_hot, extracted; three records, out of reach)
    * - LR-3
      - power-down current read through device bypass: 340 uA, and negative
      - high
@@ -131,31 +131,31 @@ sign-off run.
      - high
      - each fails with a message; phase against the LO source in the same window
      - tests/test_extract.py
-     - fixed: tests/test_extract.py passes
+     - fixed: tests/test_extract.py passes; windows that move in output or supply power are refused too (--steady on codes and code_point)
    * - LR-5
      - 31-to-15 drop 0.24 dB above its floor
      - high
      - network re-chosen (doc/network_candidates.md, candidate F)
      - codes (function) at every corner
-     - 5.25 dB at tt and 5.45 dB at ff_hot, extracted: inside 5-7 dB, 0.25 dB from the floor at tt; 2.73 and 1.30 dB at ss_hot and ss_cold (LR-1)
+     - 5.29 dB at tt and 5.45 dB at ff_hot, extracted: inside 5-7 dB; 4.43 and 0.89 dB at ss_hot and ss_cold (LR-1)
    * - LR-6
      - whole-macro runs of 2.2 GB; runs killed for memory
      - medium
      - wakeup from a power-down state set by .ic; ipd apart; each bench at its rows' corners
      - CI's record of CPU time and peak memory
-     - whole-macro runs 2.1-2.2 GB and at most 245 CPU-s in CI's run; in make corners, with eight runs at a time, wakeup at ff_hot took 313 CPU-s against 300
+     - whole-macro runs 2.1-2.2 GB and at most 233 CPU-s; model_check's fit and macro together up to 342 s
    * - LR-7
      - LO_OK rises 8.8 ns after the LO starts at ss_cold
      - medium
      - faster NOR pull-up in lo_detect; the LO buffer's output stage sized for its load
      - wakeup (t_lo_ok_ns) at every corner
-     - fixed: wakeup_lo_ok -3.70 ns at tt and -4.21 ns at ff_hot; -0.08 ns printed by the ss_cold run, whose other figures are lost with the unsettled output
+     - fixed where printed: 0.85, 2.02, 1.99 and -0.33 ns at tt, ss_hot, ss_cold and ff_hot; the row has no figure while the slow corners' output does not settle
    * - LR-8
      - LO stopped at code 31: the sections draw 264 mA until LO_OK falls
      - high
      - 3 pF MIM blocks in xfmr4 take the DC path away
      - lo_loss at ff_hot
-     - 0.37-1.78 mA with the LO stopped; see DR-1
+     - 0.39-1.68 mA with the LO stopped; see DR-1
    * - DR-12
      - a load angle within 30 degrees needs resonated primaries, which cut the drop to 2-3 dB
      - high

@@ -12,9 +12,9 @@ down between bursts through a slew-controlled PMOS header and has a defined wake
 Status: every block on transistors, hand-written SPICE on the kit's devices, and the section's core
 (pa_core) drawn with a gdstk script, checked (DRC in KLayout and Magic, LVS in netgen) and extracted
 with capacitance; every whole-macro bench simulates the extracted core in all four sections. The mapper
-is synthesised to the kit's standard cells. The model, the mapper's own benches and flow, two of the
-planted faults and the datasheet are not built yet (signoff/pending lists each, with every figure not
-met).
+is synthesised to the kit's standard cells and has its own benches and flow; the Verilog-A envelope
+model and the datasheet are built, and the four planted faults are caught. The slow corners still
+compress (signoff/pending lists every figure not met).
 
 ## Block diagram
 
@@ -35,77 +35,84 @@ met).
 
 ## Results
 
-Figures are from `make corners` of 2026-12-20, which is `signoff run signoff/combiner_pa.toml --only
-spec`, the same runs that CI makes (doc/corners.csv holds every row). Every whole-macro and section
-run simulates pa_core **extracted** from its layout with capacitance, in all four sections, and the
-other blocks on their **schematic** (transistors with estimated wire loads). Limits are the
-specification's; rows marked "project" are the design's own budgets. A figure in bold misses its limit.
+Figures are from the sign-off run of 2026-12-20 (`signoff run` of each configuration, as `make test`
+runs it; doc/corners.csv holds every row and doc/datasheet.md every figure with its view). Every
+whole-macro and section run simulates pa_core **extracted** from its layout with capacitance, in all
+four sections, and the other blocks on their **schematic** (transistors with estimated wire loads).
+Limits are the specification's; rows marked "project" are the design's own budgets. A figure in bold
+misses its limit.
 
 | figure (bench) | limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| peak output power, code 31 (codes) | >= 13 dBm | 15.38 | **11.24** | **9.02** | 16.25 |
-| system efficiency at peak (codes; VDD pin, all blocks) | >= 20 % | **19.57** | **12.22** | **9.17** | **18.06** |
-| system efficiency, code 15 (codes) | >= 12 % | 13.68 | 12.17 | 12.07 | 12.17 |
-| drop from code 31 to code 15 (codes; function_tt, function) | 5-7 dB | 5.25 | **2.73** | **1.30** | 5.45 |
-| supply power at peak (codes) | <= 200 mW at tt | 176.4 | 108.8 | 87.0 | 233.6 |
-| code 7: output, efficiency (codes; the stretch row is on the model) | | 4.44 dBm, 7.2 % | 3.14 dBm, 6.8 % | 2.89 dBm, 7.0 % | 5.03 dBm, 6.6 % |
-| wake-up, release to within 1 dB (wakeup) | <= 40 ns | 15.9 | no figure | no figure | 12.7 |
-| LO buffer start, release to full-swing CK (wakeup) | <= 40 ns | 15.4 | (18.3) | (17.1) | 12.9 |
-| LO_OK after the first full-swing CK (wakeup; project) | <= 5 ns | -3.70 | (-0.28) | (-0.08) | -4.21 |
-| output after wake-up, code 31 (wakeup; project) | >= 13 dBm | 15.41 | no figure | no figure | 16.25 |
-| mapper outputs before release, worst % of VDD (wakeup; project) | <= 10 % | 0.020 | (0.28) | (0.75) | 0.025 |
+| peak output power, code 31 (codes) | >= 13 dBm | 15.42 | **12.95** | **8.72** | 16.25 |
+| system efficiency at peak (codes; VDD pin, all blocks) | >= 20 % | 20.48 | **17.12** | **8.47** | **18.94** |
+| system efficiency, code 15 (codes) | >= 12 % | 13.39 | 12.81 | **11.98** | **11.53** |
+| drop from code 31 to code 15 (codes; function_tt, function) | 5-7 dB | 5.29 | **4.43** | **0.89** | 5.45 |
+| supply power at peak (codes) | <= 200 mW at tt | 169.9 | | | |
+| wake-up, release to within 1 dB (wakeup) | <= 40 ns | (15.51) | no figure | no figure | (12.65) |
+| LO buffer start, release to full-swing CK (wakeup) | <= 40 ns | (12.55) | (18.32) | (17.08) | (10.47) |
+| LO_OK after the first full-swing CK (wakeup; project) | <= 5 ns | (0.85) | (2.02) | (1.99) | (-0.33) |
+| output after wake-up, code 31 (wakeup; project) | >= 13 dBm | (15.41) | no figure | no figure | (16.25) |
+| mapper outputs before release, worst % of VDD (wakeup; project) | <= 10 % | (0.018) | (0.26) | (0.75) | (0.010) |
 | power-down current (ipd) | <= 20 uA at ff_hot | | | | 0.23 |
 | LO buffer self-bias loop phase margin (lobuf_loop, schematic) | >= 45 deg | 89.8 | 86.5 | 84.9 | 93.8 |
 | unit-cell on-resistance, sigma/mean of 20 seeded samples (ron_cell) | <= 5 % | 0.18 % | | | |
+| model against transistors, code 31 / code 15 (model_check) | <= 0.5 dB | (0.11 / 0.00) | no figure | no figure | (0.04 / 0.02) |
+| mapper bench failures / unknowns after reset (logic_bench, RTL) | 0 | 0 / 0 | | | |
+| mapper routed: DRC / antenna violations; setup / hold slack slow, fast (logic_flow) | 0; >= 0 ns | 0 / 0; 1.87 / 0.10, 3.29 / 0.38 | | | |
 | off-state resistance PA-PB (section; project) | <= 8 ohm at tt | 5.91 | | | |
-| on-time of the output devices (section; project) | >= 150 ps | 184.6 | | **148.0** | 179.5 |
-| true gap, least / greatest (section; project) | 0 to 25 ps | 11.8 / 18.5 | | 20.8 / **25.3** | 3.5 / 11.1 |
-| crowbar charge an edge (section; project) | <= 0.2 fC | 0.009 | | 0.001 | 0.191 |
+| on-time of the output devices (section; project) | >= 150 ps | 184.6 | | **147.9** | 179.5 |
+| true gap, least / greatest (section; project) | 0 to 25 ps | 11.8 / 18.5 | | 20.7 / **25.3** | 3.6 / 11.1 |
+| crowbar charge an edge (section; project) | <= 0.2 fC | 0.009 | | 0.001 | 0.192 |
 | output gates from the rails (section; project) | <= 0.1 V | 0 | | 0.056 | 0 |
 | LO source to the output gates (section; project) | <= 350 ps at tt | **396.6** | | | |
-| worst device voltage at m = 8 / 4 / 1 / off (section; project) | <= 2.08 V at ff_hot | | | | 2.077 / **2.119** / 2.062 / 1.986 |
-| LO stopped: supply current, high / low (lo_loss; project) | <= 2 mA | 0.85 / 0.95 | | 0.37 / 0.65 | 1.28 / 1.78 |
-| LO stopped: time to the safe state, high / low (lo_loss; project) | <= 3 ns | 1.82 / 1.82 | | **3.21 / 3.26** | 1.26 / 1.26 |
-| LO stopped: worst device voltage, high / low (lo_loss; project) | <= 2.08 V | 1.97 / 1.98 | | 1.83 / 1.76 | 2.06 / 2.07 |
+| worst device voltage at m = 8 / 4 / 1 / off (section; project) | <= 2.08 V at ff_hot | | | | 2.077 / **2.118** / 2.062 / 1.986 |
+| LO stopped: supply current, high / low (lo_loss; project) | <= 2 mA | 0.90 / 1.07 | | 0.42 / 0.39 | 1.68 / 1.61 |
+| LO stopped: time to the safe state, high / low (lo_loss; project) | <= 3 ns | 1.63 / 1.64 | | 2.73 / 2.74 | 1.15 / 1.17 |
+| LO stopped: worst device voltage, high / low (lo_loss; project) | <= 2.08 V | 1.97 / 1.97 | | 1.75 / 1.76 | 2.07 / 2.07 |
 | code steps and power-down: worst device voltage (transitions; project) | <= 2.08 V | | | **2.20** | **2.12** |
 | the core alone into one section's load, code 31 (pa_core.toml) | >= 10.04 dBm | 11.34 | | **9.54** | 12.45 |
 
 "No figure": the wakeup bench's final window does not settle at the slow corners (its periods differ
-by 0.44 dB at ss_hot and 0.85 dB at ss_cold, against 0.2 dB), so its post prints nothing and every
-wakeup row has no value there; figures in parentheses are what those runs printed before the post. The
-core row is from the runs of signoff/pa_core.toml (extracted; 9.93 dBm on its schematic at ss_cold).
+by 0.42 dB at ss_hot and 0.85 dB at ss_cold, against 0.2 dB), and the model's fit refuses the slow
+corners, so sign-off gives those rows no value at any corner; figures in parentheses are what the
+runs printed. The core row is from the runs of signoff/pa_core.toml (extracted).
 
-At ss_hot and ss_cold code 31 still compresses, although each section now switches there (gates within
-0.06 V of the rails at ss_cold) and code 15 meets its efficiency at every corner. Two causes have been
-found (doc/design-notes.md, clock path 17 and 18): the LO buffer's first stage, in weak
-inversion at 1.62 V, let VDDI ripple move CK's edges and made the slow corners chaotic (fixed with
-low-Vt devices), and the cell fronts' PMOS pull-ups leave the gate drivers' inputs short of the rails,
-so the drift of the buffer's self-bias after all four sections start moves the ends' duty. Seven
-attempts are recorded (doc/attempts/sscold_*.md). Efficiency at peak misses at tt and ff_hot on the
-extracted core; lighter turn-off drivers reach 20.7-22.5 % at tt but let the ends overlap at ff_hot
-(attempt 7). The latency, stress and transitions rows are recorded as out of reach after three
-attempts each. Every row not met stands on signoff/pending with its reason; the verdict is SIGNOFF
-OPEN.
+At ss_hot and ss_cold code 31 still compresses. Every rising edge of the clock path after CK is a PMOS
+pull-up, slow at 1.62 V where VDD is below Vtn + |Vtp| of the standard devices, and the fronts leave the
+gate drivers' inputs short of the rails (doc/design-notes.md, clock path 16-22). Nine attempts are
+recorded (doc/attempts/sscold_*.md); the best reached 13.35 dBm at ss_cold but let the ends overlap at
+ff_hot. The codes and code_point windows now start once the supply network has recovered from the
+code step (design notes, extractor 6): code 31 gives 20.48 % at tt, and code 15 misses 12 % at ff_hot
+and ss_cold, where the earlier, unsettled windows read it just over. The latency, stress and
+transitions rows are recorded as out of reach after three attempts each. Every row not met stands on
+signoff/pending with its reason; the verdict is SIGNOFF OPEN.
 
-Crossed corners (`make crossed`, doc/crossed_corners.csv, outside CI): at ten crossings of process,
-supply, temperature and passives the landed design misses the core's row at ss_hot_lowrc,
-ss_cold_lowrc and sf_cold, the off-state resistance at ss_hot_lowrc, the stress at m = 1 and m = 4 at
-1.98 V away from ff_hot, and LO_OK pulses with no LO at the fast and skewed hot crossings; ipd gives
-no value at seven of them (design notes, crossed corners; signoff/pending).
+The envelope model (model/, `make model`) is fitted at each corner from block benches and agrees with
+the whole macro within 0.12 dB at codes 31, 24, 15 and 8 at tt and ff_hot (model_check); it is
+monotonic over the 32 codes under seeded mismatch, and gives 6.8 % at code 7 at tt against the 8 %
+stretch row. The mapper passes its bench in Icarus and Verilator over all 32 x 32 code pairs and its
+reset test, and routes through the stock OpenROAD flow with positive slack at both corners.
 
-The 32 codes at tt in doc/typical_tt.csv (make typical) are of the first circuit and have not been
-rerun on this one.
+Crossed corners (`make crossed`, doc/crossed_corners.csv, outside CI, on the design before the
+detector's change and the settled windows): at ten crossings of process, supply, temperature and
+passives the design misses the core's row at ss_hot_lowrc, ss_cold_lowrc and sf_cold, the off-state
+resistance at ss_hot_lowrc and the stress at m = 1 and m = 4 at 1.98 V away from ff_hot; ipd gives no
+value at seven of them (design notes, crossed corners; signoff/pending). The no-LO pulse of LO_OK found
+there is fixed.
 
-![output power and efficiency against code, tt, first circuit](doc/plots/typical_tt.png)
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from the sign-off run, make typical
+and make model, and `make test` compares it with its own run.
+
+![output power and efficiency against code](doc/plots/datasheet_codes.png)
 
 ![pa_core as drawn](doc/plots/pa_core_layout.png)
 
 Simulation cost (DR-8, LR-6; ngspice's analysis time, one thread, from the same run): every
-whole-macro run holds 2.1-2.2 GB; codes 193-216 CPU-s, wakeup 278-313 s (over the 300 s budget at
-ff_hot), lo_loss 211-241 s, transitions 147-210 s a run; the section bench 149-154 s and 1.1 GB; about
-90 CPU-minutes for the specification rows, 14 minutes on 8 cores. CI's run of the same commit, which
-prints each run's time and memory, took 79.5 CPU-minutes over 54 runs, at most 245 CPU-s a run, and
-18 minutes in all.
+whole-macro run holds 2.1-2.2 GB; codes 160-182 CPU-s, wakeup 202-233 s, lo_loss 165-193 s,
+transitions 118-178 s, model_check up to 342 s for the fit and the macro together; the section bench
+123-131 s and 1.1 GB; the model's fit 92-124 s and 1.2 GB; the mapper's flow 104 CPU-s. About 94
+CPU-minutes for the specification rows, before the planted faults.
 
 ## Pins (top subcircuit combiner_pa, cells/combiner_pa.spice)
 
