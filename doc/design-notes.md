@@ -105,6 +105,11 @@ run), unless an entry says extracted.
     as a copy of the low-Vt S1 brings CK from 44.7 to 50.9 % high at ss_cold (lo_start), but code 31
     fell from 9.13 to -7.21 dBm there. Cause: CK's short high time had been compensating the slow
     CKS rise after it; with CK at 50 % GN stays high for two thirds of the period. Not taken.
+23. **A header 1.5 times wider lifts ss_hot over 13 dBm but breaks two met rows at ff_hot**
+    (scratch copy, codes and section, extracted core, settled windows). Code 31 gave 13.17 dBm at
+    ss_hot (12.95 landed), 15.50 dBm and 20.73 % at tt, but the code 15 window at ss_cold no longer
+    settled (supply power 4.3 % apart), which leaves every codes row without a figure, and at ff_hot
+    stress_m8 rose to 2.081 V and the crowbar charge to 0.207 fC, with VDDI closer to VDD. Not taken.
 
 ## LO buffer and LO detector
 
