@@ -20,13 +20,23 @@ SPEC = kit.ROOT / "build" / "signoff" / "combiner_pa" / "spec"
 CSV = kit.ROOT / "doc" / "corners.csv"
 
 
+def config_of(config):
+    """(name, data) of a configuration, its included files' keys under its own and their lists first."""
+    data = tomllib.loads((kit.ROOT / config).read_text())
+    includes = data.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        _, included = config_of(include)
+        for key, value in included.items():
+            if isinstance(value, list) and isinstance(data.get(key), list):
+                data[key] = value + data[key]
+            else:
+                data.setdefault(key, value)
+    return data.get("name", (kit.ROOT / config).stem), data
+
+
 def spec_rows(config):
     """The [[spec]] tables of a configuration, its included files' first."""
-    data = tomllib.loads((kit.ROOT / config).read_text())
-    found = []
-    for include in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
-        found += spec_rows(include)
-    return found + data.get("spec", [])
+    return config_of(config)[1].get("spec", [])
 
 
 def rows_of(config):

@@ -13,11 +13,10 @@ import difflib
 import json
 import re
 import sys
-import tomllib
 
 from . import kit, network
 from .ngspice import printed
-from .corners import spec_rows, statuses, where
+from .corners import config_of, spec_rows, statuses, where
 
 CONFIGS = ("signoff/combiner_pa.toml", "signoff/pa_core.toml")
 SIGNOFF = kit.ROOT / "build" / "signoff"
@@ -34,20 +33,6 @@ CORE_DECK = re.compile(r"^\.include\s+\S*cells/(combiner_pa|pa_section|pa_core)\
 
 class DatasheetError(Exception):
     pass
-
-
-def config_of(path):
-    """(name, data) of a configuration, its included files' keys under its own."""
-    data = tomllib.loads((kit.ROOT / path).read_text())
-    includes = data.get("include", [])
-    for include in [includes] if isinstance(includes, str) else includes:
-        _, included = config_of(include)
-        for key, value in included.items():
-            if isinstance(value, list) and isinstance(data.get(key), list):
-                data[key] = value + data[key]
-            else:
-                data.setdefault(key, value)
-    return data.get("name", (kit.ROOT / path).stem), data
 
 
 def bench_views(path):
@@ -121,9 +106,6 @@ def row_lines(path, corners):
         points = sorted(point for name, point in measured if name == row["name"]) or [""]
         for point in points:
             values = measured.get((row["name"], point), {})
-            shown = dict(values)
-            if not values:
-                shown = {f"({corner})": value for corner, value in as_printed(config, row["figure"], corners).items()}
             least, typical, greatest = spread(values, corners)
             lines.append(dict(row=f"{row['name']} {point}".strip(), about=row.get("about", ""),
                               limit=limit or "reported", least=least, typical=typical, greatest=greatest,
@@ -131,7 +113,7 @@ def row_lines(path, corners):
                               view=views.get(bench, "not built"), stretch=row.get("stretch", False),
                               status=short_status(status.get(row.get("about", ""), "no status in signoff's table")),
                               where=", ".join(c for c in corners if c in values),
-                              printed=printed_cell(shown, row.get("unit", ""))))
+                              printed="" if values else printed_cell(as_printed(config, row["figure"], corners))))
     return verdict, lines
 
 
@@ -142,17 +124,15 @@ def as_printed(config, figure, corners):
     found = {}
     for corner in corners:
         folder = SIGNOFF / config / "spec" / bench / corner
-        text = "".join(log.read_text(errors="replace") + "\n" for log in sorted(folder.glob("*.log"))
-                       if folder.is_dir())
+        text = "".join(log.read_text(errors="replace") + "\n" for log in sorted(folder.glob("*.log")))
         if name.lower() in (values := printed(text)):
             found[corner] = values[name.lower()]
     return found
 
 
-def printed_cell(shown, unit):
+def printed_cell(found):
     """The runs' printed values of a row without sign-off values, corner by corner."""
-    runs = {corner.strip("()"): value for corner, value in shown.items() if corner.startswith("(")}
-    return ", ".join(f"{corner} {number(value)}" for corner, value in runs.items())
+    return ", ".join(f"{corner} {number(value)}" for corner, value in found.items())
 
 
 def read_csv(path, needed):
