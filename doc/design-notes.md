@@ -280,7 +280,7 @@ doc/crossed_corners.csv; the section, ipd and code_point benches on the extracte
    Their windows started 2 and 3 ns after a code reached the sections, where the output is already
    flat but the supply power still moves by 10 % as the decoupling recharges: at code 31, tt, it fell
    from 188 to 171 mW across the codes bench's first window and settles at 169.5 mW about 7 ns after
-   the sections start (a 28 ns scratch run of code_point). Code 31 read 19.17 to 19.57 % at tt against
+   the sections start (a 28 ns scratch run of code_point, extracted core). Code 31 read 19.17 to 19.57 % at tt against
    20.56 % settled, and code 15 read high (13.84 against 13.39 %). The figures also moved with any
    change that shifted the start, such as the detector's timing. Fix: --steady, which refuses a window
    whose periods differ by more than 0.2 dB in output or 2 % in supply power, on both benches, with
@@ -290,8 +290,8 @@ doc/crossed_corners.csv; the section, ipd and code_point benches on the extracte
    typical code 7). model_check keeps its early windows and compares output power and phase only.
    Settled, code 31 gives 20.49 % at tt and code 15 11.53 % at ff_hot and 11.98 % at ss_cold, so
    eff_6db, met before on the early windows, is unmet there.
-7. **Codes 5, 6 and 7 do not settle in make typical** (code_point at tt, 9.5 ns after the code
-   arrives): one section with six to eight cells draws a supply power that still swings by 2.5 to
+7. **Codes 5, 6 and 7 do not settle in make typical** (code_point at tt, extracted core, 9.5 ns
+   after the code arrives): one section with six to eight cells draws a supply power that still swings by 2.5 to
    3.6 % across ten periods, a slow oscillation of the supply network about a 40 mW mean, while the
    output is flat within 0.01 dB. Open: recorded as refused codes in doc/typical_tt.csv; the 12 dB
    row is on the model.
@@ -364,7 +364,7 @@ doc/crossed_corners.csv; the section, ipd and code_point benches on the extracte
    section with three off sections, so every state saw the same load (56 + 137j ohm at tt), and Z = z/m
    gave cell impedances from 199 - 79j to 198 - 24j ohm depending on the pair of states used. Fix: a
    second section runs in two windows of benches/model_fit.sp, so m = 8 and m = 1 meet two loads each.
-2. **The model was 0.38 dB low at code 31 and 0.82 dB at code 24** (model_check, tt). Cause: a
+2. **The model was 0.38 dB low at code 31 and 0.82 dB at code 24** (model_check, tt, extracted core). Cause: a
    section is not a linear source at the fundamental. The primary current at the switching instants
    moves the edges, so a Thevenin taken at the code 15 and code 7 loads (49 and 68 deg) does not hold
    at code 31's 16 deg. Fix: the section law U = V VDDI - Z I - W conj(I), since that current is a
@@ -388,7 +388,7 @@ doc/crossed_corners.csv; the section, ipd and code_point benches on the extracte
    measured at one load and carried to other neighbour counts by a law not shown to hold. Fix: the fit
    bench meets m = 1, 2 and 4 alone and beside running sections; Z and W are each a fixed part plus a
    part through the m active channels (linear in 1/m from m = 8's), fitted by least squares with one V
-   a state. Monotonic at tt and ff_hot; model_check at tt 0.113, 0.028, 0.001 and 0.004 dB at codes 31,
+   a state. Monotonic at tt and ff_hot; model_check (extracted core) at tt 0.113, 0.028, 0.001 and 0.004 dB at codes 31,
    24, 15 and 8; the 32 codes within 0.28 dB of make typical's at tt.
 7. **The fit ran near its 150 CPU-s budget.** Cause: a 5 ps print step also capped ngspice's step, and
    the windows were five periods long. Fix: 10 ps steps and three-period windows 3.75 periods after an
