@@ -27,7 +27,7 @@ Rlop lop_s lop 50
 Rlon lon_s lon 50
 
 * CONTROLS
-* PD high throughout; reset released, then two CLK edges load code 31 as before a burst
+* PD high throughout; reset released, then two CLK edges load code 31 as before a burst, and CLK stays low
 Vpd pd_s 0 {vdd}
 Rpd pd_s pd 100
 Vrst rst_s 0 pwl(0 0 0.5n 0 0.6n {vdd})

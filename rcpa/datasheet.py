@@ -190,7 +190,7 @@ def code_table(corners):
 PINS = """| pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| PD | input, VDD level | 1 = power-down: the header is off and the macro draws leakage only |
+| PD | input, VDD level | 1 = power-down: the header is off. With CLK held static the macro draws leakage only (ipd); the mapper stays powered from VDD, so a running CLK adds its switching current |
 | LOP, LON | input, AC-coupled | 2.45 GHz LO, complementary, each from 50 ohm, 0.6 Vpp |
 | CLK | input, VDD level | code clock, up to 200 MHz |
 | RST_N | input, VDD level | asynchronous active-low reset of the mapper to code 0 |
@@ -220,7 +220,9 @@ def generate(corners):
            "| corner | process | supply (V) | temperature (C) | resistors and capacitors |", "|---|---|---|---|---|"]
     out += [f"| {c.name} | {c.process} | {c.vdd:g} | {c.temp:g} | {c.res} |" for c in limits.values()]
     out += ["", "The LO is driven through 50 ohm with 50 ps edges, VDD through 0.5 nH and 0.2 ohm, and the output "
-            "into 50 ohm through the transformer model (Q = 10 on every winding).", "",
+            "into 50 ohm through the transformer model (Q = 10 on every winding). The ipd run holds PD high, "
+            "loads code 31 with two CLK edges and then holds CLK low and the LO still: CLK stopped in power-down.",
+            "",
             "## Characteristics", "",
             "Every figure is from the sign-off run (`signoff run` of each configuration, as `make test` and CI "
             "run it). Typical is tt; least and greatest are over the corners that the row names. The view says "

@@ -54,7 +54,7 @@ misses its limit.
 | LO_OK after the first full-swing CK (wakeup; project) | <= 5 ns | (0.85) | (2.02) | (1.99) | (-0.33) |
 | output after wake-up, code 31 (wakeup; project) | >= 13 dBm | (15.41) | no figure | no figure | (16.25) |
 | mapper outputs before release, worst % of VDD (wakeup; project) | <= 10 % | (0.018) | (0.26) | (0.75) | (0.010) |
-| power-down current (ipd) | <= 20 uA at ff_hot | | | | 0.23 |
+| power-down current, CLK stopped (ipd) | <= 20 uA at ff_hot | | | | 0.23 |
 | LO buffer self-bias loop phase margin (lobuf_loop, schematic) | >= 45 deg | 89.8 | 86.5 | 84.9 | 93.8 |
 | unit-cell on-resistance, sigma/mean of 20 seeded samples (ron_cell) | <= 5 % | 0.18 % | | | |
 | model against transistors, code 31 / code 15 (model_check) | <= 0.5 dB | (0.11 / 0.00) | no figure | no figure | (0.04 / 0.02) |
@@ -119,7 +119,7 @@ CPU-minutes for the specification rows, before the planted faults.
 | pin | kind | notes |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V; the benches feed VDD through 0.5 nH and 0.2 ohm |
-| PD | in, VDD level | 1 = power-down: header off, the macro draws leakage only |
+| PD | in, VDD level | 1 = power-down: the header is off. With CLK held static the macro draws leakage only (ipd); the mapper stays powered from VDD, so a running CLK adds its switching current |
 | LOP, LON | in, AC-coupled | 2.45 GHz, each from 50 ohm, 0.6 Vpp, complementary |
 | CLK, RST_N | in, VDD level | code clock (up to 200 MHz); asynchronous active-low reset of the mapper to code 0 |
 | CODE0..CODE4 | in, VDD level | amplitude code, sampled on CLK rising; **a code takes effect on the second rising CLK edge after it is applied** (a CODE register, then registered decoder outputs) |

@@ -11,7 +11,7 @@ Rows not met are marked below and stand on the project's pending list (signoff/p
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| PD | input, VDD level | 1 = power-down: the header is off and the macro draws leakage only |
+| PD | input, VDD level | 1 = power-down: the header is off. With CLK held static the macro draws leakage only (ipd); the mapper stays powered from VDD, so a running CLK adds its switching current |
 | LOP, LON | input, AC-coupled | 2.45 GHz LO, complementary, each from 50 ohm, 0.6 Vpp |
 | CLK | input, VDD level | code clock, up to 200 MHz |
 | RST_N | input, VDD level | asynchronous active-low reset of the mapper to code 0 |
@@ -29,7 +29,7 @@ Active cells = code + 1. Codes 31 to 24 scale S0 (8 to 1 cells) with S1 to S3 on
 | ss_cold | ss | 1.62 | -40 | high |
 | ff_hot | ff | 1.98 | 85 | low |
 
-The LO is driven through 50 ohm with 50 ps edges, VDD through 0.5 nH and 0.2 ohm, and the output into 50 ohm through the transformer model (Q = 10 on every winding).
+The LO is driven through 50 ohm with 50 ps edges, VDD through 0.5 nH and 0.2 ohm, and the output into 50 ohm through the transformer model (Q = 10 on every winding). The ipd run holds PD high, loads code 31 with two CLK edges and then holds CLK low and the LO still: CLK stopped in power-down.
 
 ## Characteristics
 
