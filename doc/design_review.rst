@@ -3,8 +3,9 @@ Design review table
 
 Each finding of the design reviews keeps a test or run for the life of the project. The reviews
 were: the plan read before design (DR-1 to DR-11), four cases filed against the plan afterwards
-(C-1 to C-4), the first circuit read and simulated (LR-1 to LR-8), and the revised plan read again
-(DR-12 to DR-16). Severity: high breaks a binding row or the device, medium a budget, low a record.
+(C-1 to C-4), the first circuit read and simulated (LR-1 to LR-8), the revised plan read again
+(DR-12 to DR-16), the whole macro with its core drawn (TR-1 to TR-6) and the margins revision
+(TR-7 to TR-11). Severity: high breaks a binding row or the device, medium a budget, low a record.
 "Sign-off run" is the run named in README.md, Results; a bench name alone means its runs in that
 sign-off run.
 
@@ -186,3 +187,69 @@ sign-off run.
      - switch between PA and PB
      - section (section_roff); LVS of pa_core
      - fixed: section_roff 5.91 ohm at tt on a product pa_section; pa_core's LVS matches
+   * - TR-1
+     - the drive chain takes 57-62 % of the pin power at code 31; the drawn core's loss eats the whole efficiency margin
+     - high
+     - efficiency budgets per block from the measured split; the drive chain's share is the figure to lower
+     - codes at every corner; a supply split of code 31 at tt and ff_hot in the design notes when the chain changes
+     - open: eff_peak 20.48 / 17.12 / 8.47 / 18.94 % at tt / ss_hot / ss_cold / ff_hot (extracted core); the chain has not changed since the review, so no new split is recorded
+   * - TR-2
+     - the drawn core costs 0.14-3.88 dB and 2.1-9.7 points against pa_core's schematic, mostly the 10.4 fF and 7.0 fF of wiring on each gate net
+     - high
+     - pa_core redrawn with each gate driver abutting its output devices: PG wiring at most 4 fF, NG at most 3 fF a net
+     - the extracted per-net capacitance with the core's row; codes on the extracted core at every corner
+     - open: pa_core not redrawn; core_pout 9.54 dBm at ss_cold against 10.04 (pa_core.toml, extracted); no per-net capacitance is recorded by a project run
+   * - TR-3
+     - code 31 compresses against code 15 at the slow corners even on pa_core's schematic (drop 4.76 dB at ss_hot, 3.83 dB at ss_cold)
+     - high
+     - supply headroom re-chosen against the drop at the slow corners; the drop held with 0.3 dB margin
+     - codes (function) at every corner on the extracted core
+     - open: drop 5.29 / 4.43 / 0.89 / 5.45 dB at tt / ss_hot / ss_cold / ff_hot
+   * - TR-4
+     - a leaner last stage spreads its true gap over 55-70 ps and overlaps at ff_hot, saving no power
+     - medium
+     - not adopted: the last stage keeps its skewed drivers
+     - none (the review's trial; not a project run)
+     - not adopted: pa_core's last drivers are the skewed ones of DR-15
+   * - TR-5
+     - code 31 is not steady at ss_hot and ss_cold, so seven wake-up and model rows get no value at any corner
+     - high
+     - the slow-corner work first makes the output settle; the settled-window check stays as it is
+     - wakeup and model_check at all four corners
+     - open: the wakeup window does not settle at ss_hot and ss_cold (0.42 and 0.85 dB against 0.2), and the fit refuses both corners; those rows have no value
+   * - TR-6
+     - held-out extractor cases: 24 of 25 right; the miss is a 40 ps random step grid
+     - low
+     - none
+     - the project's extractor tests
+     - tests/test_extract.py passes in pytest (CI run of 2026-12-21); the review's 25 held-out waveforms are not in the project and were not run here
+   * - TR-7
+     - ss_cold's rows could go out of reach while the same cause leaves seven rows without a value
+     - high
+     - every read window settles at every corner; out of reach is for level rows only
+     - wakeup and model_check at all four corners
+     - open: as TR-5; no slow-corner row is marked out of reach (signoff/pending)
+   * - TR-8
+     - a steady code 31 alone does not give the model and codes rows their values: the fit stops at ss_hot and ss_cold
+     - high
+     - the budget names every window the rows read, at all four corners
+     - codes, wakeup, model and model_check at every corner
+     - open: codes gives values at all four corners; wakeup, the fit and model_check give none at ss_hot and ss_cold
+   * - TR-9
+     - the ss_cold analysis covered standard-Vt devices only, while a low-Vt chain reached 13.35 dBm there
+     - medium
+     - out of reach only once met at tt, ss_hot and ff_hot, with three further attempts and a low-Vt analysis
+     - doc/attempts records; the pending rows' reasons
+     - pout_peak, eff_peak and function stand as unmet, not out of reach; attempt 8 (low-Vt) is recorded in sscold_8
+   * - TR-10
+     - the header lever breaks met rows: 1.5 times wider gave stress_m8 2.081 V and crowbar 0.207 fC at ff_hot and unsettled code 15 at ss_cold
+     - high
+     - main header kept; extra width only as a high-Vt auxiliary segment, settled at ss_cold, after the section bench at ff_hot on the redrawn core
+     - section at ff_hot on the redrawn core; codes at ss_cold; ipd, wakeup and transitions with the segment
+     - open: header as landed (the widening is in the design notes, not taken); no auxiliary segment or redrawn core built
+   * - TR-11
+     - a 5.3 dB drop budget at ss_hot is out of reach of the listed levers; r_off adds only 0.06-0.08 dB
+     - medium
+     - r_off dropped as a lever; the drop held at the limit at the slow corners, 0.3 dB aim at tt and ff_hot; code 31's source resistance at ss_hot named
+     - codes (function) at every corner on the extracted core
+     - open: as TR-3; section_roff unchanged at 5.91 ohm at tt
