@@ -37,10 +37,12 @@ layout-plot: layout
 	$(VPY) layout/plot.py
 
 # The drawn core extracted with capacitance, build/extracted/pa_core.spice, and the same with its
-# fingers merged, which the macro's benches simulate (neither is committed).
+# fingers merged, which the macro's benches simulate (neither is committed); then the wiring on its
+# output gate nets, printed.
 extract: layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract signoff/pa_core.toml pa_core
 	$(VPY) -m rcpa.fingers build/extracted/pa_core.spice build/extracted/pa_core_merged.spice
+	$(VPY) -m rcpa.gate_nets build/extracted/pa_core.spice
 
 # The envelope model compiled by OpenVAF, build/model/combiner_envelope.osdi (never committed).
 osdi: setup

@@ -1,19 +1,26 @@
 .subckt pa_core_end GP GN OUT VDDI VSS
-* PMOS-gate driver. The pull-up is 5.6 times the pull-down, which puts its trip point high: on
+* PMOS-gate driver. The pull-up is 6 times the pull-down, which puts its trip point high: on
 * each GP edge PG starts rising early and falling late, and the skew grows with the devices'
 * contention from ss_cold to ff_hot as the output devices' thresholds fall.
-* pull-down: strong enough to take PG through the output PMOS' threshold before the swinging end's
-* Miller step stalls it. Rising gap 21 ps at ss_cold and 3 ps at ff_hot; 0.8 times this width gives
-* 29 ps at ss_cold, 1.25 times an overlap at ff_hot (table drive, pg_pulldown).
-XDPN PG GP VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=4.08 ps=4.08
-* pull-up: turns the output PMOS off, PG (about 60 fF with Miller) at fanout 2.6
-XDPP PG GP VDDI VDDI sky130_fd_pr__pfet_01v8 w=19.5 l=0.15 nf=4 ad=2.827 as=4.241 pd=1.16 ps=11.49
-* NMOS-gate driver, mirrored: the pull-down, 2.4 times the pull-up, turns the output NMOS off
-XDNN NG GN VSS VSS sky130_fd_pr__nfet_01v8 w=15.7 l=0.15 nf=4 ad=2.276 as=3.415 pd=1.16 ps=9.59
-* pull-up: takes NG through Vtn against the falling end's Miller step. Falling gap 22 ps at ss_cold
-* and 6 ps at ss_hot; 0.8 times this width gives 33 ps at ss_cold, 1.25 times an overlap at ss_hot
-* (table drive, ng_pullup).
-XDNP NG GN VDDI VDDI sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 nf=2 ad=0.957 as=1.914 pd=0.58 ps=7.76
+* The four drivers were re-tuned together for the redrawn core, whose gate nets switch faster: on
+* the old sizes (3.5, 19.5, 15.7 and 6.6 um) the section bench at ff_hot read stress_m8 2.081 V and
+* crowbar 0.198 fC on it (design notes, the drawn core redrawn). Figures below: section bench,
+* extracted core, scratch runs of the deck with the four widths changed together.
+* pull-down: takes PG through the output PMOS' threshold. The ratio to the pull-up sets the rising
+* gap at ff_hot: 3.0 um gives 3.9 ps and crowbar 0.186 fC; 3.5 um with the 18 um pull-up overlaps
+* (-0.3 ps, 0.37 fC).
+XDPN PG GP VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=3.58 ps=3.58
+* pull-up: turns the output PMOS off, PG (about 60 fF with Miller) at fanout 2.6. 18 um, not 19.5,
+* lets PG rise later at ss_cold, where the PMOS' on-time was short: 150.3 ps (147.9 ps on the old
+* core and sizes, sign-off run of 2026-12-20).
+XDPP PG GP VDDI VDDI sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=1.16 ps=10.74
+* NMOS-gate driver, mirrored: the pull-down, 2.5 times the pull-up, turns the output NMOS off.
+* 17 um, not 15.7, turns it off earlier at ff_hot: with the other three at their old widths,
+* stress_m8 falls from 2.081 to 2.077 V; with all four as here it reads 2.072 V.
+XDNN NG GN VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=0.15 nf=4 ad=2.465 as=3.697 pd=1.16 ps=10.24
+* pull-up: takes NG through Vtn against the falling end's Miller step. 6.8 um sets the falling gap
+* at ss_cold to 24.1 ps (27.0 ps with 6.6 um and a 17.5 um pull-down) and at tt to 23.2 ps.
+XDNP NG GN VDDI VDDI sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 nf=2 ad=0.986 as=1.972 pd=0.58 ps=7.96
 * output NMOS: 60 ohm at tt (table ron_w: nfet_01v8 L=0.15, 785 ohm*um) -> 13 um
 XMN OUT NG VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=4 ad=1.885 as=2.827 pd=1.16 ps=8.24
 * output PMOS: 93 ohm at tt (table ron_w: pfet_01v8 L=0.15, 3334 ohm*um) -> 36 um

@@ -24,31 +24,31 @@ sign-off run.
      - high
      - lo_detect drives LO_OK; OFFI = OFF or not LO_OK forces every section off
      - lo_loss (tt, ss_cold, ff_hot)
-     - supply 0.39-1.68 mA, safe state 1.15-2.74 ns and stress 1.75-2.07 V at tt, ss_cold and ff_hot: met
+     - supply 0.31-1.78 mA, safe state 1.16-2.74 ns and stress 1.72-2.07 V at tt, ss_cold and ff_hot: met
    * - DR-2
      - section turn-off with every cell tri-stated and the switch open; decoder glitches
      - high
      - cell 0 follows OFF; mapper outputs registered; switch driver matched to the drive-low path
      - transitions (ff_hot, ss_cold); logic_bench
-     - transitions unmet: 2.12 V at ff_hot, 2.20 V at ss_cold (single-section steady state; three records, out of reach); logic_bench asserts over all 32 x 32 code pairs that no running section is left with no cell driven: 0 failures in Icarus and Verilator
+     - transitions unmet: 2.14 V at ff_hot, 2.17 V at ss_cold (single-section steady state; three records, out of reach); logic_bench asserts over all 32 x 32 code pairs that no running section is left with no cell driven: 0 failures in Icarus and Verilator
    * - DR-3
      - driver power under budget; off sections' drivers toggling
      - medium
      - section clocks held when off; driver budget 50 mW
      - section (power split)
-     - tt, m = 8: section 32.3 mW, of which 5.8 mW into the primary; off 0.04 mW
+     - tt, m = 8: section 32.0 mW, of which 5.7 mW into the primary; off 0.04 mW
    * - DR-4
      - dead time at 50 % crossings hides overlap
      - high
      - gap measured at the device thresholds, 0 to 25 ps
      - section rows section_gap_min, section_gap_max, section_crowbar
-     - tt: gap 11.8 / 18.5 ps, 0.009 fC; ff_hot: 3.6 / 11.1 ps, 0.192 fC; ss_cold: 20.7 / 25.3 ps (unmet)
+     - tt: gap 10.3 / 23.2 ps, 0.011 fC; ff_hot: 3.86 / 16.85 ps, 0.186 fC; ss_cold: 12.85 / 24.06 ps: met
    * - DR-5
      - output power margin at ss_hot
      - high
      - n = 0.5, header at most 0.6 ohm at ss_hot
      - codes at ss_hot (pout_peak_dbm against 14.5 dBm, vddi_drop_peak_mv)
-     - unmet: 12.95 dBm at ss_hot, VDDI 36 mV under VDD (code 31 compresses at the slow corners, LR-1)
+     - unmet: 12.67 dBm at ss_hot, VDDI 35 mV under VDD (code 31 compresses at the slow corners, LR-1)
    * - DR-6
      - LO buffer self-bias too slow at ss_cold
      - medium
@@ -60,13 +60,13 @@ sign-off run.
      - high
      - two CLK edges load code 31 before the release; power-down current in its own bench
      - wakeup (wakeup_state); ipd
-     - wakeup_state printed 0.018 % at tt and 0.010 % at ff_hot, 0.26 and 0.75 % at the slow corners, where the row has no figure (LR-1); ipd 0.23 uA at ff_hot
+     - wakeup_state printed 0.013 % at tt and 0.014 % at ff_hot, 0.27 and 0.73 % at the slow corners, where the row has no figure (LR-1); ipd 0.23 uA at ff_hot
    * - DR-8
      - simulation cost of whole-macro runs
      - medium
      - lengths fixed in LO periods; saved nodes only; KLU
      - CI's record of each run's CPU time and memory
-     - whole-macro runs 118-233 CPU-s and 2.1-2.2 GB, model_check's fit and macro together up to 342 s; every run's record printed by CI
+     - whole-macro runs 48-344 CPU-s (ipd the shortest) and 2.1-2.2 GB, model_check's fit and macro together up to 437 s, over the 300 CPU-s budget on this run's host (signoff/pending, run_cost); every run's record printed by CI
    * - DR-9
      - supply ringing at code steps and at the header's turn-off
      - high
@@ -84,13 +84,13 @@ sign-off run.
      - medium
      - fit from the section bench with real edges and the header
      - model_check
-     - model_check within 0.12 dB at codes 31, 24, 15 and 8 at tt and ff_hot (printed); no figure at the slow corners, where the fit refuses (LR-1)
+     - model_check within 0.11 dB at codes 31, 24, 15 and 8 at tt and ff_hot (printed); no figure at the slow corners, where the fit refuses (LR-1)
    * - C-1
      - a code needs two CLK edges, so a one-edge wake-up passes at code 0
      - high
      - wakeup gives two edges and holds the output after wake-up to 13 dBm
      - wakeup (wakeup_state, wakeup_final)
-     - wakeup_final printed 15.41 dBm at tt and 16.25 dBm at ff_hot; no figure at the slow corners (LR-1)
+     - wakeup_final printed 15.36 dBm at tt and 16.17 dBm at ff_hot; no figure at the slow corners (LR-1)
    * - C-2
      - a primary switch that never closes passes every row
      - high
@@ -108,25 +108,25 @@ sign-off run.
      - high
      - see LR-2
      - section (section_stress_m4)
-     - unmet: 2.119 V at m = 4, ff_hot, extracted (2.44 V on the schematic); out of reach
+     - unmet: 2.125 V at m = 4, ff_hot, extracted (2.44 V on pa_core's schematic before the drivers' re-tune); out of reach
    * - LR-1
      - the macro is dead at ss_hot and ss_cold: the clock pulse is lost in series stacks and weak stages
      - high
      - clock edges pass plain inverters only, gating on static nodes; non-overlap from the last stage's skew
      - section rows at tt, ss_cold, ff_hot; codes and wakeup at every corner
-     - open at ss_hot and ss_cold: 12.95 and 8.72 dBm at code 31 on settled windows; nine records (doc/attempts/sscold_*)
+     - open at ss_hot and ss_cold: 12.67 and 9.47 dBm at code 31 on settled windows; nine records (doc/attempts/sscold_*)
    * - LR-2
      - at m = 4, ff_hot an off device sees 2.43 V and the open switch 2.58 V
      - high
      - 10 nH primaries behind 3 pF MIM blocks, n = 0.45, k = 0.8; the switch opens slowly
      - section rows section_stress_*; transitions
-     - m = 8 met (2.077 V); open at m = 4 (2.118 V at ff_hot, extracted; three records, out of reach)
+     - m = 8 met (2.072 V); open at m = 4 (2.125 V at ff_hot, extracted; three records, out of reach)
    * - LR-3
      - power-down current read through device bypass: 340 uA, and negative
      - high
      - its own bench, bypass off, settled windows that must agree, header and mapper shares printed
      - ipd at ff_hot
-     - fixed: 0.23 uA at ff_hot, windows 3.4 % apart, header 0.19 uA, mapper 0.04 uA
+     - fixed: 0.23 uA at ff_hot, windows 3.5 % apart, header 0.19 uA, mapper 0.04 uA
    * - LR-4
      - extractor accepts cut numbers, 199.7 % efficiency, unsettled or dead final windows, 2.7 periods; phase per window
      - high
@@ -138,25 +138,25 @@ sign-off run.
      - high
      - network re-chosen (doc/network_candidates.md, candidate F)
      - codes (function) at every corner
-     - 5.29 dB at tt and 5.45 dB at ff_hot, extracted: inside 5-7 dB; 4.43 and 0.89 dB at ss_hot and ss_cold (LR-1)
+     - 5.26 dB at tt and 5.41 dB at ff_hot, extracted: inside 5-7 dB; 4.27 and 1.57 dB at ss_hot and ss_cold (LR-1)
    * - LR-6
      - whole-macro runs of 2.2 GB; runs killed for memory
      - medium
      - wakeup from a power-down state set by .ic; ipd apart; each bench at its rows' corners
      - CI's record of CPU time and peak memory
-     - whole-macro runs 2.1-2.2 GB and at most 233 CPU-s; model_check's fit and macro together up to 342 s
+     - whole-macro runs 2.1-2.2 GB and at most 344 CPU-s; model_check's fit and macro together up to 437 s (signoff/pending, run_cost)
    * - LR-7
      - LO_OK rises 8.8 ns after the LO starts at ss_cold
      - medium
      - faster NOR pull-up in lo_detect; the LO buffer's output stage sized for its load
      - wakeup (t_lo_ok_ns) at every corner
-     - fixed where printed: 0.85, 2.02, 1.99 and -0.33 ns at tt, ss_hot, ss_cold and ff_hot; the row has no figure while the slow corners' output does not settle
+     - fixed where printed: 0.85, 2.03, 2.01 and -0.35 ns at tt, ss_hot, ss_cold and ff_hot; the row has no figure while the slow corners' output does not settle
    * - LR-8
      - LO stopped at code 31: the sections draw 264 mA until LO_OK falls
      - high
      - 3 pF MIM blocks in xfmr4 take the DC path away
      - lo_loss at ff_hot
-     - 0.39-1.68 mA with the LO stopped; see DR-1
+     - 0.31-1.78 mA with the LO stopped; see DR-1
    * - DR-12
      - a load angle within 30 degrees needs resonated primaries, which cut the drop to 2-3 dB
      - high
@@ -192,19 +192,19 @@ sign-off run.
      - high
      - efficiency budgets per block from the measured split; the drive chain's share is the figure to lower
      - codes at every corner; a supply split of code 31 at tt and ff_hot in the design notes when the chain changes
-     - open: eff_peak 20.48 / 17.12 / 8.47 / 18.94 % at tt / ss_hot / ss_cold / ff_hot (extracted core); the chain has not changed since the review, so no new split is recorded
+     - open: eff_peak 20.57 / 16.44 / 9.73 / 18.78 % at tt / ss_hot / ss_cold / ff_hot (extracted core); only pa_core's four gate drivers have changed since the review (TR-10), so no new split is recorded
    * - TR-2
      - the drawn core costs 0.14-3.88 dB and 2.1-9.7 points against pa_core's schematic, mostly the 10.4 fF and 7.0 fF of wiring on each gate net
      - high
      - pa_core redrawn with each gate driver abutting its output devices: PG wiring at most 4 fF, NG at most 3 fF a net
      - the extracted per-net capacitance with the core's row; codes on the extracted core at every corner
-     - open: pa_core not redrawn; core_pout 9.54 dBm at ss_cold against 10.04 (pa_core.toml, extracted); no per-net capacitance is recorded by a project run
+     - open: pa_core redrawn; make extract prints 9.04 fF on each PG net and 7.34 fF on each NG net (rcpa.gate_nets), PG's coupling to PA 1.19 fF against 1.90; the rest is inside the devices' own drawing (doc/attempts/gate_nets_1.md; signoff/pending, gate_net_wiring); core_pout 9.45 dBm at ss_cold against 10.04 (pa_core.toml, extracted)
    * - TR-3
      - code 31 compresses against code 15 at the slow corners even on pa_core's schematic (drop 4.76 dB at ss_hot, 3.83 dB at ss_cold)
      - high
      - supply headroom re-chosen against the drop at the slow corners; the drop held with 0.3 dB margin
      - codes (function) at every corner on the extracted core
-     - open: drop 5.29 / 4.43 / 0.89 / 5.45 dB at tt / ss_hot / ss_cold / ff_hot
+     - open: drop 5.26 / 4.27 / 1.57 / 5.41 dB at tt / ss_hot / ss_cold / ff_hot
    * - TR-4
      - a leaner last stage spreads its true gap over 55-70 ps and overlaps at ff_hot, saving no power
      - medium
@@ -216,7 +216,7 @@ sign-off run.
      - high
      - the slow-corner work first makes the output settle; the settled-window check stays as it is
      - wakeup and model_check at all four corners
-     - open: the wakeup window does not settle at ss_hot and ss_cold (0.42 and 0.85 dB against 0.2), and the fit refuses both corners; those rows have no value
+     - open: the wakeup window does not settle at ss_hot and ss_cold (0.41 and 0.85 dB against 0.2), and the fit refuses both corners; those rows have no value
    * - TR-6
      - held-out extractor cases: 24 of 25 right; the miss is a 40 ps random step grid
      - low
@@ -246,7 +246,7 @@ sign-off run.
      - high
      - main header kept; extra width only as a high-Vt auxiliary segment, settled at ss_cold, after the section bench at ff_hot on the redrawn core
      - section at ff_hot on the redrawn core; codes at ss_cold; ipd, wakeup and transitions with the segment
-     - open: header as landed (the widening is in the design notes, not taken); no auxiliary segment or redrawn core built
+     - open: the section bench at ff_hot ran on the redrawn core first and missed stress_m8 (2.081 V, scratch runs); the four end drivers re-tuned: stress_m8 2.072 V, crowbar 0.186 fC at ff_hot, and section_on_time (150.3 ps) and section_gap_max (24.06 ps) now met at ss_cold (design notes, drawn core 6 and 7); header as landed, no auxiliary segment built
    * - TR-11
      - a 5.3 dB drop budget at ss_hot is out of reach of the listed levers; r_off adds only 0.06-0.08 dB
      - medium

@@ -8,12 +8,13 @@ import gdstk
 # Widths in um as in cells/pa_core.spice, L = 0.15 throughout, and the columns (finger slots) that each
 # stage takes in its row. A device is drawn in the fewest fingers that its row allows (FINGER_N,
 # FINGER_P), so a width may change up to columns x that height by editing this table alone, and nothing
-# else moves. The ends' drivers have about a third more room than they use now.
+# else moves. The ends' drivers take only the columns that their fingers need, since every spare
+# column lengthens the PMOS-gate net's track (design notes, the drawn core redrawn).
 # Narrow NMOS fingers lose drive: at ss_cold 350 uA/um in fingers of 0.875 um against 393 in 3.5 um
 # (table finger_w), so the NMOS row holds the schematic's fingers of 3.25 and 3.5 um.
 STAGES = {
-    "nmos_gate_driver": (15.7, 6.6, 6),   # XDNN XDNP
-    "pmos_gate_driver": (3.5, 19.5, 8),   # XDPN XDPP
+    "nmos_gate_driver": (17.0, 6.8, 5),   # XDNN XDNP
+    "pmos_gate_driver": (3.0, 18.0, 6),   # XDPN XDPP
     "output": (13.0, 36.0, 11),           # XMN XMP
     "switch_driver_1": (0.42, 1.05, 1),   # XSG1N XSG1P
     "switch_driver_2": (1.0, 2.5, 1),     # XSG2N XSG2P
@@ -154,12 +155,15 @@ def track(cell, y, x0, x1, vias=()):
         box(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
 
-def stage(cell, x0, name, bar, contacts):
+def stage(cell, x0, name, bar, contacts, reach=None):
     """One NMOS and one PMOS, vertical fingers from the stage's first column, sources on even stripes
     and drains on odd ones.
 
     bar is "n" or "p" (one gate, its bar on that side of the gap) or "split" (NMOS gate on the
-    n side, PMOS gate on the p side); contacts are made at the first source stripe or at all."""
+    n side, PMOS gate on the p side); contacts are made at the first source stripe or at all.
+    reach says how far into the gap a drain stripe runs: None, across it (the switch drivers);
+    a y, that of the stage's drain track, for a stripe with one device only; "plates", not at all
+    (the output, whose drains meet on their plates)."""
     fn, nn, fp, np = fingers(name)
     columns = STAGES[name][2]
     xs = [snap(x0 + i * PITCH) for i in range(columns + 1)]
@@ -222,7 +226,14 @@ def stage(cell, x0, name, bar, contacts):
             if has_p:
                 mcons(cell, x - 0.085, p_lo, x + 0.085, p_hi)
                 p_drains.append(x)
-            box(cell, MET1, x - 0.13, n_lo - 0.06 if has_n else Y_NT, x + 0.13, p_hi + 0.06 if has_p else Y_PB)
+            spans = [(n_lo - 0.06 if has_n else Y_NT, p_hi + 0.06 if has_p else Y_PB)]
+            if reach == "plates":
+                spans = [(lo, hi) for present, lo, hi in ((has_n, n_lo - 0.06, n_hi + 0.06),
+                                                          (has_p, p_lo - 0.06, p_hi + 0.06)) if present]
+            elif reach is not None and not (has_n and has_p):
+                spans = [(n_lo - 0.06, reach + 0.16) if has_n else (reach - 0.16, p_hi + 0.06)]
+            for lo, hi in spans:
+                box(cell, MET1, x - 0.13, lo, x + 0.13, hi)
     return xs, sources, sorted(set(n_drains + p_drains)), n_drains, p_drains
 
 
@@ -234,11 +245,17 @@ def implants(cell, x0, x1):
 def end_cell():
     """One end of a unit cell: PMOS-gate driver, NMOS-gate driver and output devices, outer edge at x = 0."""
     cell = gdstk.Cell("pa_core_end_row")
-    dp, dp_s, dp_d, _, _ = stage(cell, 1.0, "pmos_gate_driver", "p", "first")
-    dn, dn_s, dn_d, _, _ = stage(cell, dp[-1] + STAGE_SPACE, "nmos_gate_driver", "n", "first")
-    out, _, _, out_n, out_p = stage(cell, dn[-1] + STAGE_SPACE, "output", "split", "all")
+    # The NMOS-gate driver abuts the output devices and the PMOS-gate driver stands outside it: the
+    # other order gave 9.1 fF on PG but 7.2 fF on NG (scratch extractions). A drain stripe with one
+    # device reaches only its own track, so the track of the other gate net crosses no more of it.
+    dp, dp_s, dp_d, _, _ = stage(cell, 1.0, "pmos_gate_driver", "p", "first", T1)
+    dn, dn_s, dn_d, _, _ = stage(cell, dp[-1] + STAGE_SPACE, "nmos_gate_driver", "n", "first", T2)
+    # The output's NMOS and PMOS drains meet on their plates and the bus, not across the gap, so no
+    # PA stripe runs between the gate tracks and the gate contacts: PG's coupling to PA fell from
+    # 1.9 to 1.2 fF (scratch extractions).
+    out, _, _, out_n, out_p = stage(cell, dn[-1] + STAGE_SPACE, "output", "split", "all", "plates")
     x_end = snap(out[-1] + 0.5)
-    implants(cell, dp[0], out[-1])
+    implants(cell, 1.0, out[-1])
     # inputs from the outer edge, and the two gate nets into the output devices
     _, nn, _, np = fingers("output")
     track(cell, T2, 0.16, dn_s[0])
@@ -246,10 +263,14 @@ def end_cell():
     track(cell, T2, dn_d[0], out[nn // 2 * 2], dn_d)
     track(cell, T1, dp_d[0], out[np // 2 * 2], dp_d)
     # drains to the bus on both diffusions
-    # A plate over 3 um tall is wide metal: 0.28 um from the gate tracks and the straps' pads.
+    # A plate over 3 um tall is wide metal; it stands 0.5 um from the gate tracks (the rule is 0.28),
+    # which takes 0.1 fF off each gate net's coupling to PA.
     fn, _, fp, _ = fingers("output")
-    n_plate = (max(Y_NT - fn + 0.1, RAIL + 0.28), T2 - 0.13 - 0.28)
-    p_plate = (T1 + 0.13 + 0.28, min(Y_PB + fp - 0.1, HEIGHT - RAIL - 0.28))
+    # A finger too short for that keeps a row of via1 (0.32 um of plate) and the rule's 0.28 um.
+    n_low = max(Y_NT - fn + 0.1, RAIL + 0.28)
+    p_high = min(Y_PB + fp - 0.1, HEIGHT - RAIL - 0.28)
+    n_plate = (n_low, min(T2 - 0.13 - 0.28, max(T2 - 0.13 - 0.5, n_low + 0.32)))
+    p_plate = (max(T1 + 0.13 + 0.28, min(T1 + 0.13 + 0.5, p_high - 0.32)), p_high)
     for (y0, y1), on in ((n_plate, out_n), (p_plate, out_p)):
         box(cell, MET2, on[0] - 0.16, y0, x_end, y1)
         for x in on:

@@ -35,7 +35,7 @@ compress (signoff/pending lists every figure not met).
 
 ## Results
 
-Figures are from the sign-off run of 2026-12-20 (`signoff run` of each configuration, as `make test`
+Figures are from the sign-off run of 2026-12-21 (`signoff run` of each configuration, as `make test`
 runs it; doc/corners.csv holds every row and doc/datasheet.md every figure with its view). Every
 whole-macro and section run simulates pa_core **extracted** from its layout with capacitance, in all
 four sections, and the other blocks on their **schematic** (transistors with estimated wire loads).
@@ -44,37 +44,37 @@ misses its limit.
 
 | figure (bench) | limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| peak output power, code 31 (codes) | >= 13 dBm | 15.42 | **12.95** | **8.72** | 16.25 |
-| system efficiency at peak (codes; VDD pin, all blocks) | >= 20 % | 20.48 | **17.12** | **8.47** | **18.94** |
-| system efficiency, code 15 (codes) | >= 12 % | 13.39 | 12.81 | **11.98** | **11.53** |
-| drop from code 31 to code 15 (codes; function_tt, function) | 5-7 dB | 5.29 | **4.43** | **0.89** | 5.45 |
-| supply power at peak (codes) | <= 200 mW at tt | 169.9 | | | |
+| peak output power, code 31 (codes) | >= 13 dBm | 15.36 | **12.67** | **9.47** | 16.17 |
+| system efficiency at peak (codes; VDD pin, all blocks) | >= 20 % | 20.57 | **16.44** | **9.73** | **18.78** |
+| system efficiency, code 15 (codes) | >= 12 % | 13.26 | 12.63 | 12.31 | **11.61** |
+| drop from code 31 to code 15 (codes; function_tt, function) | 5-7 dB | 5.26 | **4.27** | **1.57** | 5.41 |
+| supply power at peak (codes) | <= 200 mW at tt | 167.0 | | | |
 | wake-up, release to within 1 dB (wakeup) | <= 40 ns | (15.51) | no figure | no figure | (12.65) |
-| LO buffer start, release to full-swing CK (wakeup) | <= 40 ns | (12.55) | (18.32) | (17.08) | (10.47) |
-| LO_OK after the first full-swing CK (wakeup; project) | <= 5 ns | (0.85) | (2.02) | (1.99) | (-0.33) |
-| output after wake-up, code 31 (wakeup; project) | >= 13 dBm | (15.41) | no figure | no figure | (16.25) |
-| mapper outputs before release, worst % of VDD (wakeup; project) | <= 10 % | (0.018) | (0.26) | (0.75) | (0.010) |
+| LO buffer start, release to full-swing CK (wakeup) | <= 40 ns | (12.55) | (18.33) | (17.08) | (10.47) |
+| LO_OK after the first full-swing CK (wakeup; project) | <= 5 ns | (0.85) | (2.03) | (2.01) | (-0.35) |
+| output after wake-up, code 31 (wakeup; project) | >= 13 dBm | (15.36) | no figure | no figure | (16.17) |
+| mapper outputs before release, worst % of VDD (wakeup; project) | <= 10 % | (0.013) | (0.27) | (0.73) | (0.014) |
 | power-down current, CLK stopped (ipd) | <= 20 uA at ff_hot | | | | 0.23 |
 | LO buffer self-bias loop phase margin (lobuf_loop, schematic) | >= 45 deg | 89.8 | 86.5 | 84.9 | 93.8 |
-| unit-cell on-resistance, sigma/mean of 20 seeded samples (ron_cell) | <= 5 % | 0.18 % | | | |
-| model against transistors, code 31 / code 15 (model_check) | <= 0.5 dB | (0.11 / 0.00) | no figure | no figure | (0.04 / 0.02) |
+| unit-cell on-resistance, sigma/mean of 20 seeded samples (ron_cell) | <= 5 % | 0.17 % | | | |
+| model against transistors, code 31 / code 15 (model_check) | <= 0.5 dB | (0.10 / 0.01) | no figure | no figure | (0.03 / 0.02) |
 | mapper bench failures / unknowns after reset (logic_bench, RTL) | 0 | 0 / 0 | | | |
 | mapper routed: DRC / antenna violations; setup / hold slack slow, fast (logic_flow) | 0; >= 0 ns | 0 / 0; 1.87 / 0.10, 3.29 / 0.38 | | | |
 | off-state resistance PA-PB (section; project) | <= 8 ohm at tt | 5.91 | | | |
-| on-time of the output devices (section; project) | >= 150 ps | 184.6 | | **147.9** | 179.5 |
-| true gap, least / greatest (section; project) | 0 to 25 ps | 11.8 / 18.5 | | 20.7 / **25.3** | 3.6 / 11.1 |
-| crowbar charge an edge (section; project) | <= 0.2 fC | 0.009 | | 0.001 | 0.192 |
-| output gates from the rails (section; project) | <= 0.1 V | 0 | | 0.056 | 0 |
-| LO source to the output gates (section; project) | <= 350 ps at tt | **396.6** | | | |
-| worst device voltage at m = 8 / 4 / 1 / off (section; project) | <= 2.08 V at ff_hot | | | | 2.077 / **2.118** / 2.062 / 1.986 |
-| LO stopped: supply current, high / low (lo_loss; project) | <= 2 mA | 0.90 / 1.07 | | 0.42 / 0.39 | 1.68 / 1.61 |
-| LO stopped: time to the safe state, high / low (lo_loss; project) | <= 3 ns | 1.63 / 1.64 | | 2.73 / 2.74 | 1.15 / 1.17 |
-| LO stopped: worst device voltage, high / low (lo_loss; project) | <= 2.08 V | 1.97 / 1.97 | | 1.75 / 1.76 | 2.07 / 2.07 |
-| code steps and power-down: worst device voltage (transitions; project) | <= 2.08 V | | | **2.20** | **2.12** |
-| the core alone into one section's load, code 31 (pa_core.toml) | >= 10.04 dBm | 11.34 | | **9.54** | 12.45 |
+| on-time of the output devices (section; project) | >= 150 ps | 182.8 | | 150.3 | 175.4 |
+| true gap, least / greatest (section; project) | 0 to 25 ps | 10.3 / 23.2 | | 12.85 / 24.06 | 3.86 / 16.85 |
+| crowbar charge an edge (section; project) | <= 0.2 fC | 0.011 | | 0.005 | 0.186 |
+| output gates from the rails (section; project) | <= 0.1 V | 0 | | 0.048 | 0 |
+| LO source to the output gates (section; project) | <= 350 ps at tt | **399.6** | | | |
+| worst device voltage at m = 8 / 4 / 1 / off (section; project) | <= 2.08 V at ff_hot | | | | 2.072 / **2.125** / 2.057 / 1.987 |
+| LO stopped: supply current, high / low (lo_loss; project) | <= 2 mA | 0.83 / 0.86 | | 0.31 / 0.33 | 1.78 / 1.61 |
+| LO stopped: time to the safe state, high / low (lo_loss; project) | <= 3 ns | 1.63 / 1.64 | | 2.74 / 2.74 | 1.16 / 1.18 |
+| LO stopped: worst device voltage, high / low (lo_loss; project) | <= 2.08 V | 1.97 / 1.97 | | 1.72 / 1.76 | 2.07 / 2.07 |
+| code steps and power-down: worst device voltage (transitions; project) | <= 2.08 V | | | **2.17** | **2.14** |
+| the core alone into one section's load, code 31 (pa_core.toml) | >= 10.04 dBm | 11.29 | | **9.45** | 12.41 |
 
 "No figure": the wakeup bench's final window does not settle at the slow corners (its periods differ
-by 0.42 dB at ss_hot and 0.85 dB at ss_cold, against 0.2 dB), and the model's fit refuses the slow
+by 0.41 dB at ss_hot and 0.85 dB at ss_cold, against 0.2 dB), and the model's fit refuses the slow
 corners, so sign-off gives those rows no value at any corner; figures in parentheses are what the
 runs printed. The core row is from the runs of signoff/pa_core.toml (extracted).
 
@@ -82,14 +82,23 @@ At ss_hot and ss_cold code 31 still compresses. Every rising edge of the clock p
 pull-up, slow at 1.62 V where VDD is below Vtn + |Vtp| of the standard devices, and the fronts leave the
 gate drivers' inputs short of the rails (doc/design-notes.md, clock path 16-22). Nine attempts are
 recorded (doc/attempts/sscold_*.md); the best reached 13.35 dBm at ss_cold but let the ends overlap at
-ff_hot. The codes and code_point windows now start once the supply network has recovered from the
-code step (design notes, extractor 6): code 31 gives 20.48 % at tt, and code 15 misses 12 % at ff_hot
-and ss_cold, where the earlier, unsettled windows read it just over. The latency, stress and
+ff_hot. The codes and code_point windows start once the supply network has recovered from the
+code step (design notes, extractor 6): code 31 gives 20.57 % at tt, and code 15 misses 12 % at ff_hot.
+
+The drawn core's end rows were redrawn: the drivers take only the columns their fingers use, the
+NMOS-gate driver abuts the output devices, and the output's drains no longer cross the gap between
+the gate tracks: each PMOS-gate net carries 9.04 fF of
+wiring and each NMOS-gate net 7.34 fF (make extract), against 10.4 and 7.0 fF, with PG's coupling
+to PA down from 1.90 to 1.19 fF; the rest is inside the devices' own drawing, so the architecture's 4
+and 3 fF stay open (doc/attempts/gate_nets_1.md). On the faster edges the section bench at ff_hot
+missed its m = 8 stress by 1 mV, and the four end drivers were re-tuned: the section rows at ss_cold
+are now met, code 31 at ss_cold rose from 8.72 to 9.47 dBm, and code 31 at ss_hot fell from 12.95
+to 12.67 dBm (design notes, drawn core 5-7). The latency, stress and
 transitions rows are recorded as out of reach after three attempts each. Every row not met stands on
 signoff/pending with its reason; the verdict is SIGNOFF OPEN.
 
 The envelope model (model/, `make model`) is fitted at each corner from block benches and agrees with
-the whole macro within 0.12 dB at codes 31, 24, 15 and 8 at tt and ff_hot (model_check); it is
+the whole macro within 0.11 dB at codes 31, 24, 15 and 8 at tt and ff_hot (model_check); it is
 monotonic over the 32 codes under seeded mismatch, and gives 6.8 % at code 7 at tt against the 8 %
 stretch row. The mapper passes its bench in Icarus and Verilator over all 32 x 32 code pairs and its
 reset test, and routes through the stock OpenROAD flow with positive slack at both corners.
@@ -108,11 +117,13 @@ and make model, and `make test` compares it with its own run.
 
 ![pa_core as drawn](doc/plots/pa_core_layout.png)
 
-Simulation cost (DR-8, LR-6; ngspice's analysis time, one thread, from the same run): every
-whole-macro run holds 2.1-2.2 GB; codes 160-182 CPU-s, wakeup 202-233 s, lo_loss 165-193 s,
-transitions 118-178 s, model_check up to 342 s for the fit and the macro together; the section bench
-123-131 s and 1.1 GB; the model's fit 92-124 s and 1.2 GB; the mapper's flow 104 CPU-s. About 94
-CPU-minutes for the specification rows, before the planted faults.
+Simulation cost (DR-8, LR-6; ngspice's analysis time, one thread, from the same run, `python3 -m
+rcpa.cputime` on its folders): every whole-macro run holds 2.1-2.2 GB; ipd 48 CPU-s, codes 187-274 s, wakeup
+311-344 s, lo_loss 216-236 s, transitions 160-240 s, model_check up to 437 s for the fit and the
+macro together; the section bench 130-186 s and 1.1 GB; the model's fit 143-164 s and 1.2 GB; the
+mapper's flow 122 CPU-s; 134 CPU-minutes over the 63 runs in combiner_pa's run folder. Wakeup and
+model_check exceed the 300 CPU-s budget of a whole-macro run on this run's host, where these
+benches took 202-233 s and 342 s in the run of 2026-12-20 (signoff/pending, run_cost).
 
 ## Pins (top subcircuit combiner_pa, cells/combiner_pa.spice)
 

@@ -249,6 +249,40 @@ doc/crossed_corners.csv; the section, ipd and code_point benches on the extracte
    VDDI well and VSS through the drain plates, and 10 / 7 fF on each PG / NG net, all switched every
    LO period. Open: eff_peak is unmet at tt and ff_hot; the drawing of the output devices would have to
    change (fewer, wider fingers, drain straps away from the sources) to recover it.
+5. **Abutting the gate drivers did not bring the gate nets to the architecture's 4 and 3 fF.** The
+   end rows were redrawn (layout/pa_core.py): the drivers take only the columns their fingers need,
+   a drain stripe with one device stops at its own track, and the output's drains meet on their
+   plates instead of across the gap, so no PA stripe runs between the gate tracks and contacts. PG
+   fell from 10.43 to 9.45 fF and NG from 7.03 to 6.77 fF on the old driver widths, PG's coupling to
+   PA from 1.90 to 1.19 fF (scratch extractions with the sign-off's Magic script). Cause: most of a
+   gate net's wiring is inside its own devices: the output's gate bars, fingers and contacts take
+   2.7-3.5 fF of PG, and each 3.25 um drain stripe of a driver 1.1 fF to the source stripes beside
+   it, so PG is about 7.5 fF with no track at all. Drains in li alone would save 2.1 fF but add
+   about 80 ohm a stripe that the capacitance-only extraction hides, and were not taken. Open:
+   signoff/pending (gate_net_wiring); the figures and ablations are in doc/attempts/gate_nets_1.md.
+   With every capacitor on the 32 gate nets deleted from the extraction, the core bench gives
+   9.85 dBm at ss_cold (9.53 with them, 9.93 on the schematic; scratch copy of its run), so the
+   core row at ss_cold is not the wiring's alone.
+6. **On the redrawn core the section bench at ff_hot missed stress_m8** (2.081 V, and crowbar
+   0.198 fC; 2.077 V and 0.192 fC on the landed core; scratch copies of the run's deck with each
+   extraction), as the review expected of lighter gate nets (TR-10). Cause: the faster edges raise
+   the ends' overshoot above VDDI from 65 to 67 mV and the worst term is the open switch's gate
+   against PB, |SWG - PB|, with SWG 57 mV below ground. A stronger switch hold-down makes it worse
+   (1.5 um: 2.092 V), since SWG then follows the local VSS bounce. Fix: the four end drivers were
+   re-tuned together in more than 100 scratch runs of the section deck at ff_hot, ss_cold and tt,
+   first with widths scaled in the extracted netlist, then on real extractions: the PMOS-gate driver's pull-up to pull-down ratio sets the rising gap at ff_hot, so
+   its pull-down went from 3.5 to 3.0 um with the pull-up from 19.5 to 18 um, which lets PG rise
+   later at ss_cold; the NMOS-gate pull-down from 15.7 to 17 um lowers the overshoot; its pull-up
+   from 6.6 to 6.8 um closes the falling gap at ss_cold. Sign-off run of 2026-12-21: stress_m8
+   2.072 V and crowbar 0.186 fC at ff_hot; on-time 150.3 ps and greatest gap 24.06 ps at ss_cold,
+   which were unmet (147.9 ps and 25.32 ps); greatest gap 23.2 ps at tt.
+7. **The re-tuned drivers cost ss_hot** (codes, sign-off run of 2026-12-21: 12.67 dBm, 16.44 %, drop
+   4.27 dB, against 12.95 dBm, 17.12 % and 4.43 dB landed; the redrawn core with the old drivers gave
+   13.03 dBm, 17.32 % and 4.47 dB in a scratch codes run) while ss_cold gains (9.47 dBm, 9.73 %, drop
+   1.57 dB, against 8.72, 8.47 and 0.89). Cause: ss_hot wants the PMOS-gate driver's pull-down
+   strong (3.0 um alone: 12.25 dBm) and its pull-up light (18 um alone: 13.27 dBm, scratch codes runs
+   at ss_hot), while ff_hot's crowbar holds their ratio near 6: with the 18 um pull-up, a 3.5 um
+   pull-down overlaps at ff_hot (-0.3 ps, 0.37 fC). Open: the slow-corner rows in signoff/pending.
 
 ## Power-down current (ipd)
 
