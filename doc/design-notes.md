@@ -268,7 +268,7 @@ doc/crossed_corners.csv; the section, ipd and code_point benches on the extracte
    extraction), as the review expected of lighter gate nets (TR-10). Cause: the faster edges raise
    the ends' overshoot above VDDI from 65 to 67 mV and the worst term is the open switch's gate
    against PB, |SWG - PB|, with SWG 57 mV below ground. A stronger switch hold-down makes it worse
-   (1.5 um: 2.092 V), since SWG then follows the local VSS bounce. Fix: the four end drivers were
+   (1.5 um: 2.092 V, SWG 66 mV below ground), so the switch driver stays as it is. Fix: the four end drivers were
    re-tuned together in more than 100 scratch runs of the section deck at ff_hot, ss_cold and tt,
    first with widths scaled in the extracted netlist, then on real extractions: the PMOS-gate driver's pull-up to pull-down ratio sets the rising gap at ff_hot, so
    its pull-down went from 3.5 to 3.0 um with the pull-up from 19.5 to 18 um, which lets PG rise
