@@ -226,12 +226,13 @@ def stage(cell, x0, name, bar, contacts, reach=None):
             if has_p:
                 mcons(cell, x - 0.085, p_lo, x + 0.085, p_hi)
                 p_drains.append(x)
-            spans = [(n_lo - 0.06 if has_n else Y_NT, p_hi + 0.06 if has_p else Y_PB)]
             if reach == "plates":
                 spans = [(lo, hi) for present, lo, hi in ((has_n, n_lo - 0.06, n_hi + 0.06),
                                                           (has_p, p_lo - 0.06, p_hi + 0.06)) if present]
             elif reach is not None and not (has_n and has_p):
                 spans = [(n_lo - 0.06, reach + 0.16) if has_n else (reach - 0.16, p_hi + 0.06)]
+            else:
+                spans = [(n_lo - 0.06 if has_n else Y_NT, p_hi + 0.06 if has_p else Y_PB)]
             for lo, hi in spans:
                 box(cell, MET1, x - 0.13, lo, x + 0.13, hi)
     return xs, sources, sorted(set(n_drains + p_drains)), n_drains, p_drains
@@ -255,7 +256,7 @@ def end_cell():
     # 1.9 to 1.2 fF (scratch extractions).
     out, _, _, out_n, out_p = stage(cell, dn[-1] + STAGE_SPACE, "output", "split", "all", "plates")
     x_end = snap(out[-1] + 0.5)
-    implants(cell, 1.0, out[-1])
+    implants(cell, dp[0], out[-1])
     # inputs from the outer edge, and the two gate nets into the output devices
     _, nn, _, np = fingers("output")
     track(cell, T2, 0.16, dn_s[0])

@@ -15,8 +15,9 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from .fingers import DEVICE
+
 UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
-DEVICE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__([np])fet_01v8\b", re.I)
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)")
 
 
@@ -36,10 +37,9 @@ def gate_nets(text):
     for number, line in enumerate(text.replace("\n+", " ").splitlines(), start=1):
         device = DEVICE.match(line)
         if device:
-            drain, gate, source, kind = device.groups()
-            ends = {drain, source}
+            ends = {device["d"], device["s"]}
             if ends & {"PA", "PB"} and ends & {"VDDI", "VSS"}:
-                kinds[gate] = kind.lower()
+                kinds[device["g"]] = "p" if "pfet" in device["model"].lower() else "n"
             continue
         capacitor = CAPACITOR.match(line)
         if capacitor:
