@@ -104,7 +104,7 @@ stretch row. The mapper passes its bench in Icarus and Verilator over all 32 x 3
 reset test, and routes through the stock OpenROAD flow with positive slack at both corners.
 
 Crossed corners (`make crossed`, doc/crossed_corners.csv, outside CI, on the design before the
-detector's change and the settled windows): at ten crossings of process, supply, temperature and
+detector's change, the settled windows and the drawn core's redraw): at ten crossings of process, supply, temperature and
 passives the design misses the core's row at ss_hot_lowrc, ss_cold_lowrc and sf_cold, the off-state
 resistance at ss_hot_lowrc and the stress at m = 1 and m = 4 at 1.98 V away from ff_hot; ipd gives no
 value at seven of them (design notes, crossed corners; signoff/pending). The no-LO pulse of LO_OK found

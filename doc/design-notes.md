@@ -273,16 +273,21 @@ doc/crossed_corners.csv; the section, ipd and code_point benches on the extracte
    first with widths scaled in the extracted netlist, then on real extractions: the PMOS-gate driver's pull-up to pull-down ratio sets the rising gap at ff_hot, so
    its pull-down went from 3.5 to 3.0 um with the pull-up from 19.5 to 18 um, which lets PG rise
    later at ss_cold; the NMOS-gate pull-down from 15.7 to 17 um lowers the overshoot; its pull-up
-   from 6.6 to 6.8 um closes the falling gap at ss_cold. Sign-off run of 2026-12-21: stress_m8
+   from 6.6 to 6.8 um closes the falling gap at ss_cold. Sign-off run of 2026-12-21, extracted core: stress_m8
    2.072 V and crowbar 0.186 fC at ff_hot; on-time 150.3 ps and greatest gap 24.06 ps at ss_cold,
    which were unmet (147.9 ps and 25.32 ps); greatest gap 23.2 ps at tt.
-7. **The re-tuned drivers cost ss_hot** (codes, sign-off run of 2026-12-21: 12.67 dBm, 16.44 %, drop
+7. **The re-tuned drivers cost ss_hot** (codes, sign-off run of 2026-12-21, extracted core: 12.67 dBm, 16.44 %, drop
    4.27 dB, against 12.95 dBm, 17.12 % and 4.43 dB landed; the redrawn core with the old drivers gave
    13.03 dBm, 17.32 % and 4.47 dB in a scratch codes run) while ss_cold gains (9.47 dBm, 9.73 %, drop
    1.57 dB, against 8.72, 8.47 and 0.89). Cause: ss_hot wants the PMOS-gate driver's pull-down
    strong (3.0 um alone: 12.25 dBm) and its pull-up light (18 um alone: 13.27 dBm, scratch codes runs
    at ss_hot), while ff_hot's crowbar holds their ratio near 6: with the 18 um pull-up, a 3.5 um
    pull-down overlaps at ff_hot (-0.3 ps, 0.37 fC). Open: the slow-corner rows in signoff/pending.
+8. **Moving the plates 0.5 um from the gate tracks failed the layout test for the output's
+   narrowest finger** (tests/test_layout.py, a width within its room: 0.56 um fingers left too
+   little plate for a row of via1, and the contact helper raised). Fix: the plate keeps 0.32 um for
+   its vias and the rule's 0.28 um where the finger is that short; the drawn 3.25 um fingers keep
+   the 0.5 um.
 
 ## Power-down current (ipd)
 
@@ -391,6 +396,14 @@ doc/crossed_corners.csv; the section, ipd and code_point benches on the extracte
 11. **wakeup at ff_hot took 313 CPU-s in make corners** (280 s before the fronts and section drivers
     grew and S1 went low-Vt), against a budget of 300 s; the same run took 244 CPU-s in CI's run of
     the same commit. The figure moves with the machine's load. Open.
+12. **make typical and make model, started side by side, stopped one of them** (SIGNOFF ERROR:
+    another run is using build/signoff/pa_core.extract.pa_core). Cause: both targets depend on make
+    extract, and each runs signoff's extraction in the same folder. Fix: run them one after the
+    other (make model was run alone afterwards); the Makefile is unchanged.
+13. **make typical gave no value at codes 1, 3, 4 and 14 on the redrawn core** (28 of 32 codes; the
+    supply power of the window differs by 2.3-6.6 % between periods, at most 2 %), where the run of
+    2026-12-20 missed codes 5 to 7. Not pinned down; the datasheet's 32-code table shows those codes
+    empty. Open.
 
 ## Envelope model (make model, benches model and model_check)
 
