@@ -192,7 +192,7 @@ sign-off run.
      - high
      - efficiency budgets per block from the measured split; the drive chain's share is the figure to lower
      - codes at every corner; a supply split of code 31 at tt and ff_hot in the design notes when the chain changes
-     - open: eff_peak 20.57 / 16.44 / 9.73 / 18.78 % at tt / ss_hot / ss_cold / ff_hot (extracted core); only pa_core's four gate drivers have changed since the review (TR-10), so no new split is recorded
+     - open: eff_peak 20.63 / 17.24 / 14.09 / 18.78 % at tt / ss_hot / ss_cold / ff_hot (extracted core, second sign-off run of 2026-12-21); since the review pa_core's four gate drivers were re-tuned and the header gained a finish pull-down and a second segment at low supply, none of them in the drive chain, so no new split is recorded
    * - TR-2
      - the drawn core costs 0.14-3.88 dB and 2.1-9.7 points against pa_core's schematic, mostly the 10.4 fF and 7.0 fF of wiring on each gate net
      - high
@@ -204,7 +204,7 @@ sign-off run.
      - high
      - supply headroom re-chosen against the drop at the slow corners; the drop held with 0.3 dB margin
      - codes (function) at every corner on the extracted core
-     - open: drop 5.26 / 4.27 / 1.57 / 5.41 dB at tt / ss_hot / ss_cold / ff_hot
+     - open: drop 5.26 / 4.51 / 3.39 / 5.41 dB at tt / ss_hot / ss_cold / ff_hot (4.27 and 1.57 dB at the slow corners before the header's second segment)
    * - TR-4
      - a leaner last stage spreads its true gap over 55-70 ps and overlaps at ff_hot, saving no power
      - medium
@@ -216,7 +216,7 @@ sign-off run.
      - high
      - the slow-corner work first makes the output settle; the settled-window check stays as it is
      - wakeup and model_check at all four corners
-     - open: the wakeup window does not settle at ss_hot and ss_cold (0.41 and 0.85 dB against 0.2), and the fit refuses both corners; those rows have no value
+     - open: the wakeup window now settles at every corner (the header's gate is taken down once VDDI is near VDD; design notes, header 5) and the five wake-up rows have values at all four corners; the fit still stops at ss_hot on its m = 4 check (1.39 dB off, 1.0 allowed) and at ss_cold on its window c8 (0.21 dB, 0.2 allowed), so the model rows have none
    * - TR-6
      - held-out extractor cases: 24 of 25 right; the miss is a 40 ps random step grid
      - low
@@ -228,13 +228,13 @@ sign-off run.
      - high
      - every read window settles at every corner; out of reach is for level rows only
      - wakeup and model_check at all four corners
-     - open: as TR-5; no slow-corner row is marked out of reach (signoff/pending)
+     - open: as TR-5 (the model's windows); no slow-corner row is marked out of reach (signoff/pending)
    * - TR-8
      - a steady code 31 alone does not give the model and codes rows their values: the fit stops at ss_hot and ss_cold
      - high
      - the budget names every window the rows read, at all four corners
      - codes, wakeup, model and model_check at every corner
-     - open: codes gives values at all four corners; wakeup, the fit and model_check give none at ss_hot and ss_cold
+     - open: codes and wakeup give values at all four corners; the fit and model_check give none at ss_hot and ss_cold
    * - TR-9
      - the ss_cold analysis covered standard-Vt devices only, while a low-Vt chain reached 13.35 dBm there
      - medium
@@ -246,7 +246,7 @@ sign-off run.
      - high
      - main header kept; extra width only as a high-Vt auxiliary segment, settled at ss_cold, after the section bench at ff_hot on the redrawn core
      - section at ff_hot on the redrawn core; codes at ss_cold; ipd, wakeup and transitions with the segment
-     - open: the section bench at ff_hot ran on the redrawn core first and missed stress_m8 (2.081 V, scratch runs); the four end drivers re-tuned: stress_m8 2.072 V, crowbar 0.186 fC at ff_hot, and section_on_time (150.3 ps) and section_gap_max (24.06 ps) now met at ss_cold (design notes, drawn core 6 and 7); header as landed, no auxiliary segment built
+     - open: the section bench at ff_hot ran on the redrawn core first and missed stress_m8 (2.081 V, scratch runs); the four end drivers re-tuned: stress_m8 2.072 V, crowbar 0.186 fC at ff_hot (design notes, drawn core 6 and 7). The main header kept; a high-Vt second segment of its size conducts while VDD is below 1.65-1.79 V (by corner) and the main header is fully on (design notes, header 6): codes at ss_cold settled (code 31's output 0.05 dB and code 15's supply power 0.8 % over their windows, 0.2 dB and 2 % allowed; sign-off run), ipd 0.36 uA at ff_hot, wakeup at all four corners, section at ss_cold (on-time 151.8 ps, gap_max 24.34 ps), and transitions at ss_cold 2.215 V against 2.171 V before (signoff/pending)
    * - TR-11
      - a 5.3 dB drop budget at ss_hot is out of reach of the listed levers; r_off adds only 0.06-0.08 dB
      - medium

@@ -20,7 +20,7 @@ compress (signoff/pending lists every figure not met).
 
 ```
  VDD ─┬─ header (hvt PMOS, slew-controlled both ways) ─ VDDI ─┬─ decap (150 pF on VDDI)
-      │        ▲ PD                                          ├─ lo_buffer: LOP, LON ─► CK, CKB
+      │        ▲ PD   + a second segment while VDD < ~1.7 V   ├─ lo_buffer: LOP, LON ─► CK, CKB
       ├─ decap (100 pF, and 800 pF behind 1.1 ohm: Q <= 1)   ├─ lo_detect: CK, CKB ─► LO_OK
       ├─ enable_mapper (kit cells, always on)                └─ pa_section ×4 (S0..S3)
       │    CLK, RST_N, CODE[4:0] ─► EN[27:0], OFF[3:0]            PxA, PxB ─► xfmr4 ─► RFOUT ─ 50 Ω
@@ -35,7 +35,8 @@ compress (signoff/pending lists every figure not met).
 
 ## Results
 
-Figures are from the sign-off run of 2026-12-21 (`signoff run` of each configuration, as `make test`
+Figures are from the second sign-off run of 2026-12-21, with the header's finish and second segment
+(`signoff run` of each configuration, as `make test`
 runs it; doc/corners.csv holds every row and doc/datasheet.md every figure with its view). Every
 whole-macro and section run simulates pa_core **extracted** from its layout with capacitance, in all
 four sections, and the other blocks on their **schematic** (transistors with estimated wire loads).
@@ -44,46 +45,58 @@ misses its limit.
 
 | figure (bench) | limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| peak output power, code 31 (codes) | >= 13 dBm | 15.36 | **12.67** | **9.47** | 16.17 |
-| system efficiency at peak (codes; VDD pin, all blocks) | >= 20 % | 20.57 | **16.44** | **9.73** | **18.78** |
-| system efficiency, code 15 (codes) | >= 12 % | 13.26 | 12.63 | 12.31 | **11.61** |
-| drop from code 31 to code 15 (codes; function_tt, function) | 5-7 dB | 5.26 | **4.27** | **1.57** | 5.41 |
-| supply power at peak (codes) | <= 200 mW at tt | 167.0 | | | |
-| wake-up, release to within 1 dB (wakeup) | <= 40 ns | (15.51) | no figure | no figure | (12.65) |
-| LO buffer start, release to full-swing CK (wakeup) | <= 40 ns | (12.55) | (18.33) | (17.08) | (10.47) |
-| LO_OK after the first full-swing CK (wakeup; project) | <= 5 ns | (0.85) | (2.03) | (2.01) | (-0.35) |
-| output after wake-up, code 31 (wakeup; project) | >= 13 dBm | (15.36) | no figure | no figure | (16.17) |
-| mapper outputs before release, worst % of VDD (wakeup; project) | <= 10 % | (0.013) | (0.27) | (0.73) | (0.014) |
-| power-down current, CLK stopped (ipd) | <= 20 uA at ff_hot | | | | 0.23 |
+| peak output power, code 31 (codes) | >= 13 dBm | 15.36 | 13.03 | **11.59** | 16.17 |
+| system efficiency at peak (codes; VDD pin, all blocks) | >= 20 % | 20.63 | **17.24** | **14.09** | **18.78** |
+| system efficiency, code 15 (codes) | >= 12 % | 13.26 | 12.71 | 12.78 | **11.53** |
+| drop from code 31 to code 15 (codes; function_tt, function) | 5-7 dB | 5.26 | **4.51** | **3.39** | 5.41 |
+| supply power at peak (codes) | <= 200 mW at tt | 166.6 | | | |
+| wake-up, release to within 1 dB (wakeup) | <= 40 ns | 14.69 | 23.67 | 23.67 | 11.43 |
+| LO buffer start, release to full-swing CK (wakeup) | <= 40 ns | 12.55 | 18.32 | 16.67 | 10.07 |
+| LO_OK after the first full-swing CK (wakeup; project) | <= 5 ns | 0.81 | 2.01 | 1.96 | 0.00 |
+| output after wake-up, code 31 (wakeup; project) | >= 13 dBm | 15.36 | **12.96** | **11.48** | 16.17 |
+| mapper outputs before release, worst % of VDD (wakeup; project) | <= 10 % | 0.032 | 0.24 | 0.70 | 0.029 |
+| power-down current, CLK stopped (ipd) | <= 20 uA at ff_hot | | | | 0.36 |
 | LO buffer self-bias loop phase margin (lobuf_loop, schematic) | >= 45 deg | 89.8 | 86.5 | 84.9 | 93.8 |
 | unit-cell on-resistance, sigma/mean of 20 seeded samples (ron_cell) | <= 5 % | 0.17 % | | | |
-| model against transistors, code 31 / code 15 (model_check) | <= 0.5 dB | (0.10 / 0.01) | no figure | no figure | (0.03 / 0.02) |
+| model against transistors, code 31 / code 15 (model_check) | <= 0.5 dB | (0.11 / 0.00) | no figure | no figure | (0.03 / 0.02) |
 | mapper bench failures / unknowns after reset (logic_bench, RTL) | 0 | 0 / 0 | | | |
 | mapper routed: DRC / antenna violations; setup / hold slack slow, fast (logic_flow) | 0; >= 0 ns | 0 / 0; 1.87 / 0.10, 3.29 / 0.38 | | | |
 | off-state resistance PA-PB (section; project) | <= 8 ohm at tt | 5.91 | | | |
-| on-time of the output devices (section; project) | >= 150 ps | 182.8 | | 150.3 | 175.4 |
-| true gap, least / greatest (section; project) | 0 to 25 ps | 10.3 / 23.2 | | 12.85 / 24.06 | 3.86 / 16.85 |
-| crowbar charge an edge (section; project) | <= 0.2 fC | 0.011 | | 0.005 | 0.186 |
-| output gates from the rails (section; project) | <= 0.1 V | 0 | | 0.048 | 0 |
+| on-time of the output devices (section; project) | >= 150 ps | 182.8 | | 151.8 | 175.4 |
+| true gap, least / greatest (section; project) | 0 to 25 ps | 10.3 / 23.2 | | 13.59 / 24.34 | 3.87 / 16.86 |
+| crowbar charge an edge (section; project) | <= 0.2 fC | 0.011 | | 0.003 | 0.186 |
+| output gates from the rails (section; project) | <= 0.1 V | 0 | | 0.035 | 0 |
 | LO source to the output gates (section; project) | <= 350 ps at tt | **399.6** | | | |
-| worst device voltage at m = 8 / 4 / 1 / off (section; project) | <= 2.08 V at ff_hot | | | | 2.072 / **2.125** / 2.057 / 1.987 |
-| LO stopped: supply current, high / low (lo_loss; project) | <= 2 mA | 0.83 / 0.86 | | 0.31 / 0.33 | 1.78 / 1.61 |
-| LO stopped: time to the safe state, high / low (lo_loss; project) | <= 3 ns | 1.63 / 1.64 | | 2.74 / 2.74 | 1.16 / 1.18 |
-| LO stopped: worst device voltage, high / low (lo_loss; project) | <= 2.08 V | 1.97 / 1.97 | | 1.72 / 1.76 | 2.07 / 2.07 |
-| code steps and power-down: worst device voltage (transitions; project) | <= 2.08 V | | | **2.17** | **2.14** |
+| worst device voltage at m = 8 / 4 / 1 / off (section; project) | <= 2.08 V at ff_hot | | | | 2.072 / **2.125** / 2.057 / 1.986 |
+| LO stopped: supply current, high / low (lo_loss; project) | <= 2 mA | 1.13 / 0.69 | | 0.36 / 0.35 | 1.71 / 1.83 |
+| LO stopped: time to the safe state, high / low (lo_loss; project) | <= 3 ns | 1.63 / 1.64 | | 2.72 / 2.70 | 1.16 / 1.18 |
+| LO stopped: worst device voltage, high / low (lo_loss; project) | <= 2.08 V | 1.97 / 1.97 | | 1.72 / 1.77 | 2.07 / 2.06 |
+| code steps and power-down: worst device voltage (transitions; project) | <= 2.08 V | | | **2.22** | **2.14** |
 | the core alone into one section's load, code 31 (pa_core.toml) | >= 10.04 dBm | 11.29 | | **9.45** | 12.41 |
 
-"No figure": the wakeup bench's final window does not settle at the slow corners (its periods differ
-by 0.41 dB at ss_hot and 0.85 dB at ss_cold, against 0.2 dB), and the model's fit refuses the slow
-corners, so sign-off gives those rows no value at any corner; figures in parentheses are what the
-runs printed. The core row is from the runs of signoff/pa_core.toml (extracted).
+"No figure": the model's fit stops at the slow corners (at ss_hot on its own check, m = 4 1.39 dB off
+against 1.0 dB; at ss_cold on its window c8, 0.21 dB between periods against 0.2 dB), so sign-off
+gives the model rows no value at any corner; figures in parentheses are what the runs printed. The
+core row is from the runs of signoff/pa_core.toml (extracted).
 
-At ss_hot and ss_cold code 31 still compresses. Every rising edge of the clock path after CK is a PMOS
-pull-up, slow at 1.62 V where VDD is below Vtn + |Vtp| of the standard devices, and the fronts leave the
-gate drivers' inputs short of the rails (doc/design-notes.md, clock path 16-22). Nine attempts are
-recorded (doc/attempts/sscold_*.md); the best reached 13.35 dBm at ss_cold but let the ends overlap at
-ff_hot. The codes and code_point windows start once the supply network has recovered from the
-code step (design notes, extractor 6): code 31 gives 20.57 % at tt, and code 15 misses 12 % at ff_hot.
+The header changed in two ways (design notes, header 5-6). Its gate used to finish its fall on the
+mirror's small current, so the header was fully on only 27-30 ns after release at the slow corners and
+the wake-up bench's final window was still rising there; a detector now pulls the gate down once VDDI
+is near VDD, and every wake-up row has its figure at every corner. And at 1.62 V the clock path swings
+only just, so the header's drop cost far more output than its share of the supply: a second segment of
+the main switch's size, switched on by a comparator while VDD is below about 1.65-1.79 V (by corner,
+with hysteresis) and only once the main header is fully on, lifts code 31 from 12.67 to 13.03 dBm at
+ss_hot and from 9.47 to 11.59 dBm at ss_cold. At 1.8 and 1.98 V it stays off, so tt and ff_hot keep
+the landed header; the detectors draw about 0.1 mA, and code 15 at ff_hot reads 11.53 % (11.61 before).
+With the ends switching fully at ss_cold, the worst device voltage through the code steps there rose
+from 2.17 to 2.22 V.
+
+At ss_cold code 31 still compresses, and ss_hot holds the power row by 0.03 dB. Every rising edge of
+the clock path after CK is a PMOS pull-up, slow at 1.62 V where VDD is below Vtn + |Vtp| of the
+standard devices (doc/design-notes.md, clock path 16-22). Nine attempts on the clock path are recorded
+(doc/attempts/sscold_*.md); the best reached 13.35 dBm at ss_cold but let the ends overlap at ff_hot.
+The codes and code_point windows start once the supply network has recovered from the code step
+(design notes, extractor 6): code 31 gives 20.63 % at tt, and code 15 misses 12 % at ff_hot.
 
 The drawn core's end rows were redrawn: the drivers take only the columns their fingers use, the
 NMOS-gate driver abuts the output devices, and the output's drains no longer cross the gap between
@@ -103,12 +116,14 @@ monotonic over the 32 codes under seeded mismatch, and gives 6.8 % at code 7 at 
 stretch row. The mapper passes its bench in Icarus and Verilator over all 32 x 32 code pairs and its
 reset test, and routes through the stock OpenROAD flow with positive slack at both corners.
 
-Crossed corners (`make crossed`, doc/crossed_corners.csv, outside CI, on the design before the
-detector's change, the settled windows and the drawn core's redraw): at ten crossings of process, supply, temperature and
-passives the design misses the core's row at ss_hot_lowrc, ss_cold_lowrc and sf_cold, the off-state
-resistance at ss_hot_lowrc and the stress at m = 1 and m = 4 at 1.98 V away from ff_hot; ipd gives no
-value at seven of them (design notes, crossed corners; signoff/pending). The no-LO pulse of LO_OK found
-there is fixed.
+Crossed corners (`make crossed`, doc/crossed_corners.csv, outside CI; the sweep of 2026-12-21 on the
+design as committed): at ten crossings of process, supply, temperature and passives the design misses
+the core's row at ss_hot_lowrc, ss_cold_lowrc and sf_cold, the off-state resistance and the gate swing
+at ss_hot_lowrc, the on-time at ss_cold_lowrc, the greatest gap at ss_cold_hv and fs_cold, the crowbar
+at ff_hot_highrc by 0.0009 fC, and the stress at m = 1 and m = 4 at 1.98 V away from ff_hot; the
+header's inrush reads 40.8 mA at ss_cold_hv against the architecture's 40 mA, and ipd gives no value at
+seven crossings (design notes, crossed corners; signoff/pending). The no-LO pulse of LO_OK found there
+is fixed.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from the sign-off run, make typical
 and make model, and `make test` compares it with its own run.
@@ -118,12 +133,13 @@ and make model, and `make test` compares it with its own run.
 ![pa_core as drawn](doc/plots/pa_core_layout.png)
 
 Simulation cost (DR-8, LR-6; ngspice's analysis time, one thread, from the same run, `python3 -m
-rcpa.cputime` on its folders): every whole-macro run holds 2.1-2.2 GB; ipd 48 CPU-s, codes 187-274 s, wakeup
-311-344 s, lo_loss 216-236 s, transitions 160-240 s, model_check up to 437 s for the fit and the
-macro together; the section bench 130-186 s and 1.1 GB; the model's fit 143-164 s and 1.2 GB; the
-mapper's flow 122 CPU-s; 134 CPU-minutes over the 63 runs in combiner_pa's run folder. Wakeup and
-model_check exceed the 300 CPU-s budget of a whole-macro run on this run's host, where these
-benches took 202-233 s and 342 s in the run of 2026-12-20 (signoff/pending, run_cost).
+rcpa.cputime` on its folders): every whole-macro run holds 2.1-2.2 GB; ipd 60 CPU-s, codes 266-312 s,
+wakeup 371-423 s, lo_loss 267-296 s, transitions 208-311 s, model_check up to 560 s for the fit and the
+macro together; the section bench 193-224 s and 1.1 GB; the model's fit 179-196 s and 1.2 GB; the
+mapper's flow 192 CPU-s; 167.6 CPU-minutes over the 63 runs in combiner_pa's run folder. Wakeup,
+model_check and some codes and transitions runs exceed the 300 CPU-s budget of a whole-macro run on
+this run's host, where the first sign-off run of the same day read 311-344 s for wakeup and 437 s for
+model_check, and the run of 2026-12-20 202-233 s and 342 s (signoff/pending, run_cost).
 
 ## Pins (top subcircuit combiner_pa, cells/combiner_pa.spice)
 

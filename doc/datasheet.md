@@ -37,17 +37,17 @@ Every figure is from the sign-off run (`signoff run` of each configuration, as `
 
 | row | parameter | limit | least | typical | greatest | unit | corners | bench | view | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pout_peak | Peak output power at 2.45 GHz into 50 ohm, code 31 (with the drawn core extracted once it exists) | at least 13 | 9.468 | 15.36 | 16.17 | dBm | tt, ss_hot, ss_cold, ff_hot | codes | extracted core | missed |
-| eff_peak | System efficiency at peak, drivers, header and LO buffer included (with the drawn core extracted once it exists) | at least 20 | 9.728 | 20.57 | 20.57 | % | tt, ss_hot, ss_cold, ff_hot | codes | extracted core | missed |
-| eff_6db | System efficiency at 6 dB back-off, two sections on (code 15), transistors | at least 12 | 11.61 | 13.26 | 13.26 | % | tt, ss_hot, ss_cold, ff_hot | codes | extracted core | missed |
-| psupply_peak | Supply power at peak code, typical, transistors | at most 200 | 167 | 167 | 167 | mW | tt | codes | extracted core | met |
-| wakeup | Power-down release to output within 1 dB of final, transistors | at most 40 |  |  |  | ns |  | wakeup | extracted core | not measured (the runs printed tt 15.51, ff_hot 12.65) |
-| lo_startup | Start-up of the self-biased LO buffer: power-down release to full-swing clock at its outputs | at most 40 |  |  |  | ns |  | wakeup | extracted core | not measured (the runs printed tt 12.55, ss_hot 18.33, ss_cold 17.08, ff_hot 10.47) |
-| ipd | Power-down supply current at 1.98 V, 85 C, fast corner, transistors, settled, device bypass off | at most 20 | 0.2333 |  | 0.2333 | uA | ff_hot | ipd | extracted core | met |
-| model_peak | Model against transistors at the same corner: absolute difference of output power at peak | at most 0.5 |  |  |  | dB |  | model_check | model and extracted core | not measured (the runs printed tt 0.1034, ff_hot 0.03377) |
-| model_6db | Model against transistors at the same corner: absolute difference of output power at 6 dB back-off | at most 0.5 |  |  |  | dB |  | model_check | model and extracted core | not measured (the runs printed tt 0.007041, ff_hot 0.01556) |
-| function_tt | Whole circuit, typical: output drop from code 31 to code 15 | at least 5, at most 7 | 5.264 | 5.264 | 5.264 | dB | tt | codes | extracted core | met |
-| function | Whole circuit, every corner: output drop from code 31 to code 15 | at least 5, at most 7 | 1.568 | 5.264 | 5.412 | dB | tt, ss_hot, ss_cold, ff_hot | codes | extracted core | missed |
+| pout_peak | Peak output power at 2.45 GHz into 50 ohm, code 31 (with the drawn core extracted once it exists) | at least 13 | 11.59 | 15.36 | 16.17 | dBm | tt, ss_hot, ss_cold, ff_hot | codes | extracted core | missed |
+| eff_peak | System efficiency at peak, drivers, header and LO buffer included (with the drawn core extracted once it exists) | at least 20 | 14.09 | 20.63 | 20.63 | % | tt, ss_hot, ss_cold, ff_hot | codes | extracted core | missed |
+| eff_6db | System efficiency at 6 dB back-off, two sections on (code 15), transistors | at least 12 | 11.53 | 13.26 | 13.26 | % | tt, ss_hot, ss_cold, ff_hot | codes | extracted core | missed |
+| psupply_peak | Supply power at peak code, typical, transistors | at most 200 | 166.6 | 166.6 | 166.6 | mW | tt | codes | extracted core | met |
+| wakeup | Power-down release to output within 1 dB of final, transistors | at most 40 | 11.43 | 14.69 | 23.67 | ns | tt, ss_hot, ss_cold, ff_hot | wakeup | extracted core | met |
+| lo_startup | Start-up of the self-biased LO buffer: power-down release to full-swing clock at its outputs | at most 40 | 10.07 | 12.55 | 18.32 | ns | tt, ss_hot, ss_cold, ff_hot | wakeup | extracted core | met |
+| ipd | Power-down supply current at 1.98 V, 85 C, fast corner, transistors, settled, device bypass off | at most 20 | 0.3607 |  | 0.3607 | uA | ff_hot | ipd | extracted core | met |
+| model_peak | Model against transistors at the same corner: absolute difference of output power at peak | at most 0.5 |  |  |  | dB |  | model_check | model and extracted core | not measured (the runs printed tt 0.1098, ff_hot 0.03314) |
+| model_6db | Model against transistors at the same corner: absolute difference of output power at 6 dB back-off | at most 0.5 |  |  |  | dB |  | model_check | model and extracted core | not measured (the runs printed tt 0.003949, ff_hot 0.01736) |
+| function_tt | Whole circuit, typical: output drop from code 31 to code 15 | at least 5, at most 7 | 5.265 | 5.265 | 5.265 | dB | tt | codes | extracted core | met |
+| function | Whole circuit, every corner: output drop from code 31 to code 15 | at least 5, at most 7 | 3.386 | 5.265 | 5.412 | dB | tt, ss_hot, ss_cold, ff_hot | codes | extracted core | missed |
 | lo_buffer_stability | Phase margin of the LO buffer's resistive-feedback self-bias loop | at least 45 | 84.86 | 89.78 | 93.77 | deg | tt, ss_hot, ss_cold, ff_hot | lobuf_loop | schematic | met |
 | ron_mismatch sigma/mean of 20 samples | Unit-cell on-resistance spread, seeded mismatch (sigma over mean), feeding the model | at most 0.05 | 0.001728 | 0.001728 | 0.001728 |  | tt | ron_cell | extracted core | met |
 | logic_bench | Self-checking bench of the enable mapper around its reference model, Icarus and Verilator | at most 0 | 0 | 0 | 0 |  | tt | logic_bench | RTL | met |
@@ -58,39 +58,39 @@ Every figure is from the sign-off run (`signoff run` of each configuration, as `
 | logic_hold_slow | Worst hold slack, slow corner, 5% derate | at least 0 | 0.1045 | 0.1045 | 0.1045 | ns | tt | logic_flow | routed layout | met |
 | logic_setup_fast | Worst setup slack, fast corner, 5% derate | at least 0 | 3.294 | 3.294 | 3.294 | ns | tt | logic_flow | routed layout | met |
 | logic_hold_fast | Worst hold slack, fast corner, 5% derate | at least 0 | 0.3805 | 0.3805 | 0.3805 | ns | tt | logic_flow | routed layout | met |
-| section_roff | Off-state resistance between a section's primary ends (cells low and switch closed), schematic | at most 8 | 5.912 | 5.912 | 5.912 | ohm | tt | section | extracted core | met |
-| section_on_time | On-time of the output devices at their thresholds, the shorter of PMOS and NMOS, cell 0 end A, eight cells on | at least 150 | 150.3 | 182.8 | 182.8 | ps | tt, ss_cold, ff_hot | section | extracted core | met |
-| section_gap_min | True gap at the device thresholds, least of the rising and falling edges: no overlap (DR-4, LR-1) | at least 0 | 3.862 | 10.3 | 12.85 | ps | tt, ss_cold, ff_hot | section | extracted core | met |
-| section_gap_max | True gap at the device thresholds, greatest of the rising and falling edges (DR-4, DR-15) | at most 25 | 16.85 | 23.2 | 24.06 | ps | tt, ss_cold, ff_hot | section | extracted core | met |
-| section_crowbar | Shoot-through charge an edge of cell 0 end A, eight cells on (DR-4) | at most 0.2 | 0.005116 | 0.0112 | 0.1861 | fC | tt, ss_cold, ff_hot | section | extracted core | met |
-| section_gate_swing | Worst distance of an output gate from either rail in any LO period, cell 0, eight cells on (LR-1) | at most 0.1 | 0 | 0 | 0.04776 | V | tt, ss_cold, ff_hot | section | extracted core | met |
+| section_roff | Off-state resistance between a section's primary ends (cells low and switch closed), schematic | at most 8 | 5.91 | 5.91 | 5.91 | ohm | tt | section | extracted core | met |
+| section_on_time | On-time of the output devices at their thresholds, the shorter of PMOS and NMOS, cell 0 end A, eight cells on | at least 150 | 151.8 | 182.8 | 182.8 | ps | tt, ss_cold, ff_hot | section | extracted core | met |
+| section_gap_min | True gap at the device thresholds, least of the rising and falling edges: no overlap (DR-4, LR-1) | at least 0 | 3.866 | 10.31 | 13.59 | ps | tt, ss_cold, ff_hot | section | extracted core | met |
+| section_gap_max | True gap at the device thresholds, greatest of the rising and falling edges (DR-4, DR-15) | at most 25 | 16.86 | 23.19 | 24.34 | ps | tt, ss_cold, ff_hot | section | extracted core | met |
+| section_crowbar | Shoot-through charge an edge of cell 0 end A, eight cells on (DR-4) | at most 0.2 | 0.003336 | 0.01114 | 0.1859 | fC | tt, ss_cold, ff_hot | section | extracted core | met |
+| section_gate_swing | Worst distance of an output gate from either rail in any LO period, cell 0, eight cells on (LR-1) | at most 0.1 | 0 | 0 | 0.03521 | V | tt, ss_cold, ff_hot | section | extracted core | met |
 | section_latency | LO source edge to the output gates at mid-rail, the latest of the four gate edges of cell 0 end A | at most 350 | 399.6 | 399.6 | 399.6 | ps | tt | section | extracted core | missed |
 | section_stress_m8 | Worst abs(Vds), abs(Vgs), abs(Vgd) of the output devices and the switch, PA-PB across it included, eight cells on | at most 2.08 | 2.072 |  | 2.072 | V | ff_hot | section | extracted core | met |
 | section_stress_m4 | Worst abs(Vds), abs(Vgs), abs(Vgd) of the output devices and the switch, PA-PB across it included, four cells on | at most 2.08 | 2.125 |  | 2.125 | V | ff_hot | section | extracted core | missed |
 | section_stress_m1 | Worst abs(Vds), abs(Vgs), abs(Vgd) of the output devices and the switch, PA-PB across it included, one cell on | at most 2.08 | 2.057 |  | 2.057 | V | ff_hot | section | extracted core | met |
-| section_stress_off | Worst abs(Vds), abs(Vgs), abs(Vgd) of the output devices and the switch, PA-PB across it included, section off | at most 2.08 | 1.987 |  | 1.987 | V | ff_hot | section | extracted core | met |
-| wakeup_state | Every EN and OFF output at code 31's rail before power-down release, after two CLK edges (DR-7; second review, case 1) | at most 10 |  |  |  | % |  | wakeup | extracted core | not measured (the runs printed tt 0.0125, ss_hot 0.2696, ss_cold 0.7343, ff_hot 0.01424) |
-| wakeup_lo_ok | LO_OK rise after the LO buffer's first full-swing clock in a wake-up at code 31 (LR-7) | at most 5 |  |  |  | ns |  | wakeup | extracted core | not measured (the runs printed tt 0.8549, ss_hot 2.027, ss_cold 2.005, ff_hot -0.347) |
-| wakeup_final | Output power after wake-up at code 31, held to the peak-power limit so a wake-up at a lower code fails (second review, case 1) | at least 13 |  |  |  | dBm |  | wakeup | extracted core | not measured (the runs printed tt 15.36, ff_hot 16.17) |
-| lo_loss_supply part=1 | Supply current at the VDD pin with the LO stopped high (part 1) or low (part 2), settled, code 31, PD = 0 (DR-1) | at most 2 | 0.3083 | 0.8281 | 1.778 | mA | tt, ss_cold, ff_hot | lo_loss | extracted core | met |
-| lo_loss_supply part=2 | Supply current at the VDD pin with the LO stopped high (part 1) or low (part 2), settled, code 31, PD = 0 (DR-1) | at most 2 | 0.3263 | 0.8587 | 1.612 | mA | tt, ss_cold, ff_hot | lo_loss | extracted core | met |
-| lo_loss_safe part=1 | From the LO's stop to every primary end low (DR-1) | at most 3 | 1.158 | 1.632 | 2.738 | ns | tt, ss_cold, ff_hot | lo_loss | extracted core | met |
-| lo_loss_safe part=2 | From the LO's stop to every primary end low (DR-1) | at most 3 | 1.175 | 1.639 | 2.739 | ns | tt, ss_cold, ff_hot | lo_loss | extracted core | met |
-| lo_loss_stress part=1 | Worst thin-oxide voltage from the LO's stop on: the primary ends against both rails, across the switches, and the rails (LR-8; second review, case 3) | at most 2.08 | 1.715 | 1.966 | 2.067 | V | tt, ss_cold, ff_hot | lo_loss | extracted core | met |
-| lo_loss_stress part=2 | Worst thin-oxide voltage from the LO's stop on: the primary ends against both rails, across the switches, and the rails (LR-8; second review, case 3) | at most 2.08 | 1.758 | 1.972 | 2.065 | V | tt, ss_cold, ff_hot | lo_loss | extracted core | met |
-| transitions_stress part=1 | Worst thin-oxide voltage through the code steps 31-15-31-7, 16-15-16-31 and power-down at code 31, 24-23-24, 8-7-8 (DR-2, DR-9) | at most 2.08 | 1.994 |  | 2.106 | V | ss_cold, ff_hot | transitions | extracted core | missed |
-| transitions_stress part=2 | Worst thin-oxide voltage through the code steps 31-15-31-7, 16-15-16-31 and power-down at code 31, 24-23-24, 8-7-8 (DR-2, DR-9) | at most 2.08 | 2.067 |  | 2.07 | V | ss_cold, ff_hot | transitions | extracted core | missed |
-| transitions_stress part=3 | Worst thin-oxide voltage through the code steps 31-15-31-7, 16-15-16-31 and power-down at code 31, 24-23-24, 8-7-8 (DR-2, DR-9) | at most 2.08 | 2.037 |  | 2.171 | V | ss_cold, ff_hot | transitions | extracted core | missed |
-| transitions_stress part=4 | Worst thin-oxide voltage through the code steps 31-15-31-7, 16-15-16-31 and power-down at code 31, 24-23-24, 8-7-8 (DR-2, DR-9) | at most 2.08 | 1.865 |  | 2.136 | V | ss_cold, ff_hot | transitions | extracted core | missed |
+| section_stress_off | Worst abs(Vds), abs(Vgs), abs(Vgd) of the output devices and the switch, PA-PB across it included, section off | at most 2.08 | 1.986 |  | 1.986 | V | ff_hot | section | extracted core | met |
+| wakeup_state | Every EN and OFF output at code 31's rail before power-down release, after two CLK edges (DR-7; second review, case 1) | at most 10 | 0.02869 | 0.03178 | 0.7014 | % | tt, ss_hot, ss_cold, ff_hot | wakeup | extracted core | met |
+| wakeup_lo_ok | LO_OK rise after the LO buffer's first full-swing clock in a wake-up at code 31 (LR-7) | at most 5 | 0.00119 | 0.8112 | 2.01 | ns | tt, ss_hot, ss_cold, ff_hot | wakeup | extracted core | met |
+| wakeup_final | Output power after wake-up at code 31, held to the peak-power limit so a wake-up at a lower code fails (second review, case 1) | at least 13 | 11.48 | 15.36 | 16.17 | dBm | tt, ss_hot, ss_cold, ff_hot | wakeup | extracted core | missed |
+| lo_loss_supply part=1 | Supply current at the VDD pin with the LO stopped high (part 1) or low (part 2), settled, code 31, PD = 0 (DR-1) | at most 2 | 0.3625 | 1.128 | 1.708 | mA | tt, ss_cold, ff_hot | lo_loss | extracted core | met |
+| lo_loss_supply part=2 | Supply current at the VDD pin with the LO stopped high (part 1) or low (part 2), settled, code 31, PD = 0 (DR-1) | at most 2 | 0.3456 | 0.6856 | 1.833 | mA | tt, ss_cold, ff_hot | lo_loss | extracted core | met |
+| lo_loss_safe part=1 | From the LO's stop to every primary end low (DR-1) | at most 3 | 1.158 | 1.631 | 2.716 | ns | tt, ss_cold, ff_hot | lo_loss | extracted core | met |
+| lo_loss_safe part=2 | From the LO's stop to every primary end low (DR-1) | at most 3 | 1.176 | 1.641 | 2.704 | ns | tt, ss_cold, ff_hot | lo_loss | extracted core | met |
+| lo_loss_stress part=1 | Worst thin-oxide voltage from the LO's stop on: the primary ends against both rails, across the switches, and the rails (LR-8; second review, case 3) | at most 2.08 | 1.722 | 1.968 | 2.067 | V | tt, ss_cold, ff_hot | lo_loss | extracted core | met |
+| lo_loss_stress part=2 | Worst thin-oxide voltage from the LO's stop on: the primary ends against both rails, across the switches, and the rails (LR-8; second review, case 3) | at most 2.08 | 1.772 | 1.971 | 2.064 | V | tt, ss_cold, ff_hot | lo_loss | extracted core | met |
+| transitions_stress part=1 | Worst thin-oxide voltage through the code steps 31-15-31-7, 16-15-16-31 and power-down at code 31, 24-23-24, 8-7-8 (DR-2, DR-9) | at most 2.08 | 2.016 |  | 2.106 | V | ss_cold, ff_hot | transitions | extracted core | missed |
+| transitions_stress part=2 | Worst thin-oxide voltage through the code steps 31-15-31-7, 16-15-16-31 and power-down at code 31, 24-23-24, 8-7-8 (DR-2, DR-9) | at most 2.08 | 2.071 |  | 2.092 | V | ss_cold, ff_hot | transitions | extracted core | missed |
+| transitions_stress part=3 | Worst thin-oxide voltage through the code steps 31-15-31-7, 16-15-16-31 and power-down at code 31, 24-23-24, 8-7-8 (DR-2, DR-9) | at most 2.08 | 2.037 |  | 2.215 | V | ss_cold, ff_hot | transitions | extracted core | missed |
+| transitions_stress part=4 | Worst thin-oxide voltage through the code steps 31-15-31-7, 16-15-16-31 and power-down at code 31, 24-23-24, 8-7-8 (DR-2, DR-9) | at most 2.08 | 1.863 |  | 2.136 | V | ss_cold, ff_hot | transitions | extracted core | missed |
 | core_pout | Fundamental power of the eight cells, all ends switching, into one section's load at code 31 (119.4 ohm and 2.28 nH) | at least 10.04 | 9.453 | 11.29 | 12.41 | dBm | tt, ss_cold, ff_hot | pa_core (pa_core) | extracted | missed |
 
 Stretch rows are printed and gate nothing:
 
 | row | parameter | limit | least | typical | greatest | unit | view | status |
 |---|---|---|---|---|---|---|---|---|
-| eff_12db | System efficiency at 12 dB back-off, one section on (code 7), on the model | at least 8 |  |  |  | % | model | not measured (stretch) (the runs printed tt 6.793, ff_hot 5.789) |
+| eff_12db | System efficiency at 12 dB back-off, one section on (code 7), on the model | at least 8 |  |  |  | % | model | not measured (stretch) (the runs printed tt 6.673, ff_hot 5.876) |
 | monotonic | Seeded unit-cell mismatch draws whose output amplitude is monotonic over all 32 codes, on the model | at least 100 |  |  |  | % | model | not measured (stretch) (the runs printed tt 100, ff_hot 100) |
-| am_pm | AM-PM: output phase spread over the 32 codes, on the model (reported) | reported |  |  |  | deg | model | not measured (stretch) (the runs printed tt 73.19, ff_hot 70.24) |
+| am_pm | AM-PM: output phase spread over the 32 codes, on the model (reported) | reported |  |  |  | deg | model | not measured (stretch) (the runs printed tt 72.64, ff_hot 69.87) |
 
 ## Code table
 
@@ -98,50 +98,50 @@ Output power, phase and system efficiency of all 32 codes. Transistors: `make ty
 
 | code | cells S0/S1/S2/S3 | transistors tt: output (dBm) | phase (deg) | efficiency (%) | model tt: output (dBm) | phase (deg) | efficiency (%) | model, least to greatest over the corners (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| 31 | 8/8/8/8 | 15.36 | 0.0 | 20.6 | 15.43 | 0.0 | 22.5 | 15.43 to 16.20 |
-| 30 | 7/8/8/8 | 15.30 | 0.6 | 20.7 | 15.38 | 0.5 | 22.6 | 15.38 to 16.16 |
-| 29 | 6/8/8/8 | 15.22 | 1.2 | 20.8 | 15.31 | 1.1 | 22.6 | 15.31 to 16.11 |
-| 28 | 5/8/8/8 | 15.10 | 1.7 | 20.7 | 15.21 | 1.8 | 22.5 | 15.21 to 16.03 |
-| 27 | 4/8/8/8 | 14.92 | 2.1 | 20.2 | 15.03 | 2.6 | 22.2 | 15.03 to 15.90 |
-| 26 | 3/8/8/8 | 14.64 | 1.8 | 19.5 | 14.81 | 3.0 | 21.9 | 14.81 to 15.71 |
-| 25 | 2/8/8/8 | 14.23 | -0.1 | 18.5 | 14.32 | 1.2 | 20.6 | 14.32 to 15.33 |
-| 24 | 1/8/8/8 | 13.82 | -3.9 | 17.6 | 13.84 | -3.8 | 19.1 | 13.84 to 14.85 |
-| 23 | 0/8/8/8 | 13.26 | 8.2 | 17.6 | 13.29 | 7.4 | 19.1 | 13.29 to 14.02 |
-| 22 | 0/7/8/8 | 13.20 | 9.0 | 17.9 | 13.24 | 8.1 | 19.2 | 13.24 to 13.97 |
-| 21 | 0/6/8/8 | 13.11 | 9.9 | 17.9 | 13.16 | 8.8 | 19.2 | 13.16 to 13.91 |
-| 20 | 0/5/8/8 | 12.98 | 10.7 | 17.9 | 13.04 | 9.8 | 19.2 | 13.04 to 13.82 |
-| 19 | 0/4/8/8 | 12.78 | 11.5 | 17.8 | 12.83 | 11.0 | 18.9 | 12.83 to 13.67 |
-| 18 | 0/3/8/8 | 12.46 | 12.0 | 17.1 | 12.56 | 11.7 | 18.5 | 12.56 to 13.44 |
-| 17 | 0/2/8/8 | 11.92 | 10.8 | 15.9 | 11.93 | 9.9 | 17.1 | 11.93 to 12.96 |
-| 16 | 0/1/8/8 | 11.20 | 5.6 | 14.4 | 11.18 | 5.1 | 15.3 | 11.18 to 12.20 |
-| 15 | 0/0/8/8 | 10.10 | 16.9 | 13.3 | 10.11 | 15.7 | 13.8 | 10.11 to 10.78 |
-| 14 | 0/0/7/8 | failed |  |  | 10.05 | 16.7 | 14.0 | 10.05 to 10.73 |
-| 13 | 0/0/6/8 | 9.94 | 19.6 | 13.9 | 9.97 | 18.0 | 14.1 | 9.97 to 10.66 |
-| 12 | 0/0/5/8 | 9.79 | 21.0 | 13.9 | 9.83 | 19.6 | 14.1 | 9.83 to 10.55 |
-| 11 | 0/0/4/8 | 9.57 | 22.7 | 13.9 | 9.58 | 21.8 | 13.8 | 9.58 to 10.37 |
-| 10 | 0/0/3/8 | 9.18 | 24.5 | 13.5 | 9.26 | 23.7 | 13.5 | 9.26 to 10.09 |
-| 9 | 0/0/2/8 | 8.42 | 25.7 | 12.2 | 8.34 | 23.4 | 12.0 | 8.34 to 9.40 |
-| 8 | 0/0/1/8 | 6.88 | 21.0 | 9.5 | 6.88 | 20.2 | 9.7 | 6.88 to 7.97 |
-| 7 | 0/0/0/8 | 4.43 | 25.4 | 7.0 | 4.43 | 24.5 | 6.8 | 4.43 to 5.01 |
-| 6 | 0/0/0/7 | 4.35 | 28.2 | 7.4 | 4.37 | 26.9 | 6.9 | 4.37 to 4.95 |
-| 5 | 0/0/0/6 | 4.24 | 31.5 | 7.8 | 4.29 | 29.9 | 7.1 | 4.29 to 4.87 |
-| 4 | 0/0/0/5 | failed |  |  | 4.17 | 33.9 | 7.2 | 4.17 to 4.76 |
-| 3 | 0/0/0/4 | failed |  |  | 3.93 | 39.5 | 7.2 | 3.93 to 4.60 |
-| 2 | 0/0/0/3 | 3.44 | 46.2 | 8.8 | 3.73 | 46.1 | 7.3 | 3.73 to 4.35 |
-| 1 | 0/0/0/2 | failed |  |  | 2.46 | 54.0 | 6.5 | 2.46 to 3.47 |
-| 0 | 0/0/0/1 | -0.48 | 69.5 | 5.1 | -0.47 | 69.4 | 4.6 | -0.47 to 0.97 |
+| 31 | 8/8/8/8 | 15.36 | 0.0 | 20.5 | 15.42 | 0.0 | 22.6 | 15.42 to 16.20 |
+| 30 | 7/8/8/8 | 15.30 | 0.6 | 20.7 | 15.38 | 0.5 | 22.7 | 15.38 to 16.16 |
+| 29 | 6/8/8/8 | 15.22 | 1.2 | 20.7 | 15.31 | 1.0 | 22.7 | 15.31 to 16.11 |
+| 28 | 5/8/8/8 | 15.10 | 1.7 | 20.5 | 15.21 | 1.7 | 22.6 | 15.21 to 16.03 |
+| 27 | 4/8/8/8 | 14.92 | 2.1 | 20.3 | 15.03 | 2.5 | 22.4 | 15.03 to 15.90 |
+| 26 | 3/8/8/8 | 14.64 | 1.8 | 19.6 | 14.81 | 2.9 | 21.9 | 14.81 to 15.71 |
+| 25 | 2/8/8/8 | 14.23 | -0.1 | 18.5 | 14.32 | 1.1 | 20.7 | 14.32 to 15.33 |
+| 24 | 1/8/8/8 | 13.82 | -3.9 | 17.6 | 13.83 | -3.7 | 19.1 | 13.83 to 14.86 |
+| 23 | 0/8/8/8 | 13.26 | 8.2 | 17.6 | 13.29 | 7.2 | 19.1 | 13.29 to 14.02 |
+| 22 | 0/7/8/8 | 13.20 | 9.1 | 17.9 | 13.24 | 7.8 | 19.2 | 13.24 to 13.97 |
+| 21 | 0/6/8/8 | 13.11 | 9.9 | 17.9 | 13.16 | 8.6 | 19.2 | 13.16 to 13.91 |
+| 20 | 0/5/8/8 | 12.98 | 10.7 | 17.9 | 13.04 | 9.6 | 19.2 | 13.04 to 13.82 |
+| 19 | 0/4/8/8 | 12.78 | 11.5 | 17.8 | 12.83 | 10.7 | 18.9 | 12.83 to 13.67 |
+| 18 | 0/3/8/8 | 12.46 | 12.0 | 17.1 | 12.56 | 11.4 | 18.5 | 12.56 to 13.44 |
+| 17 | 0/2/8/8 | 11.92 | 10.8 | 15.9 | 11.93 | 9.8 | 17.1 | 11.93 to 12.96 |
+| 16 | 0/1/8/8 | 11.20 | 5.6 | 14.4 | 11.17 | 5.0 | 15.2 | 11.17 to 12.20 |
+| 15 | 0/0/8/8 | 10.10 | 16.9 | 13.3 | 10.11 | 15.4 | 13.8 | 10.11 to 10.78 |
+| 14 | 0/0/7/8 | 10.03 | 18.2 | 13.7 | 10.05 | 16.4 | 13.9 | 10.05 to 10.73 |
+| 13 | 0/0/6/8 | 9.94 | 19.6 | 13.8 | 9.96 | 17.7 | 14.0 | 9.96 to 10.65 |
+| 12 | 0/0/5/8 | failed |  |  | 9.83 | 19.3 | 14.0 | 9.83 to 10.55 |
+| 11 | 0/0/4/8 | 9.57 | 22.7 | 13.9 | 9.57 | 21.4 | 13.8 | 9.57 to 10.36 |
+| 10 | 0/0/3/8 | 9.18 | 24.5 | 13.5 | 9.26 | 23.4 | 13.4 | 9.26 to 10.08 |
+| 9 | 0/0/2/8 | 8.42 | 25.7 | 12.1 | 8.34 | 23.1 | 11.9 | 8.34 to 9.39 |
+| 8 | 0/0/1/8 | 6.88 | 21.0 | 9.5 | 6.88 | 20.1 | 9.5 | 6.88 to 7.97 |
+| 7 | 0/0/0/8 | failed |  |  | 4.42 | 24.4 | 6.7 | 4.42 to 5.01 |
+| 6 | 0/0/0/7 | 4.34 | 28.2 | 7.4 | 4.37 | 26.7 | 6.8 | 4.37 to 4.95 |
+| 5 | 0/0/0/6 | 4.24 | 31.5 | 7.8 | 4.29 | 29.7 | 6.9 | 4.29 to 4.87 |
+| 4 | 0/0/0/5 | failed |  |  | 4.16 | 33.7 | 7.0 | 4.16 to 4.76 |
+| 3 | 0/0/0/4 | 3.86 | 40.1 | 8.7 | 3.92 | 39.3 | 7.1 | 3.92 to 4.60 |
+| 2 | 0/0/0/3 | failed |  |  | 3.73 | 45.9 | 7.2 | 3.73 to 4.36 |
+| 1 | 0/0/0/2 | 2.53 | 55.3 | 8.2 | 2.46 | 53.8 | 6.3 | 2.46 to 3.47 |
+| 0 | 0/0/0/1 | -0.48 | 69.6 | 5.0 | -0.48 | 68.9 | 4.4 | -0.48 to 0.96 |
 
 The transistors have no values where make typical refused a run:
 
-- code 1: window point is not settled: its periods' supply power differs by 6.6 % (at most 2 %); see build/sig
-- code 3: window point is not settled: its periods' supply power differs by 3.9 % (at most 2 %); see build/sig
-- code 4: window point is not settled: its periods' supply power differs by 2.7 % (at most 2 %); see build/sig
-- code 14: window point is not settled: its periods' supply power differs by 2.3 % (at most 2 %); see build/sig
+- code 2: window point is not settled: its periods' supply power differs by 3.3 % (at most 2 %); see build/sig
+- code 4: window point is not settled: its periods' supply power differs by 8.9 % (at most 2 %); see build/sig
+- code 7: window point is not settled: its periods' supply power differs by 2.3 % (at most 2 %); see build/sig
+- code 12: window point is not settled: its periods' supply power differs by 2.0 % (at most 2 %); see build/sig
 
 The model has no values where its fit refused to run:
 
-- ss_hot: the fit can't be trusted: a supply overhead or the header's resistance is negative or absurd; fit_check_m4_between_db = 1.62 dB, beyond 1.0 dB
-- ss_cold: window c8 has not settled: i(vprimary) differs by 0.24 dB between periods
+- ss_hot: the fit can't be trusted: a supply overhead or the header's resistance is negative or absurd; fit_check_m4_between_db = 1.39 dB, beyond 1.0 dB
+- ss_cold: window c8 has not settled: i(vprimary) differs by 0.21 dB between periods
 
 No noise figure is given.
 

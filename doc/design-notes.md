@@ -181,21 +181,33 @@ run), unless an entry says extracted.
 ## Crossed corners (make crossed)
 
 Each block's shortest bench ran once at ten crossings of process, supply, temperature and passives
-that the locked corners leave out (`make crossed CROSSED_JOBS=6`, 1271 s wall, 5472 CPU-s,
-doc/crossed_corners.csv; the section, ipd and code_point benches on the extracted core).
+that the locked corners leave out (doc/crossed_corners.csv; the section, ipd and code_point benches on
+the extracted core). First sweep 2026-12-20 (`make crossed CROSSED_JOBS=6`, 1271 s wall, 5472 CPU-s);
+the sweep of 2026-12-21 ran on the redrawn core with the re-tuned drivers and the header's finish and
+second segment (`make crossed CROSSED_JOBS=5`, 1956 s wall, 8942 CPU-s), and its figures are below.
 
 1. **LO_OK pulses with no LO at the fast and skewed hot crossings** (LO buffer 13). Fixed in the
-   detector (LO buffer 16): lo_start at ff_hot_lv, ff_hot_highrc, sf_hot and fs_hot gives 0.06 to 0.08 V
-   (single runs on the generated configuration, not a new sweep).
-2. **The core alone misses 10.04 dBm at ss_hot_lowrc, ss_cold_lowrc and sf_cold** (9.30, 9.54,
-   9.89 dBm). signoff/pa_core.toml holds tt, ss_cold and ff_hot only; ss_hot gives 9.95 dBm. Listed.
-3. **Off-state resistance 8.55 ohm at ss_hot_lowrc** against 8 (the row holds at tt). Listed.
-4. **Stress at 1.98 V away from ff_hot**: m = 1 reaches 2.085 V at ss_cold_hv and 2.081 V at
-   ff_cold, m = 4 2.10-2.14 V at ff_cold, ff_hot_highrc and sf_hot (the rows hold at ff_hot). Listed.
-5. **ipd gives no value at seven crossings.** Its two windows read 5 to 32 nA and differ by more
-   than the bench's 10 %, a leakage still decaying. Listed; the bench is not changed.
-6. Met everywhere: lo_buffer_stability (82.3-95.0 deg), ron_mismatch, gap_min, crowbar, gate swing and
-   stress_off. The header's turn-on is slowest at ff_hot_highrc (32.2 ns to full on, no row).
+   detector (LO buffer 16): lo_start at ff_hot_lv, ff_hot_highrc, sf_hot and fs_hot gives 0.06 to 0.08 V.
+2. **The core alone misses 10.04 dBm at ss_hot_lowrc, ss_cold_lowrc and sf_cold** (9.16, 9.45,
+   9.84 dBm). signoff/pa_core.toml holds tt, ss_cold and ff_hot only. Listed.
+3. **Off-state resistance 8.52 ohm at ss_hot_lowrc** against 8 (the row holds at tt). Listed.
+4. **Stress at 1.98 V away from ff_hot**: m = 1 reaches 2.083 V at ss_cold_hv, m = 4 2.09-2.15 V at
+   ss_cold_hv, ff_cold, ff_hot_highrc, sf_hot and fs_hot (m = 1 holds at ff_hot). Listed.
+5. **ipd gives no value at seven crossings.** Its two windows differ by more than the bench's 10 %, a
+   leakage still decaying; the other three print 0.24 to 0.37 uA. Listed; the bench is not changed.
+6. **The section's timing rows at the edges of the drivers' re-tune** (second sweep): on-time 149.0 ps
+   at ss_cold_lowrc (150), the greatest gap 27.8 and 27.9 ps at ss_cold_hv and fs_cold (25), the
+   crowbar 0.2009 fC at ff_hot_highrc (0.2) and the gate swing 0.104 V at ss_hot_lowrc (0.1). The
+   re-tune set the four end drivers against the locked corners' edges (drawn core 7); each of these
+   sits a few percent past its limit at a crossing that moves the same edge further. Listed.
+7. **The header's inrush reads 40.8 mA at ss_cold_hv** against the architecture's 40 mA (42.3 mA in
+   the first sweep, where it was not read). Not traced further; header 3 records the same trade
+   between the slow corners' ramp time and the fast corners' inrush. Listed.
+8. Met everywhere: lo_buffer_stability, ron_mismatch, gap_min, stress_m8 and stress_off. Code 31
+   gives 10.89 and 12.89 dBm at ss_cold_lowrc and ss_hot_lowrc (code_point; 8.12 and 12.53 dBm in a
+   sweep of the same day before the header's second segment), as at the locked slow corners. The
+   header is fully on within 12.4-19.9 ns of release at every crossing (32.2 ns at ff_hot_highrc before
+   the finish).
 
 ## Output network (xfmr4)
 
@@ -233,6 +245,46 @@ doc/crossed_corners.csv; the section, ipd and code_point benches on the extracte
    falls below 1 when the damped capacitance is about four times the undamped one, and on VDDI all of
    it adds to the inrush. Fix: the damped bank (800 pF behind 1.1 ohm) sits on VDD, 100 pF of MIM
    directly on VDD and 150 pF of MOS capacitance on VDDI (Q 0.70 to 0.85 on the supply bench).
+5. **The wake-up bench's final window did not settle at ss_hot and ss_cold**, so none of its rows had a
+   figure there. At ss_hot code 31 still rose 0.1 dB a period through the window (10.6 dBm 2 ns after
+   the output appeared, 11.9 dBm at the window's end; codes reads 12.67 dBm on a header that is on from
+   the start). Cause: once the ramp had brought VDDI to the top, the header's gate still had to fall
+   its last 0.5-0.7 V on the mirror's 0.8-1.1 mA through the Miller capacitor and the header's own
+   6.2 pF: the gate reached 10 % of VDD 30.1 ns after PD at ss_hot and 27.3 ns at ss_cold (supply), while
+   the sections drew code 31's current through a header not yet fully on. Fix: a detector (a low-Vt
+   PMOS from VDDI at a quarter of the current density of its twin from VDD) raises FIN once VDDI is 48
+   to 140 mV from VDD in the ramp, and an 8 um NMOS then takes the gate down: full on 21.0 and 21.9 ns
+   after PD at ss_cold and ss_hot, 14.3 ns at ff_hot (23.2 before), inrush 38.68 mA at ff_hot against
+   38.64, power-down current within 1 nA (supply, four corners). With a 30 um pull-down the inrush
+   reached 52.8 mA at ff_hot, as the detector fires while VDDI is still 130 mV short there; a detector
+   with an 8 um sense device and a 2 um reference on 1 um of mirror each fired 6-42 mV below VDD (6 mV
+   at ss_cold, 1 ns before LO_OK in the wake-up), and one with a 16 um sense device later still, its
+   gate coupling the ramp into the reference. The final window now settles at every corner (wakeup,
+   four corners). At ss_hot the output still climbs about 0.03 dB a period through it (12.96 dBm,
+   against 13.03 in codes, whose LO buffer runs from the start) while VDDI moves by 2 mV, so what is
+   left is inside the clock path, not the header; not traced further.
+6. **Code 31 at 1.62 V hung on the header's drop far more than the architecture's estimate.** The
+   architecture measured 0.17-0.25 dB at ss_hot for a header 1.5-2 times wider on an earlier core; on
+   the redrawn core the same doubling gave 13.03 dBm, 17.2 % and a 4.51 dB drop at ss_hot (12.67,
+   16.41, 4.26 landed) and 11.60 dBm, 14.2 %, 3.39 dB at ss_cold (9.46, 9.73, 1.56), with both codes
+   windows better settled (code 31 at ss_cold 0.047 dB over its window against 0.176 dB); three times
+   gave 13.13 and 12.06 dBm with code 15's window at ss_cold at 1.7 % of its 2 %, and four times left
+   it unsettled (supply power 3.4 % apart) (codes, scratch copies of the header). Cause: at 1.62 V the
+   clock path swings only just, so the rails' level moves its edges and the ends' duty, not only the
+   output stage's supply. Fix: a second segment of the main switch's size, switched on by a comparator
+   of 0.45 VDD against the mirror's NB while VDD is below about 1.65-1.79 V (by corner, with 43-54 mV
+   of hysteresis), and only once FIN says the main header is fully on; at 1.8 and 1.98 V it stays off,
+   so tt and ff_hot keep the landed header. In the second sign-off run of 2026-12-21: 13.03 dBm at
+   ss_hot, 11.59 dBm at ss_cold. What it cost: the worst device voltage through the code steps at
+   ss_cold rose from 2.171 to 2.215 V (transitions, codes 24-23-24), as the ends now switch fully there
+   and carry more current through the dead time; code 15 at ff_hot reads 11.53 % against 11.61 %, of
+   which 0.2 mW is the detectors' 0.1 mA at 1.98 V (an operating point of both headers, scratch bench)
+   and the rest a different recovery after the step to code 15 in the codes window; ipd at ff_hot 0.36
+   uA (0.23). A segment 1.5 times the main switch gave 13.09 dBm at ss_hot but code 15's supply power
+   at ss_cold moved 1.38 % over its window against 0.25 % (codes, scratch), so the copy of the main
+   switch stays. The comparator's thresholds were found on a slow ramp of VDD at the four corners only:
+   not under mismatch and not at the crossed corners' supplies (make crossed runs the benches there,
+   not the ramp).
 
 ## Drawn core (pa_core)
 
@@ -403,7 +455,10 @@ doc/crossed_corners.csv; the section, ipd and code_point benches on the extracte
 13. **make typical gave no value at codes 1, 3, 4 and 14 on the redrawn core** (28 of 32 codes; the
     supply power of the window differs by 2.3-6.6 % between periods, at most 2 %), where the run of
     2026-12-20 missed codes 5 to 7. Not pinned down; the datasheet's 32-code table shows those codes
-    empty. Open.
+    empty. With the header's finish and second segment (whose detectors draw about 0.07 mA at tt; the
+    second segment is off there) the run misses codes 2, 4, 7 and 12 instead (2.0-8.9 %): which low
+    codes settle moves with any small change, which suggests the window at 9.5 ns sits at the edge of
+    the supply network's recovery for them. Open.
 
 ## Envelope model (make model, benches model and model_check)
 
