@@ -35,7 +35,7 @@ compress (signoff/pending lists every figure not met).
 
 ## Results
 
-Figures are from the second sign-off run of 2026-12-21, with the header's finish and second segment
+Figures are from the last sign-off run of 2026-12-21, with the header's finish and second segment
 (`signoff run` of each configuration, as `make test`
 runs it; doc/corners.csv holds every row and doc/datasheet.md every figure with its view). Every
 whole-macro and section run simulates pa_core **extracted** from its layout with capacitance, in all
@@ -138,7 +138,7 @@ wakeup 371-423 s, lo_loss 267-296 s, transitions 208-311 s, model_check up to 56
 macro together; the section bench 193-224 s and 1.1 GB; the model's fit 179-196 s and 1.2 GB; the
 mapper's flow 192 CPU-s; 167.6 CPU-minutes over the 63 runs in combiner_pa's run folder. Wakeup,
 model_check and some codes and transitions runs exceed the 300 CPU-s budget of a whole-macro run on
-this run's host, where the first sign-off run of the same day read 311-344 s for wakeup and 437 s for
+this run's host, where an earlier sign-off run of the same day read 311-344 s for wakeup and 437 s for
 model_check, and the run of 2026-12-20 202-233 s and 342 s (signoff/pending, run_cost).
 
 ## Pins (top subcircuit combiner_pa, cells/combiner_pa.spice)

@@ -274,7 +274,7 @@ second segment (`make crossed CROSSED_JOBS=5`, 1956 s wall, 8942 CPU-s), and its
    output stage's supply. Fix: a second segment of the main switch's size, switched on by a comparator
    of 0.45 VDD against the mirror's NB while VDD is below about 1.65-1.79 V (by corner, with 43-54 mV
    of hysteresis), and only once FIN says the main header is fully on; at 1.8 and 1.98 V it stays off,
-   so tt and ff_hot keep the landed header. In the second sign-off run of 2026-12-21: 13.03 dBm at
+   so tt and ff_hot keep the landed header. In the last sign-off run of 2026-12-21: 13.03 dBm at
    ss_hot, 11.59 dBm at ss_cold. What it cost: the worst device voltage through the code steps at
    ss_cold rose from 2.171 to 2.215 V (transitions, codes 24-23-24), as the ends now switch fully there
    and carry more current through the dead time; code 15 at ff_hot reads 11.53 % against 11.61 %, of
