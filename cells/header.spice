@@ -55,7 +55,7 @@ XMNK G K VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=0.5
 * Once the ramp has brought VDDI to the top, G still had to fall the last 0.5-0.7 V on MNO's current
 * alone through CM and the header's gate: full on 30.1 ns after PD at ss_hot and 27.3 ns at ss_cold
 * (supply), so the wake-up bench's final window at code 31 still rose 0.1 dB a period there and no
-* wake-up row had a figure (design notes, header 5). A detector senses VDDI within about 0.15 V of VDD
+* wake-up row had a figure (design notes, header 5). A detector senses VDDI within about 0.18 V of VDD
 * and a pull-down then takes G the rest of the way. It is off in power-down (NB at VSS, FS held low).
 * reference: a low-Vt diode from VDD on 4 um of MNR's mirror, 28 uA at tt; at 6.9 uA/um its |VGS| is
 * 0.75 V at tt and about 0.87 V at ss_cold (table gmid, pfet_01v8_lvt L=0.5), so FR stays 0.7 V above
@@ -100,8 +100,8 @@ XMDS VS PDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 p
 * 2.45 GHz reaches VX about 20 times smaller
 XCX VX VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * comparator: an NMOS of MNR's kind and current density against a copy of the finish reference's
-* current, so CMP is high while VX < NB. NB moves little over the corners (0.75-0.80 V at 1.6-1.8 V), so
-* VDD's thresholds sit between the supply's corners: LOW rises below 1.666 V at ss_hot, 1.785 V at
+* current, so CMP is high while VX < NB. NB moves little (0.74-0.81 V at 1.6-1.8 V, tt, ss_hot,
+* ss_cold), so VDD's thresholds sit between the supply's corners: LOW rises below 1.666 V at ss_hot, 1.785 V at
 * ss_cold, 1.705 V at tt and 1.650 V at ff_hot, and falls above 1.712, 1.839, 1.752 and 1.693 V
 * (a slow ramp of VDD through each corner, scratch bench)
 XMVS CMP VX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58

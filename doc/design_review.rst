@@ -192,7 +192,7 @@ sign-off run.
      - high
      - efficiency budgets per block from the measured split; the drive chain's share is the figure to lower
      - codes at every corner; a supply split of code 31 at tt and ff_hot in the design notes when the chain changes
-     - open: eff_peak 20.63 / 17.24 / 14.09 / 18.78 % at tt / ss_hot / ss_cold / ff_hot (extracted core, last sign-off run of 2026-12-21); since the review pa_core's four gate drivers were re-tuned and the header gained a finish pull-down and a second segment at low supply, none of them in the drive chain, so no new split is recorded
+     - open: eff_peak 20.63 / 17.24 / 14.09 / 18.78 % at tt / ss_hot / ss_cold / ff_hot (extracted core, last sign-off run of 2026-12-21); since the review pa_core's four gate drivers were re-tuned (44.8 um of gate an end against 45.3) and the header, outside the drive chain, gained a finish pull-down and a second segment at low supply; no new split is recorded
    * - TR-2
      - the drawn core costs 0.14-3.88 dB and 2.1-9.7 points against pa_core's schematic, mostly the 10.4 fF and 7.0 fF of wiring on each gate net
      - high

@@ -80,16 +80,16 @@ gives the model rows no value at any corner; figures in parentheses are what the
 core row is from the runs of signoff/pa_core.toml (extracted).
 
 The header changed in two ways (design notes, header 5-6). Its gate used to finish its fall on the
-mirror's small current, so the header was fully on only 27-30 ns after release at the slow corners and
-the wake-up bench's final window was still rising there; a detector now pulls the gate down once VDDI
-is near VDD, and every wake-up row has its figure at every corner. And at 1.62 V the clock path swings
-only just, so the header's drop cost far more output than its share of the supply: a second segment of
-the main switch's size, switched on by a comparator while VDD is below about 1.65-1.79 V (by corner,
-with hysteresis) and only once the main header is fully on, lifts code 31 from 12.67 to 13.03 dBm at
-ss_hot and from 9.47 to 11.59 dBm at ss_cold. At 1.8 and 1.98 V it stays off, so tt and ff_hot keep
-the landed header; the detectors draw about 0.1 mA, and code 15 at ff_hot reads 11.53 % (11.61 before).
-With the ends switching fully at ss_cold, the worst device voltage through the code steps there rose
-from 2.17 to 2.22 V.
+mirror's small current, so the header was fully on only 27-30 ns after release at the slow corners
+(supply bench) and the wake-up bench's final window was still rising there; a detector now pulls the
+gate down once VDDI is near VDD, and every wake-up row has its figure at every corner. And at 1.62 V
+the clock path swings only just, so the header's drop cost far more output than its share of the
+supply: a second segment of the main switch's size, switched on by a comparator while VDD is below
+about 1.65-1.79 V (by corner, with hysteresis) and only once the main header is fully on, lifts code 31
+from 12.67 to 13.03 dBm at ss_hot and from 9.47 to 11.59 dBm at ss_cold. At 1.8 and 1.98 V it stays
+off, so tt and ff_hot keep the landed header; the detectors draw about 0.1 mA (a scratch operating
+point), and code 15 at ff_hot reads 11.53 % (11.61 before). With the ends switching fully at ss_cold,
+the worst device voltage through the code steps there rose from 2.17 to 2.22 V.
 
 At ss_cold code 31 still compresses, and ss_hot holds the power row by 0.03 dB. Every rising edge of
 the clock path after CK is a PMOS pull-up, slow at 1.62 V where VDD is below Vtn + |Vtp| of the
